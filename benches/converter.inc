@@ -1,0 +1,24 @@
+* mocvf in its bench: reference, calibration drive, select line, output load.
+* Each deck adds VDD, VDDD, VIN, the trim lines and its measurement windows.
+.include spice/core.spice
+.include spice/oneshot.spice
+.include spice/mocvf.spice
+.option num_threads=1
+
+* REFERENCE AND CALIBRATION DRIVE
+VREFS vrs 0 pwl(0 0 2u 0.8)
+RREF vrs vref 100
+CPADREF vref 0 2p $ estimate, bond pad and protection of the VREF pin
+VCALS vcs vrs 1.5
+RCAL vcs vcal 1k
+
+* SELECT: input path
+VSELS sels 0 0
+RSEL sels sel 1k
+
+* CONVERTER
+Xdut vdd vddd 0 vref vin vcal sel trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fout mocvf
+
+* OUTPUT LOAD: 50 fF and one standard-cell input
+CFOUT fout 0 50f
+Xload fout_buf fout vddd 0 sg13g2_buf_1

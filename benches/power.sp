@@ -1,0 +1,40 @@
+mocvf power at full scale: 2.0 V input through 1 kOhm, mid trim, both supplies
+.include benches/converter.inc
+
+* SUPPLIES: 2 us ramp, 1 Ohm source
+VVDD vdds 0 pwl(0 0 2u {vdd})
+RVDD vdds vdd 1
+VVDDD vddds 0 pwl(0 0 2u {vddd})
+RVDDD vddds vddd 1
+
+* INPUT 2.0 V ABOVE THE REFERENCE
+VINS vis vrs pwl(0 0 2u 2.0)
+RIN vis vin 1k
+
+* MID CODE 128
+RT7 vddds trim7 1k
+RT6 0 trim6 1k
+RT5 0 trim5 1k
+RT4 0 trim4 1k
+RT3 0 trim3 1k
+RT2 0 trim2 1k
+RT1 0 trim1 1k
+RT0 0 trim0 1k
+
+* MEASUREMENT WINDOW
+VWIN win 0 pwl(0 0 7u 0 7.01u 1 11u 1)
+RWIN win 0 1meg
+
+.save v(fout) v(win) v(vdd) v(vddd) i(VVDD) i(VVDDD)
+.tran 5n 11u
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let fout = v(fout)
+let win = v(win)
+let p = -v(vdd)*i(VVDD) - v(vddd)*i(VVDDD)
+wrdata tran.dat fout win p
+shell ps -C ngspice -o times -o args
+.endc
+.end

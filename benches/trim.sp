@@ -1,0 +1,41 @@
+mocvf trim span: codes 128, 0 and 255 at 1.5 V input (75% of full scale) through 1 kOhm
+.include benches/converter.inc
+
+* SUPPLIES: 2 us ramp, 1 Ohm source
+VVDD vdds 0 pwl(0 0 2u {vdd})
+RVDD vdds vdd 1
+VVDDD vddds 0 pwl(0 0 2u {vddd})
+RVDDD vddds vddd 1
+
+* INPUT 1.5 V ABOVE THE REFERENCE
+VINS vis vrs pwl(0 0 2u 1.5)
+RIN vis vin 1k
+
+* CODES 128, 0, 255: 2 ns edges at VDDD through 1 kOhm
+VTM trims_msb 0 pwl(0 0 2u {vddd} 11u {vddd} 11.002u 0 19u 0 19.002u {vddd})
+VTL trims_lsb 0 pwl(0 0 19u 0 19.002u {vddd})
+RT7 trims_msb trim7 1k
+RT6 trims_lsb trim6 1k
+RT5 trims_lsb trim5 1k
+RT4 trims_lsb trim4 1k
+RT3 trims_lsb trim3 1k
+RT2 trims_lsb trim2 1k
+RT1 trims_lsb trim1 1k
+RT0 trims_lsb trim0 1k
+
+* MEASUREMENT WINDOWS: 1 code 128, 2 code 0, 3 code 255
+VWIN win 0 pwl(0 0 6u 0 6.01u 1 11u 1 11.01u 0 13u 0 13.01u 2 19u 2 19.01u 0 20.5u 0 20.51u 3 25u 3)
+RWIN win 0 1meg
+
+.save v(fout) v(win)
+.tran 5n 25u
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let fout = v(fout)
+let win = v(win)
+wrdata tran.dat fout win
+shell ps -C ngspice -o times -o args
+.endc
+.end

@@ -1,0 +1,72 @@
+"""CPU time of each bench of a signoff run, read from the ngspice process lines in its logs.
+
+Every deck ends with `shell ps -C ngspice -o times -o args`, which prints the CPU seconds of
+each ngspice process running at that moment; the line naming the run's own deck is its time.
+"""
+
+import os
+import re
+import sys
+
+LINE = re.compile(r"^\s*(\d+)\s+\S*ngspice\s+-b\s+(\S+)\s*$")
+
+
+class CpuTimeError(Exception):
+    """A run whose CPU time cannot be read."""
+
+
+def run_seconds(log_path, deck_path):
+    """CPU seconds of the ngspice process that ran deck_path, from its log."""
+    try:
+        with open(log_path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise CpuTimeError(f"cannot read {log_path}: {error.strerror}") from error
+    own = os.path.basename(os.path.dirname(os.path.abspath(deck_path)))
+    found = []
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match and os.path.abspath(match.group(2)) == os.path.abspath(deck_path):
+            found.append(int(match.group(1)))
+    if not found:
+        raise CpuTimeError(f"{log_path}: no ngspice time line for the deck of {own}")
+    return found[-1]
+
+
+def bench_times(spec_folder):
+    """{bench: (runs, seconds)} over every corner and sample folder under spec_folder."""
+    times = {}
+    for bench in sorted(os.listdir(spec_folder)):
+        bench_folder = os.path.join(spec_folder, bench)
+        if not os.path.isdir(bench_folder):
+            continue
+        for root, _, files in sorted(os.walk(bench_folder)):
+            if "run.sp" in files:
+                seconds = run_seconds(os.path.join(root, "run.log"), os.path.join(root, "run.sp"))
+                runs, total = times.get(bench, (0, 0))
+                times[bench] = (runs + 1, total + seconds)
+    if not times:
+        raise CpuTimeError(f"{spec_folder}: no bench runs")
+    return times
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m meas.cputime BUILD_FOLDER", file=sys.stderr)
+        return 2
+    spec_folder = os.path.join(argv[1], "spec")
+    try:
+        times = bench_times(spec_folder)
+    except CpuTimeError as error:
+        print(f"cputime: {error}", file=sys.stderr)
+        return 1
+    print("CPU time by bench (ngspice, all corners and samples)")
+    for bench, (runs, seconds) in sorted(times.items(), key=lambda item: -item[1][1]):
+        print(f"  {bench:12s} {runs:3d} runs {seconds:7d} s")
+    print(f"  {'all':12s} {sum(r for r, _ in times.values()):3d} runs "
+          f"{sum(s for _, s in times.values()):7d} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,217 @@
+"""Figures of the mocvf benches from the data their decks write in $SIGNOFF_DIR.
+
+Usage: python3 -m meas.post KIND [FOLDER]
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from meas import wave
+
+# Design centre of the bias current: 0.8 V over 80 kOhm
+BIAS_NOMINAL_A = 10e-6
+BIAS_ALIVE_A = (5e-6, 20e-6)
+
+
+def half(folder):
+    table = wave.read_table(os.path.join(folder, "tran.dat"))
+    f, _ = wave.window_frequency(table, 1)
+    return {"f_khz": f / 1e3}
+
+
+def transfer(folder):
+    table = wave.read_table(os.path.join(folder, "tran.dat"))
+    inputs, outputs, figures = [], [], {}
+    for number in range(1, 6):
+        f, _ = wave.window_frequency(table, number)
+        inputs.append(wave.window_mean(table, number, "vin"))
+        outputs.append(f)
+        figures[f"f{number}_khz"] = f / 1e3
+    figures["nl_pct_fs"] = abs(wave.endpoint_nonlinearity(inputs, outputs))
+    print("transfer: vin (V) against f (kHz)")
+    for vin, f in sorted(zip(inputs, outputs)):
+        print(f"  {vin:8.4f} V  {f / 1e3:10.3f} kHz")
+    return figures
+
+
+def scale(folder):
+    table = wave.read_table(os.path.join(folder, "tran.dat"))
+    f, _ = wave.window_frequency(table, 1)
+    vin = wave.window_mean(table, 1, "vin")
+    return {"sf_mhz_per_v": f / vin / 1e6, "f_khz": f / 1e3}
+
+
+def trim(folder):
+    # windows: 1 mid code, 2 code 0, 3 code 255
+    table = wave.read_table(os.path.join(folder, "tran.dat"))
+    mid, _ = wave.window_frequency(table, 1)
+    low, _ = wave.window_frequency(table, 2)
+    high, _ = wave.window_frequency(table, 3)
+    return {
+        "down_pct": 100.0 * (1.0 - low / mid),
+        "up_pct": 100.0 * (high / mid - 1.0),
+        "f_mid_khz": mid / 1e3,
+        "f_code0_khz": low / 1e3,
+        "f_code255_khz": high / 1e3,
+    }
+
+
+def psens(folder):
+    # windows: 1 and 2 at two supplies, whichever order the deck steps them
+    table = wave.read_table(os.path.join(folder, "tran.dat"))
+    f1, _ = wave.window_frequency(table, 1)
+    f2, _ = wave.window_frequency(table, 2)
+    v1 = wave.window_mean(table, 1, "vdd")
+    v2 = wave.window_mean(table, 2, "vdd")
+    return {"pct_per_v": abs(wave.sensitivity_pct_per_v(f1, v1, f2, v2)),
+            "f_a_khz": f1 / 1e3, "f_b_khz": f2 / 1e3}
+
+
+def power(folder):
+    table = wave.read_table(os.path.join(folder, "tran.dat"))
+    f, _ = wave.window_frequency(table, 1)
+    return {"total_mw": wave.window_power(table, 1) * 1e3, "f_khz": f / 1e3}
+
+
+def loop(folder):
+    table = wave.read_table(os.path.join(folder, "loop.dat"))
+    margin, unity = wave.phase_margin(wave.column(table, "frequency"),
+                                      wave.column(table, "lre"), wave.column(table, "lim"))
+    return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+
+
+def startup(folder):
+    table = wave.read_table(os.path.join(folder, "startup.dat"))
+    time, current = wave.column(table, "time"), wave.column(table, "ib")
+    low, high = BIAS_ALIVE_A
+    if not low <= current[-1] <= high:
+        # a bias that never started has no settling time: report the whole run
+        print(f"note: bias current {current[-1] * 1e6:.3g} uA at the end, it never started",
+              file=sys.stderr)
+        return {"settle_us": time[-1] * 1e6}
+    return {"settle_us": wave.settle_time(time, current) * 1e6}
+
+
+# TRIM DAC BLOCK BENCH
+
+def dac(folder):
+    # windows: 1 code 0, 2 to 9 bit 0 to bit 7 alone, 10 code 255
+    table = wave.read_table(os.path.join(folder, "dac.dat"))
+    code0 = wave.window_mean(table, 1, "iout")
+    bits = [wave.window_mean(table, number, "iout") for number in range(2, 10)]
+    code255 = wave.window_mean(table, 10, "iout")
+    errors = wave.dac_step_errors(code0, bits, code255)
+    mid = bits[7]  # code 128
+    return {
+        "dnl_lsb": float(np.max(np.abs(errors))),
+        "base_ua": abs(code0) * 1e6,
+        "mid_ua": abs(mid) * 1e6,
+        "lsb_na": abs(code255 - code0) / 255.0 * 1e9,
+        "base_share": code0 / mid,
+    }
+
+
+# ONE-SHOT BLOCK BENCH
+
+# Below this supply the bias and the steering level are not up yet
+ONESHOT_SUPPLY_UP_V = 2.7
+ONESHOT_GRID_S = 50e-12
+
+
+def _pulses(time, q, vdd, level):
+    """(start, end) of each whole Q pulse; Q is judged against `level` times its supply."""
+    rises = wave.rising_crossings(time, q - level * vdd, 0.0)
+    falls = wave.rising_crossings(time, level * vdd - q, 0.0)
+    pulses = []
+    for start in rises:
+        later = falls[falls > start]
+        if len(later):
+            pulses.append((float(start), float(later[0])))
+    return pulses
+
+
+def _window_span(table, number):
+    """First and last time of window `number`."""
+    time = wave.column(table, "time")[wave.window_mask(table, number)]
+    return float(time[0]), float(time[-1])
+
+
+def oneshot(folder):
+    # windows: 1, 2, 3 at VDD 3.0, 3.3, 3.6 V with TRIG pulsed; 4 TRIG held high through a ramp
+    table = wave.read_table(os.path.join(folder, "oneshot.dat"))
+    time = wave.column(table, "time")
+    q, vdd, ramp = (wave.column(table, name) for name in ("q", "vdd", "ramp"))
+    widths, supplies, start_level, delays = {}, {}, [], []
+    for number in (1, 2, 3):
+        first, last = _window_span(table, number)
+        mask = (time >= first) & (time <= last)
+        pulses = [(start, end) for start, end in _pulses(time, q, vdd, 0.5)
+                  if first <= start and end <= last]
+        if len(pulses) < 2:
+            raise wave.MeasureError(f"window {number}: {len(pulses)} whole Q pulses, need 2")
+        widths[number] = float(np.mean([end - start for start, end in pulses]))
+        supplies[number] = float(np.mean(vdd[mask]))
+        # the ramp level at the instant Q leaves its low level
+        for start in wave.rising_crossings(time[mask], q[mask] - 0.1 * vdd[mask], 0.0):
+            start_level.append(abs(float(np.interp(start, time, ramp))))
+        if number == 2:
+            threshold = float(np.mean(wave.column(table, "vth")[mask]))
+            for start, end in pulses:
+                inside = (time >= start) & (time <= end)
+                low = wave.rising_crossings(time[inside], ramp[inside], 0.1 * threshold)
+                high = wave.rising_crossings(time[inside], ramp[inside], 0.9 * threshold)
+                if len(low) != 1 or len(high) != 1:
+                    raise wave.MeasureError(f"pulse at {start * 1e6:.3f} us: no single ramp crossing")
+                # C_os V_TH / I_ramp from the ramp's own slope between 10% and 90%
+                delays.append(end - start - (high[0] - low[0]) / 0.8)
+    if supplies[3] == supplies[1]:
+        raise wave.MeasureError("windows 1 and 3 at the same supply")
+
+    first, last = _window_span(table, 4)
+    retriggers = [pulse for pulse in _pulses(time, q, vdd, 0.5)
+                  if first <= pulse[0] and pulse[1] <= last]
+
+    # P and PB both below half of VPH, on a fine grid, while the supply is up
+    grid = np.arange(time[0], time[-1], ONESHOT_GRID_S)
+    p = np.interp(grid, time, wave.column(table, "p"))
+    pb = np.interp(grid, time, wave.column(table, "pb"))
+    vph = np.interp(grid, time, wave.column(table, "vph"))
+    up = np.interp(grid, time, vdd) >= ONESHOT_SUPPLY_UP_V
+    both_low = np.count_nonzero(up & (p < 0.5 * vph) & (pb < 0.5 * vph)) * ONESHOT_GRID_S
+
+    return {
+        "ramp_start_mv": max(start_level) * 1e3,
+        "tos_ns_per_v": abs((widths[3] - widths[1]) / (supplies[3] - supplies[1])) * 1e9,
+        "td_ns": float(np.mean(delays)) * 1e9,
+        "retrig_pulses": float(len(retriggers)),
+        "both_low_ns": both_low * 1e9,
+    }
+
+
+KINDS = {"half": half, "transfer": transfer, "scale": scale, "trim": trim, "psens": psens,
+         "power": power, "loop": loop, "startup": startup,
+         "dac": dac, "oneshot": oneshot}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in KINDS:
+        print(f"usage: python3 -m meas.post {{{'|'.join(KINDS)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("no folder: give one or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = KINDS[argv[1]](folder)
+    except wave.MeasureError as error:
+        print(f"meas.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,51 @@
+import os
+
+import pytest
+
+from meas import cputime
+
+
+def make_run(folder, seconds_by_deck):
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "run.sp")
+    open(deck, "w").close()
+    lines = ["Circuit: bench", "    TIME COMMAND"]
+    for path, seconds in seconds_by_deck.items():
+        lines.append(f"{seconds:8d} ngspice -b {path if path else deck}")
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return deck
+
+
+def test_own_line_among_others(tmp_path):
+    folder = tmp_path / "spec" / "half" / "tt"
+    make_run(str(folder), {"/elsewhere/run.sp": 900, "": 42})
+    assert cputime.run_seconds(str(folder / "run.log"), str(folder / "run.sp")) == 42
+
+
+def test_sum_over_corners_and_benches(tmp_path):
+    make_run(str(tmp_path / "spec" / "half" / "tt"), {"": 10})
+    make_run(str(tmp_path / "spec" / "half" / "fast_hot"), {"": 30})
+    make_run(str(tmp_path / "spec" / "trim" / "tt"), {"": 7})
+    times = cputime.bench_times(str(tmp_path / "spec"))
+    assert times == {"half": (2, 40), "trim": (1, 7)}
+
+
+def test_missing_line_fails(tmp_path):
+    folder = tmp_path / "spec" / "half" / "tt"
+    make_run(str(folder), {"/elsewhere/run.sp": 900})
+    with pytest.raises(cputime.CpuTimeError):
+        cputime.bench_times(str(tmp_path / "spec"))
+
+
+def test_missing_log_fails(tmp_path):
+    folder = tmp_path / "spec" / "half" / "tt"
+    make_run(str(folder), {"": 5})
+    os.remove(folder / "run.log")
+    with pytest.raises(cputime.CpuTimeError):
+        cputime.bench_times(str(tmp_path / "spec"))
+
+
+def test_empty_run_fails(tmp_path):
+    os.makedirs(tmp_path / "spec")
+    assert cputime.main(["cputime", str(tmp_path)]) == 1

@@ -1,0 +1,122 @@
+# Design failures
+
+Each failure met while designing the first cut, with its cause and the fix. All were found on
+the schematic at the corner named. Where no `signoff` run is named, the figure comes from a
+one-off scratch deck of the block that is not kept in the project; figures named as from the CI
+run come from the final `.ci/run`.
+
+## Input comparator delay over 50 ns
+At fast_hot the input comparator took 56 ns to switch at 10 mV overdrive (50 ns at tt), against
+the 50 ns budget. With a 10 uA tail only 5 uA per side charged the diode and cross-coupled loads
+and the drains of the wide input pair. The tail was raised to 20 uA (two units): 40.6 ns at
+fast_hot, and the comparator's current grew from 20 to 30 uA, inside its 60 uA budget.
+
+## OTA random offset of several millivolts
+Five mismatch samples gave an offset sigma of 2.6 mV (worst 7 mV). The NMOS mirror load was
+small (5u/1u). It became 10u/2u, with the second stage 70u/2u at the same current density; the
+ten samples of the CI run now give sigma 1.37 mV, worst 4.8 mV, and A0 rose by 8 dB at a cost of about 7 degrees
+of loop phase margin. Because calibration trims at one input, this offset still enters the
+calibrated slope (pending item `cal_mismatch`).
+
+## Integrator loop gain not real at low frequency
+The first loop bench swept from 100 Hz and found a loop gain of 13 at +86 degrees. Below the
+400 kOhm by C_int corner (80 kHz) the feedback factor is j w R C, so the return ratio is not
+positive real there. The sweep starts at 10 kHz, where it is (160 to 190).
+
+## Integrator operating point at a rail in the AC run
+An integrator has no DC feedback path, so the AC operating point put INT at a rail. The loop
+bench holds INT at 1.3 V through a 1e12 H inductor in series with 0.5 V across C_int, in the
+bench only, and opens the loop through `core_open`.
+
+## Hysteresis read as zero at slow_cold
+A scratch measurement of the input comparator caught a crossing during the supply ramp. The
+measurement now starts at 3 us, after the ramp.
+
+## Both steering gates low in the start-up bench
+The start-up bench's first fixture P/PB drivers on VPH had weak pull-ups (PMOS 2 um wide with
+only about 1.3 V of gate drive). P rose in about 30 ns while PB fell in 2 ns, so the steering
+pair's common node fell to 0 V, VCN kicked 26 mV and I_B moved 0.8%. The fixture drivers now
+have 10 um pull-ups with the rising side leading by 10 ns. The one-shot's own drivers are
+cross-coupled NAND gates on VPH, so the rising side leads there too (row oneshot_no_overlap).
+
+## Pulled bias outputs moved 0.42%/V with VDD
+The hv NMOS cascode at l = 0.5 um has an intrinsic gain of only about 50, and avalanche current
+(8.5 nA at 2.4 V) added to the output. The cascode is now l = 1 um, the mirror l = 3 um, with
+an upper cascode gated by VPH taking the high drain voltage: 0.09%/V at tt.
+
+## Sink output resistance below 1 GOhm
+With an l = 0.5 um cascode and an l = 2 um mirror the sink's output resistance was 0.84 GOhm at
+tt. An l = 1 um cascode, an l = 3 um mirror and a wider steering pair (8 um) give 1.68 GOhm at
+tt. At fast_hot it is still 0.77 GOhm because the steering device sits near the edge of triode
+at 125 C (62 mV margin). Open: the summing node moves only by millivolts, about 1 pA of error.
+
+## Sink cascode headroom of 49 mV at fast_hot
+The first cascodes (10u/0.5u) left 49 mV of the 50 mV required. They are 20 um wide now, and the
+steering pair's common source sits on a 0.55 V floor set by VPH.
+
+## One-shot period moved 0.28 ns/V with VDD
+The ramp comparator's input pair and the DAC's output pair had their wells at VDD, so the ramp
+node's capacitance and the injected charge followed VDD. The comparator's pair has its well on
+its tail and the output pair on its source node: 0.03 to 0.09 ns/V.
+
+## Short first packets after power-up
+The first packets after the supply ramp were 0.4 ns long because the DAC's large gate node was
+still settling about 1 us after the ramp. The one-shot bench measures from 4.9 us on.
+
+## One-shot retriggered before C_os was discharged
+With TRIG held high, the latch set again 2 ns after its reset, while C_os was still near 0.3 V,
+so packets shrank to 300 ns. The latch now sets only when READY is high, 50 to 90 ns after Q
+falls, once C_os is fully discharged.
+
+## Stray samples in measurement windows
+A window signal stepping from 1 to 4 passes 2 and 3 on the way, so the post script found a pulse
+outside its window. Each window is now the longest unbroken run of its number.
+
+## Planted start-up fault not caught at fast_hot
+With the start-up injector's drain left unconnected, the bias never starts at tt and slow_cold,
+but at fast_hot leakage at 125 C starts it by itself within 19 us, inside the 30 us row. The
+fault is caught at two of the three corners; the circuit was not weakened to change that.
+
+## One-shot period moved 0.56 ns/V with the bias's own currents
+With the bias block's IRDAC and IBRC feeding the one-shot bench, the period moved 0.56 ns/V at
+tt (0.11%/V), against 0.02 ns/V with ideal 10 uA references (both `signoff sim ... oneshot
+--corner tt`, schematic). The difference is the bias's pulled outputs, which move about 0.09%/V
+with VDD. In the converter that share largely cancels against the sink current, which comes
+from the same reference (supply_sensitivity 0.06%/V at tt). The one-shot bench now takes VCP
+and VPH from the bias and its two reference currents from ideal fixtures, so its row judges the
+one-shot alone; the bias's output resistance is still worth raising.
+
+## Trim DAC step error under mismatch
+The nine DAC currents meet 0.08 LSB without mismatch, but in the ten fixed-seed samples of the
+CI run at tt the largest step error reaches 0.61 LSB (2 samples over 0.5 LSB). The cause is the
+random mismatch of the 2u x 10u unit sources against a 16-unit MSB. Not fixed yet, and listed
+as pending.
+
+## Integrator offset under mismatch
+The OTA's systematic offset in place is 13 uV, but the ten fixed-seed samples of the CI run at
+tt reach 4.8 mV
+(sigma 1.37 mV). Calibration at one input turns that into a slope error of Vos / 1.5 V, up to
+0.32%. Device area alone cannot bring a random offset to 0.5 mV. Not fixed yet, and listed as
+pending.
+
+## Transient stopped with a timestep too small at VREF
+The scale and trim benches at tt stopped at the same instant, as the ramp crossed V_TH, with
+"timestep too small, trouble with node vref". The same deck ran with the trapezoidal method, with
+a 1 ns step limit, or with `trtol=1`. The sign-off options now carry `trtol=1`, which makes the
+truncation-error control stricter; on that deck it took about 70% more time steps.
+
+## Too few periods in the 10% window at slow_cold
+The first CI run stopped the nonlinearity row at slow_cold: its 10% window (31 us) held only one
+whole period of the 82 kHz output, because a window of 2.5 periods holds two or three rising
+edges depending on phase. Every transfer window now opens a period after its input step and
+holds at least three periods at slow_cold; the bench runs 102 us instead of 86 us.
+
+## DAC steps read while the bias was still settling
+Once the DAC bench started from a 2 us supply ramp, code 0 was read 1.4 us after the ramp,
+before the bias had settled, and the step error read 1.39 LSB at tt. Code 0 is now held until
+8 us and read at 7.4 to 7.9 us: 0.08 LSB again.
+
+## Stretch rows on the pending list
+The second CI run failed because the pending list held the stretch rows drift and
+nonlinearity_model, which gate nothing, so nothing failed under them. They left the list; the
+model's item says that they are not measured until the model exists.
