@@ -44,7 +44,7 @@ the 4 MHz chip clock.
 
 ## Results
 
-All figures below are from one `signoff run signoff/mocvf.toml` (the CI run) on the schematic,
+All figures below are from one `signoff run signoff/mocvf.toml` (the CI run named under CI time) on the schematic,
 with junction areas and estimated wire loads; no block is drawn or extracted yet, and the model
 is not built yet. Corners: tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and
 fast_hot (ff, bcs passives, 3.6 V, 125 C).
@@ -86,28 +86,30 @@ fast_hot leakage at 125 C started it by itself (settle_us 19.3, schematic).
 
 ## CI time
 
-The CI run above took 2084 s of wall time on 8 cores, over the 30-minute aim, and its ngspice
-runs 10800 CPU seconds (printed by `.ci/run` from each run's log):
+The CI run of 2026-12-24 (a clean clone of commit 31d3649, on 8 cores) took 1181 s of wall
+time, inside the 30-minute aim, and its ngspice runs took 5351 CPU seconds (printed by
+`.ci/run` from each run's log). Every figure of the results table came out the same to the
+digits shown.
 
 | bench | runs | CPU s |
 |---|---|---|
-| transfer | 3 | 3056 |
-| oneshot | 3 | 2565 |
-| scale | 13 | 2281 |
-| trim | 3 | 1447 |
-| half | 3 | 758 |
-| psens | 1 | 220 |
-| dac | 13 | 200 |
-| power | 1 | 174 |
-| startup | 3 | 82 |
-| integ_loop | 13 | 17 |
+| transfer | 3 | 1651 |
+| oneshot | 3 | 1226 |
+| scale | 13 | 1012 |
+| trim | 3 | 783 |
+| half | 3 | 374 |
+| psens | 1 | 98 |
+| dac | 13 | 90 |
+| power | 1 | 72 |
+| startup | 3 | 42 |
+| integ_loop | 13 | 3 |
 | bias_loop | 3 | 0 (AC, under a second) |
 
-An earlier CI run of the same circuits took 1184 s and 5969 CPU seconds (its DAC deck then
-computed its own figure and drove the complement code lines without 1 kOhm), with every figure
-of the results table the same to the digits shown; each bench took 1.6 to 2.5 times its CPU
-time of that run, so the machine, not the decks, makes the difference. The three long
-transient benches (transfer, oneshot, scale) set the wall time.
+The same decks have taken 2084 s of wall time and 10800 CPU seconds on a slower machine of 8
+cores, over the aim; by these CPU times a machine of 2 cores would need 45 to 90 minutes. The
+three long transient benches (transfer, oneshot, scale) set the wall time. Most of their time
+steps come from `trtol=1`, which the sign-off options carry because the default stops the
+scale bench with a timestep too small (docs/failures.md).
 
 ## Running it
 

@@ -92,6 +92,24 @@ CI run at tt the largest step error reaches 0.61 LSB (2 samples over 0.5 LSB). T
 random mismatch of the 2u x 10u unit sources against a 16-unit MSB. Not fixed yet, and listed
 as pending.
 
+Attempt 1, not kept: every unit, the base and the 76-finger reference at 4u x 20u, four times
+the area at the same W/L, to halve the unit's sigma. With the same seeds `signoff sim ... dac
+--corner tt` read 2.16 LSB without mismatch. The reference gate line now carries about four
+times the gate area on the same 10 uA diode, and after the supply ramp the DAC current still
+drifted by 5 nA/us at 8 us and 0.3 nA/us at 15 us (a time constant near 3 us, against
+about 0.7 us before), so code 0, read at 7.4 to 7.9 us, sat below its final value and every bit
+read wrong. The converter benches open their windows 6 to 8 us after the supply ramp starts and
+would read a ramp current still moving. A variant with only the bits at 4u x 20u and the
+reference and base at 2u x 10u settled faster but read 1.48 LSB: at the same W/L and VSG the
+4u x 20u device carries 3.5% less current than the 2u x 10u one (127.1 against 131.7 nA in a
+DC sweep at tt), which would also move the untrimmed scale toward the slow_cold limit. The
+sources stay at 2u x 10u. The gate line settles with C_gate / gm of the reference diode, so more
+area costs settling time in proportion. Two ways remain: thermometer-coded top bits, so that
+the worst step sets one 4-unit segment against 3.9 units instead of 16 against 15.9 and its
+sigma halves at the same area and gate load (this changes the plan's binary DAC and its
+nine-current measurement, so it goes through design review first), or a longer settling time
+written into the start-up sequence before calibration.
+
 ## Integrator offset under mismatch
 The OTA's systematic offset in place is 13 uV, but the ten fixed-seed samples of the CI run at
 tt reach 4.8 mV
@@ -104,6 +122,9 @@ The scale and trim benches at tt stopped at the same instant, as the ramp crosse
 "timestep too small, trouble with node vref". The same deck ran with the trapezoidal method, with
 a 1 ns step limit, or with `trtol=1`. The sign-off options now carry `trtol=1`, which makes the
 truncation-error control stricter; on that deck it took about 70% more time steps.
+On the circuits as they stand, the trapezoidal method with the default trtol stops the same way
+(`signoff sim ... scale --corner tt` with `method=trap reltol=1e-4`: the tt run and 6 of the 10
+mismatch samples), so `trtol=1` stays, and with it most of the CI time.
 
 ## Too few periods in the 10% window at slow_cold
 The first CI run stopped the nonlinearity row at slow_cold: its 10% window (31 us) held only one
