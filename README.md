@@ -105,11 +105,11 @@ digits shown.
 | integ_loop | 13 | 3 |
 | bias_loop | 3 | 0 (AC, under a second) |
 
-The same decks have taken 2084 s of wall time and 10800 CPU seconds on a slower machine of 8
-cores, over the aim; by these CPU times a machine of 2 cores would need 45 to 90 minutes. The
-three long transient benches (transfer, oneshot, scale) set the wall time. Most of their time
-steps come from `trtol=1`, which the sign-off options carry because the default stops the
-scale bench with a timestep too small (docs/failures.md).
+In an earlier CI run the same decks took 2084 s of wall time and 10800 CPU seconds on a
+slower machine of 8 cores, over the aim; by these CPU times a machine of 2 cores would need 45 to 90 minutes. The
+three long transient benches (transfer, oneshot, scale) set the wall time. The sign-off options
+carry `trtol=1`, because the default stops the scale bench with a timestep too small; where it
+was measured it took about 70% more time steps (docs/failures.md).
 
 ## Running it
 

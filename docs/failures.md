@@ -99,7 +99,7 @@ times the gate area on the same 10 uA diode, and after the supply ramp the DAC c
 drifted by 5 nA/us at 8 us and 0.3 nA/us at 15 us (a time constant near 3 us, against
 about 0.7 us before), so code 0, read at 7.4 to 7.9 us, sat below its final value and every bit
 read wrong. The converter benches open their windows 6 to 8 us after the supply ramp starts and
-would read a ramp current still moving. A variant with only the bits at 4u x 20u and the
+would read a ramp current still moving. With the same command, a variant with only the bits at 4u x 20u and the
 reference and base at 2u x 10u settled faster but read 1.48 LSB: at the same W/L and VSG the
 4u x 20u device carries 3.5% less current than the 2u x 10u one (127.1 against 131.7 nA in a
 DC sweep at tt), which would also move the untrimmed scale toward the slow_cold limit. The
@@ -124,7 +124,7 @@ a 1 ns step limit, or with `trtol=1`. The sign-off options now carry `trtol=1`, 
 truncation-error control stricter; on that deck it took about 70% more time steps.
 On the circuits as they stand, the trapezoidal method with the default trtol stops the same way
 (`signoff sim ... scale --corner tt` with `method=trap reltol=1e-4`: the tt run and 6 of the 10
-mismatch samples), so `trtol=1` stays, and with it most of the CI time.
+mismatch samples), so `trtol=1` stays, with its extra time steps.
 
 ## Too few periods in the 10% window at slow_cold
 The first CI run stopped the nonlinearity row at slow_cold: its 10% window (31 us) held only one
