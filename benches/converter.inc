@@ -17,7 +17,7 @@ VSELS sels 0 0
 RSEL sels sel 1k
 
 * CONVERTER
-Xdut vdd vddd 0 vref vin vcal sel trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fout mocvf
+Xdut vdd vddd 0 vref vin vcal sel chop trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fout mocvf
 
 * OUTPUT LOAD: 50 fF and one standard-cell input
 CFOUT fout 0 50f

@@ -1,4 +1,4 @@
-integrator loop gain in place: core at half scale, packet steered to the dump
+integrator loop gain and offset in place, both chopper states: core at half scale, packet steered to the dump
 .include spice/core.spice
 
 * SUPPLY AND REFERENCE
@@ -23,13 +23,19 @@ RSEL sels sel 1k
 VSELBS selbs 0 {vdd}
 RSELB selbs selb 1k
 
+* CHOPPER STATE, at the level shifter's VDD swing; the control block sets both states
+ECHS chs 0 vdd 0 0
+RCH chs ch 1k
+ECHBS chbs 0 vdd 0 1
+RCHB chbs chb 1k
+
 * STEERING: P low, PB at the steering level, packet to the dump
 VPS ps 0 0
 RP ps p 1k
 RPB vph pb 1k
 
 * CORE, LOOP OPENED AT THE OTA INPUT
-Xcore vin vcal vref sel selb p pb ibota ibinc irsnk vcn trig fb sum int vdd 0 core_open
+Xcore vin vcal vref sel selb ch chb p pb ibota ibinc irsnk vcn trig fb sum int vdd 0 core
 * comparator load on TRIG: one-shot input
 CTRIG trig 0 15f
 
@@ -44,38 +50,84 @@ IT 0 sum dc 0 ac 0
 .save v(sum) v(fb) i(vt) v(int) v(ibota) v(vdd) v(vref)
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* T is real from 10 kHz, between the OTA's first pole and the 400 kOhm x C_int corner; the
+* voltage and current return ratios are combined as Tian's double injection
+* STATE 0
+alter echs gain=0
+alter echbs gain=1
+alter vt acmag=0
+alter it acmag=0
 op
 let vint = v(int)
 let vgota = v(vdd) - v(ibota)
 if vgota < 0.5
-  echo "error: OTA bias diode off at the operating point"
+  echo "error: OTA bias diode off at the operating point, chopper state 0"
   quit 1
 end
-if (vint < 0.6) | (vint > 2.4)
-  echo "error: integrator output outside its range at the operating point"
+if vint < 0.6
+  echo "error: integrator output below its range at the operating point, chopper state 0"
   quit 1
 end
-* systematic input offset of the OTA in place, magnitude
-let offset_mv = abs(v(fb) - v(vref))*1000
-print offset_mv
-* from 10 kHz: T is real between the OTA's first pole and the 400 kOhm x C_int corner
+if vint > 2.4
+  echo "error: integrator output above its range at the operating point, chopper state 0"
+  quit 1
+end
+let offset_ch0_mv = (v(fb) - v(vref))*1000
+print offset_ch0_mv
 alter vt acmag=1
-alter it acmag=0
 ac dec 40 10k 1g
 alter vt acmag=0
 alter it acmag=1
 ac dec 40 10k 1g
-* voltage and current return ratios, combined
 let tv = -ac1.v(sum)/ac1.v(fb)
-let ifwd = -ac2.i(vt)
-let iret = 1 + ac2.i(vt)
+let ifwd = -i(vt)
+let iret = 1 + i(vt)
 let ti = iret/ifwd
 let t = (tv*ti - 1)/(tv + ti + 2)
 let lre = real(t)
 let lim = imag(t)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.dat lre lim
+wrdata loop_ch0.dat lre lim
+* STATE 1
+alter echs gain=1
+alter echbs gain=0
+alter vt acmag=0
+alter it acmag=0
+op
+let vint = v(int)
+let vgota = v(vdd) - v(ibota)
+if vgota < 0.5
+  echo "error: OTA bias diode off at the operating point, chopper state 1"
+  quit 1
+end
+if vint < 0.6
+  echo "error: integrator output below its range at the operating point, chopper state 1"
+  quit 1
+end
+if vint > 2.4
+  echo "error: integrator output above its range at the operating point, chopper state 1"
+  quit 1
+end
+let offset_ch1_mv = (v(fb) - v(vref))*1000
+print offset_ch1_mv
+alter vt acmag=1
+ac dec 40 10k 1g
+alter vt acmag=0
+alter it acmag=1
+ac dec 40 10k 1g
+let tv = -ac3.v(sum)/ac3.v(fb)
+let ifwd = -i(vt)
+let iret = 1 + i(vt)
+let ti = iret/ifwd
+let t = (tv*ti - 1)/(tv + ti + 2)
+let lre = real(t)
+let lim = imag(t)
+wrdata loop_ch1.dat lre lim
+
+* MEAN OF THE STATES, as a chopped count sees it
+let offset_mv = abs(op1.offset_ch0_mv + op2.offset_ch1_mv)/2
+print offset_mv
 shell ps -C ngspice -o times -o args
 .endc
 .end

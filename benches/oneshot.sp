@@ -1,5 +1,6 @@
 mocvf one-shot at mid code: VDD 3.0, 3.3 and 3.6 V, then TRIG held high through a supply ramp
 .include spice/oneshot.spice
+.include spice/sink.spice
 .option num_threads=1
 
 * SUPPLIES

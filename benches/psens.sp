@@ -11,6 +11,9 @@ RVDDD vddds vddd 1
 VINS vis vrs pwl(0 0 2u 1.5)
 RIN vis vin 1k
 
+* CHOPPER STATE LOW
+RCHOP 0 chop 1k
+
 * MID CODE 128
 RT7 vddds trim7 1k
 RT6 0 trim6 1k

@@ -17,7 +17,9 @@ RREF vrs vref 100
 Xbias vref ibota ibinc ibrc irdac irsnk vcn vcp vph vdd 0 bias
 
 * LOADS: REAL BLOCKS
-Xota vref vref otaout ibota vdd 0 ota
+Xota vref vref otaout ibota ch chb vdd 0 ota
+RCH 0 ch 1k $ chopper state low
+RCHB vdd chb 1k
 COTA otaout 0 5p
 Xinc vref vref trig ibinc vdd 0 incomp
 CTRIG trig 0 15f

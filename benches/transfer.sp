@@ -11,6 +11,9 @@ RVDDD vddds vddd 1
 VINS vis vrs pwl(0 0 2u 2.0 10u 2.0 10.02u 1.5 17.5u 1.5 17.52u 1.0 28u 1.0 28.02u 0.5 49u 0.5 49.02u 0.2 102u 0.2)
 RIN vis vin 1k
 
+* CHOPPER STATE LOW
+RCHOP 0 chop 1k
+
 * MID CODE 128
 RT7 vddds trim7 1k
 RT6 0 trim6 1k

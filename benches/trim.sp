@@ -11,6 +11,9 @@ RVDDD vddds vddd 1
 VINS vis vrs pwl(0 0 2u 1.5)
 RIN vis vin 1k
 
+* CHOPPER STATE LOW
+RCHOP 0 chop 1k
+
 * CODES 128, 0, 255: 2 ns edges at VDDD through 1 kOhm
 VTM trims_msb 0 pwl(0 0 2u {vddd} 11u {vddd} 11.002u 0 19u 0 19.002u {vddd})
 VTL trims_lsb 0 pwl(0 0 19u 0 19.002u {vddd})

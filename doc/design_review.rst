@@ -1,43 +1,126 @@
-Second design review
-====================
+Design review of mocvf
+======================
 
-A second round was held on the plan and the specification alone, by reading; nothing was
-simulated for it. Both cases held for the plan. Both concern the real-number model and the
-calibration, which are not built yet, so each rule below is carried by its item in the
-project's pending list (``signoff/pending``) until that part exists. The block errors behind
-the first case were then simulated on the schematic. The first round, R1 to R8,
-is kept in the project's review table, *Design review of mocvf*.
+The plan was reviewed three times by reading it against the specification: once before any
+circuit existed (R1 to R8), once more on the plan alone (the second round's two cases), and
+once on the first cut's netlists, waveforms and CI run (N1 to N8). The plan was corrected for
+every finding before the circuit changed, and no requirement was eased. This is the project's
+only review table. Each row names the bench and row that cover the finding; "CI" means the
+sign-off run of ``signoff/mocvf.toml`` that ``.ci/run`` makes, on the schematic unless the
+README's results table says the core is extracted. Parts not built yet stand in
+``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 40 20
+   :widths: 28 9 35 28
 
    * - Failing case
      - Severity
      - Fix
      - Test or run
-   * - Calibration accuracy is budgeted without device mismatch. The search trims at one
-       input (1.5 V), so an OTA offset becomes a slope error of Vos / 1.5 V: 2.5 mV, ordinary
-       for an untrimmed pair, gives 0.17% where the budget holds 0.033%, and 1.6% error in the
-       DAC's largest source is a 2 LSB step at code 127/128 where 0.5 LSB was budgeted. The
-       corner runs contain neither, and the mismatch row judges the untrimmed scale to +-20%,
-       where both are invisible.
+   * - R1. The ramp current flowed through the discharge switch, so the ramp started above
+       VSS and followed VDD through the switch's gate drive.
      - serious
-     - The calibration bench also runs at tt with fixed-seed mismatch samples of the OTA
-       offset, the R_in/R_cal ratio and the nine DAC currents, and every sample is held to
-       +-0.5%; the OTA input pair and the DAC sources are sized for it.
-     - Rows integrator_offset_mismatch (bench integ_loop) and dac_step_mismatch (bench dac),
-       ten fixed-seed samples at tt in the CI run, show both errors on the schematic: up to 4.8 mV and
-       0.61 LSB, both missed and listed. The calibration bench itself waits for the model and
-       the logic: pending item ``cal_mismatch``.
-   * - The model is linear by construction. Its packet charge depends on the code alone, so
-       f = (I_in - I_leak) / Q is exactly linear and the 64-input model row cannot fail. A
-       packet that shrinks by 0.6% from low rate to 1 MHz (incomplete ramp reset, bias kick)
-       bows the transfer by about 0.15% FS, and adds about 0.13% slope error after
-       calibration at 75% FS, where 0.067% is budgeted.
+     - The DAC's current is steered by a PMOS pair into C_os while Q is high and into a dump
+       otherwise; the discharge switch carries no DC current, its gate swings VSS to VPH.
+     - CI: bench ``oneshot`` (rows oneshot_ramp_start, oneshot_tos_per_volt) at every corner;
+       bench ``psens`` (row supply_sensitivity) at tt.
+   * - R2. The search truncates, so calibration ends up to one step low and the error budget
+       does not close.
      - serious
-     - The model's packet charge is a function of the code and of the time since the last
-       packet, taken at each corner from transistor runs of the packet path at several rates,
-       one after a long idle interval.
-     - Not built yet: pending item ``packet_vs_rate`` (model). The transistor bow is measured
-       now by the transfer bench at five inputs.
+     - A rounding step after the search; the bow and the offset are held as block figures.
+     - Not built yet: the calibration logic and the model (pending ``calibration_logic``,
+       ``model``, ``cal_sweep``).
+   * - R3. The one-shot's fixed delay shrinks the trim span and moves the untrimmed centre.
+     - serious
+     - Trim law I_ramp = I_mid (0.67 + 0.33 code/128); the typical centred near
+       0.489 MHz/V; t_d held to 15 ns.
+     - CI: bench ``oneshot`` (row oneshot_delay) and bench ``trim`` (rows trim_span_down,
+       trim_span_up) at every corner; bench ``scale`` for the centre.
+   * - R4. Calibration can count before the converter runs, and an open VCAL fails silently.
+     - serious
+     - 512 cycles of settling after reset; cal_err on code 0 or 255 or a count under 768.
+     - Not built yet: the calibration logic (pending ``calibration_logic``).
+   * - R5. Set and reset together stop a NOR-latch one-shot.
+     - serious
+     - A reset-dominant latch; Q-bar, P, PB and the discharge all come from Q.
+     - CI: bench ``oneshot`` (rows oneshot_retrigger, oneshot_no_overlap), TRIG held high
+       through a supply ramp, at every corner.
+   * - R6. rppd's temperature coefficient sets the drift and pushes the crossings outside
+       the untrimmed +-20%.
+     - serious for the crossings
+     - No compensation, by decision; the trim covers the crossings.
+     - The crossings run (``make crossings``, results in *Crossings of the operating range*);
+       drift needs the model (pending ``model``).
+   * - R7. CI would take about 40 minutes.
+     - serious for the work
+     - One transient a bench, inputs and codes stepped by PWL; 2 us supply ramps; frequency
+       from interpolated crossings over whole periods.
+     - ``.ci/run`` prints each bench's CPU time and its own wall time.
+   * - R8. Port and level slips: VCP and the steering level missing at the one-shot; TRIM and
+       SEL_CAL driven at a fixed 1.2 V.
+     - low
+     - VCP and VPH reach the one-shot; every logic-level pin is driven at the corner's VDDD.
+     - CI: every converter bench drives TRIM, SEL_CAL and CHOP from VDDD or VSS through
+       1 kOhm; bench ``trim`` steps the code with 2 ns edges.
+   * - Second round, case 1. Calibration accuracy was budgeted without device mismatch: an OTA
+       offset becomes a slope error of Vos / 1.5 V, and a DAC source error a large step at
+       code 127/128.
+     - serious
+     - The OTA is chopped (N1), the DAC segmented (N2) and the resistor units enlarged (N3);
+       the calibration bench must also run on mismatch samples.
+     - CI: rows integrator_offset_mismatch, dac_step_mismatch and resistor_match_mismatch,
+       ten fixed-seed samples at tt. The calibration bench itself waits for the model and the
+       logic (pending ``cal_mismatch``).
+   * - Second round, case 2. A model whose packet charge depends on the code alone is linear
+       by construction, so its nonlinearity row cannot fail.
+     - serious
+     - The model's packet charge depends on the code and on the time since the last packet,
+       from packet-path transistor runs at several rates and after a long idle interval.
+     - Not built yet (pending ``packet_vs_rate``). The transistor bow is measured by bench
+       ``transfer`` (row nonlinearity).
+   * - N1. The integrator offset (sigma 1.37 mV, worst 4.8 mV) enters the calibrated slope.
+     - serious
+     - A static chopper in the OTA on a new pin CHOP: it swaps the pair's gates, moves the
+       load's diode connection and takes the second stage from the other drain.
+     - CI: bench ``integ_loop`` prints the offset in each state and their mean (row
+       integrator_offset_mismatch on the mean, every sample; row integrator_pm on the worse
+       state); bench ``chop`` toggles CHOP in a half-scale window (row chop_toggle) at every
+       corner.
+   * - N2. The trim DAC's step error reaches 0.61 LSB under mismatch at the 16-unit MSB.
+     - serious
+     - Bits 7..5 as seven thermometer segments of 4 units, decoded inside the DAC; pins
+       unchanged.
+     - CI: bench ``dac`` (rows dac_step at every corner, dac_step_mismatch over ten samples).
+   * - N3. The R_cal to R_in ratio has 0.065% sigma with 1u x 77u units.
+     - serious
+     - Units of 2u x 154u, the same 77 squares at four times the area.
+     - CI: bench ``rratio`` (row resistor_match_mismatch, 0.09% in every one of ten
+       samples); row integrator_pm rechecked with the larger resistors.
+   * - N4. The rounding window was counted in one chopper state, which turns rounding back
+       into truncation.
+     - serious
+     - Every counted window is chopped, the rounding window included.
+     - Not built yet: the calibration logic and its bench (pending ``calibration_logic``).
+   * - N5. Segment currents do not add like bits, so a step predicted from bit currents errs
+       by seg1 - seg3.
+     - minor
+     - The 13 currents are read in one run and I_ramp(code) is built through the decode.
+     - Unit test ``tests/test_dac.py``: +0.6 LSB planted in segment 3 fails at the 95 to 96
+       step; bench ``dac`` reads the 13 currents in CI.
+   * - N6. The untrimmed scale's mismatch (sigma 1.8%) leaves the window at the extreme
+       corners.
+     - serious
+     - Larger devices in the mirror chains that set i0 and I_ramp and in the ramp
+       comparator's pair.
+     - CI: row scale_sigma (sigma over mean of the ten tt samples). Outside CI: the scale
+       bench's ten samples at slow_cold and fast_hot in ``make crossings``.
+   * - N7. The design review lived in two folders.
+     - minor
+     - One folder, doc/, with this table.
+     - This file.
+   * - N8. A slow_cold mismatch sample stopped at the transient's first point, with VCAL live
+       while VDD was still 0 V.
+     - serious
+     - See *Design failures*, "Unpowered operating point with VCAL live".
+     - Outside CI: the scale bench's ten samples at slow_cold in ``make crossings``.

@@ -36,6 +36,8 @@ def run_seconds(log_path, deck_path):
 def bench_times(spec_folder):
     """{bench: (runs, seconds)} over every corner and sample folder under spec_folder."""
     times = {}
+    if not os.path.isdir(spec_folder):
+        raise CpuTimeError(f"{spec_folder}: no such folder")
     for bench in sorted(os.listdir(spec_folder)):
         bench_folder = os.path.join(spec_folder, bench)
         if not os.path.isdir(bench_folder):
@@ -51,20 +53,26 @@ def bench_times(spec_folder):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m meas.cputime BUILD_FOLDER", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: python3 -m meas.cputime BUILD_FOLDER [BUILD_FOLDER ...]", file=sys.stderr)
         return 2
-    spec_folder = os.path.join(argv[1], "spec")
-    try:
-        times = bench_times(spec_folder)
-    except CpuTimeError as error:
-        print(f"cputime: {error}", file=sys.stderr)
-        return 1
-    print("CPU time by bench (ngspice, all corners and samples)")
-    for bench, (runs, seconds) in sorted(times.items(), key=lambda item: -item[1][1]):
-        print(f"  {bench:12s} {runs:3d} runs {seconds:7d} s")
-    print(f"  {'all':12s} {sum(r for r, _ in times.values()):3d} runs "
-          f"{sum(s for _, s in times.values()):7d} s")
+    total_runs, total_seconds = 0, 0
+    for build in argv[1:]:
+        try:
+            times = bench_times(os.path.join(build, "spec"))
+        except CpuTimeError as error:
+            print(f"cputime: {error}", file=sys.stderr)
+            return 1
+        print(f"CPU time by bench of {build} (ngspice, all corners and samples)")
+        for bench, (runs, seconds) in sorted(times.items(), key=lambda item: -item[1][1]):
+            print(f"  {bench:12s} {runs:3d} runs {seconds:7d} s")
+        runs = sum(r for r, _ in times.values())
+        seconds = sum(s for _, s in times.values())
+        print(f"  {'all':12s} {runs:3d} runs {seconds:7d} s")
+        total_runs += runs
+        total_seconds += seconds
+    print(f"CPU time of every bench run: {total_runs} runs, {total_seconds} s "
+          f"({total_seconds / 3600:.2f} CPU-hours)")
     return 0
 
 

@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+from meas import dac as trimdac
 from meas import wave
 
 # Design centre of the bias current: 0.8 V over 80 kOhm
@@ -34,6 +35,23 @@ def transfer(folder):
     for vin, f in sorted(zip(inputs, outputs)):
         print(f"  {vin:8.4f} V  {f / 1e3:10.3f} kHz")
     return figures
+
+
+def chop(folder):
+    # windows: 1 before CHOP rises, 2 after it; the edges of both and between them are counted
+    table = wave.read_table(os.path.join(folder, "tran.dat"))
+    before, _ = wave.window_frequency(table, 1)
+    after, _ = wave.window_frequency(table, 2)
+    time, level = wave.column(table, "time"), wave.column(table, "chop")
+    toggles = wave.rising_crossings(time, level, 0.5 * float(np.max(level)))
+    if len(toggles) != 1:
+        raise wave.MeasureError(f"{len(toggles)} rising CHOP edges, need 1")
+    first = float(time[wave.window_mask(table, 1)][0])
+    last = float(time[wave.window_mask(table, 2)][-1])
+    slip = wave.toggle_slip(time, wave.column(table, "fout"), float(toggles[0]), first, last,
+                            before, after)
+    return {"slip_cycles": abs(slip), "f_low_khz": before / 1e3, "f_high_khz": after / 1e3,
+            "offset_share_pct": 100.0 * (after / before - 1.0)}
 
 
 def scale(folder):
@@ -82,6 +100,20 @@ def loop(folder):
     return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
 
 
+def integ_loop(folder):
+    # one loop gain for each chopper state; the row judges the worse
+    figures, margins = {}, []
+    for state in (0, 1):
+        table = wave.read_table(os.path.join(folder, f"loop_ch{state}.dat"))
+        margin, unity = wave.phase_margin(wave.column(table, "frequency"),
+                                          wave.column(table, "lre"), wave.column(table, "lim"))
+        figures[f"pm_ch{state}_deg"] = margin
+        figures[f"ugf_ch{state}_mhz"] = unity / 1e6
+        margins.append(margin)
+    figures["pm_deg"] = min(margins)
+    return figures
+
+
 def startup(folder):
     table = wave.read_table(os.path.join(folder, "startup.dat"))
     time, current = wave.column(table, "time"), wave.column(table, "ib")
@@ -97,20 +129,8 @@ def startup(folder):
 # TRIM DAC BLOCK BENCH
 
 def dac(folder):
-    # windows: 1 code 0, 2 to 9 bit 0 to bit 7 alone, 10 code 255
-    table = wave.read_table(os.path.join(folder, "dac.dat"))
-    code0 = wave.window_mean(table, 1, "iout")
-    bits = [wave.window_mean(table, number, "iout") for number in range(2, 10)]
-    code255 = wave.window_mean(table, 10, "iout")
-    errors = wave.dac_step_errors(code0, bits, code255)
-    mid = bits[7]  # code 128
-    return {
-        "dnl_lsb": float(np.max(np.abs(errors))),
-        "base_ua": abs(code0) * 1e6,
-        "mid_ua": abs(mid) * 1e6,
-        "lsb_na": abs(code255 - code0) / 255.0 * 1e9,
-        "base_share": code0 / mid,
-    }
+    # thirteen currents built through the segment decode, code 255 as a check
+    return trimdac.read(folder)
 
 
 # ONE-SHOT BLOCK BENCH
@@ -190,8 +210,8 @@ def oneshot(folder):
     }
 
 
-KINDS = {"half": half, "transfer": transfer, "scale": scale, "trim": trim, "psens": psens,
-         "power": power, "loop": loop, "startup": startup,
+KINDS = {"half": half, "chop": chop, "transfer": transfer, "scale": scale, "trim": trim, "psens": psens,
+         "power": power, "loop": loop, "integ_loop": integ_loop, "startup": startup,
          "dac": dac, "oneshot": oneshot}
 
 

@@ -96,6 +96,25 @@ def window_power(table, number, signal="fout", power="p"):
     return float(np.trapezoid(values, grid) / (edges[-1] - edges[0]))
 
 
+def toggle_slip(time, signal, toggle, first, last, f_before, f_after):
+    """Whole cycles counted from `first` to `last` less those that f_before and f_after predict.
+
+    The output's rising edges between the two instants are counted; the frequency is f_before
+    up to `toggle` and f_after from it. A lost pulse reads -1, an extra one +1.
+    """
+    if not first < toggle < last:
+        raise MeasureError("the toggle does not lie between the first and last instant")
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high - low <= 0:
+        raise MeasureError("signal does not switch")
+    edges = rising_crossings(time, signal, 0.5 * (low + high))
+    edges = edges[(edges >= first) & (edges <= last)]
+    if len(edges) < 2 or not edges[0] < toggle < edges[-1]:
+        raise MeasureError("no output edge on one side of the toggle")
+    predicted = (toggle - edges[0]) * f_before + (edges[-1] - toggle) * f_after
+    return float(len(edges) - 1 - predicted)
+
+
 # TRANSFER
 
 def endpoint_nonlinearity(inputs, outputs):
@@ -115,25 +134,6 @@ def sensitivity_pct_per_v(f_low, v_low, f_high, v_high):
     if v_high == v_low:
         raise MeasureError("both supplies equal")
     return 100.0 * (f_high - f_low) / (0.5 * (f_high + f_low)) / (v_high - v_low)
-
-
-# TRIM DAC
-
-def dac_step_errors(code0, bits_on, code255):
-    """Error in LSB of each carry step, code 2^k - 1 to 2^k, k = 0 to 7.
-
-    code0: the output current at code 0; bits_on: the current with bit k alone on, k = 0 to 7;
-    code255: the current at code 255. One LSB is (code255 - code0) / 255, so the sign in which
-    the bench reads the current cancels.
-    """
-    bits = np.asarray(bits_on, float) - code0
-    if len(bits) != 8:
-        raise MeasureError(f"{len(bits)} bit currents, need 8")
-    lsb = (code255 - code0) / 255.0
-    if lsb == 0 or not np.isfinite(lsb):
-        raise MeasureError("code 255 and code 0 give the same current")
-    below = np.concatenate(([0.0], np.cumsum(bits)[:-1]))
-    return (bits - below) / lsb - 1.0
 
 
 # SETTLING

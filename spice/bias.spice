@@ -9,10 +9,10 @@ XRB4 RB3 VSS VSS rppd w=1u l=77u $ 20 kOhm unit: R_B 80 kOhm, I_B 10 uA
 * FOLLOWER
 XM0 PGATE DRIVE RTOP VSS sg13_hv_nmos w=20u l=1u ng=4 $ near weak inversion: low V_GS, amplifier headroom
 * PMOS REFERENCE
-XMP0 PTAP PGATE VDD VDD sg13_hv_pmos w=20u l=1u ng=4 $ PMOS unit, V_SDsat 0.2 V at 10 uA
+XMP0 PTAP PGATE VDD VDD sg13_hv_pmos w=80u l=10u ng=8 $ PMOS unit: gm/Id 6 and 800 um2, 0.1% current sigma; V_SDsat 0.28 V at fast_hot
 XMPC0 PGATE VCP PTAP VDD sg13_hv_pmos w=20u l=1u ng=4 $ cascode unit, matches the pushed output
 * LOOP AMPLIFIER
-XMT TAIL PGATE VDD VDD sg13_hv_pmos w=10u l=1u ng=2 $ half unit: 5 uA tail from the loop itself
+XMT TAIL PGATE VDD VDD sg13_hv_pmos w=40u l=10u ng=4 $ half unit: 5 uA tail from the loop itself
 XM1 DIODE VREF TAIL VDD sg13_hv_pmos w=4u l=2u ng=1 $ narrow: high V_SG keeps XM2 saturated
 XM2 DRIVE FB TAIL VDD sg13_hv_pmos w=4u l=2u ng=1 $ matched to XM1
 XM3 DIODE DIODE VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ mirror load
@@ -24,28 +24,28 @@ XMS2 KICK NGATE VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ live bias pulls KICK low
 XMS3 PGATE KICK VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 $ injector into the PMOS reference
 XMS4 VCP KICK VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 $ opens the PMOS cascodes at zero current
 * NMOS REFERENCE
-XMPN PN PGATE VDD VDD sg13_hv_pmos w=20u l=1u ng=4 $ PMOS unit
+XMPN PN PGATE VDD VDD sg13_hv_pmos w=80u l=10u ng=8 $ PMOS unit
 XMPNC NGATE VCP PN VDD sg13_hv_pmos w=20u l=1u ng=4 $ cascode unit
 XMNC NGATE VCN NTAP VSS sg13_hv_nmos w=20u l=1u ng=4 $ cascode unit
-XMN NTAP NGATE VSS VSS sg13_hv_nmos w=20u l=3u ng=4 $ NMOS unit, wide-swing diode
+XMN NTAP NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit, wide-swing diode: 960 um2 for 0.2% current sigma at gm/Id 10
 * PULLED OUTPUTS
-XMOA TAPA NGATE VSS VSS sg13_hv_nmos w=20u l=3u ng=4 $ NMOS unit
+XMOA TAPA NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit
 XMOAC MIDA VCN TAPA VSS sg13_hv_nmos w=20u l=1u ng=4 $ cascode unit
 XMOAH IBOTA VPH MIDA VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH: splits V_DS, keeps avalanche low
-XMOB TAPB NGATE VSS VSS sg13_hv_nmos w=20u l=3u ng=4 $ NMOS unit
+XMOB TAPB NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit
 XMOBC MIDB VCN TAPB VSS sg13_hv_nmos w=20u l=1u ng=4 $ cascode unit
 XMOBH IBINC VPH MIDB VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH: splits V_DS, keeps avalanche low
-XMOC TAPC NGATE VSS VSS sg13_hv_nmos w=20u l=3u ng=4 $ NMOS unit
+XMOC TAPC NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit
 XMOCC MIDC VCN TAPC VSS sg13_hv_nmos w=20u l=1u ng=4 $ cascode unit
 XMOCH IBRC VPH MIDC VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH: splits V_DS, keeps avalanche low
-XMOD TAPD NGATE VSS VSS sg13_hv_nmos w=20u l=3u ng=4 $ NMOS unit
+XMOD TAPD NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit
 XMODC MIDD VCN TAPD VSS sg13_hv_nmos w=20u l=1u ng=4 $ cascode unit
 XMODH IRDAC VPH MIDD VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH: splits V_DS, keeps avalanche low
 * PUSHED OUTPUT
-XMPS PS PGATE VDD VDD sg13_hv_pmos w=20u l=1u ng=4 $ PMOS unit
+XMPS PS PGATE VDD VDD sg13_hv_pmos w=80u l=10u ng=8 $ PMOS unit
 XMPSC IRSNK VCP PS VDD sg13_hv_pmos w=20u l=1u ng=4 $ cascode: sets i0
 * NMOS CASCODE LEVEL VCN
-XMPV PV PGATE VDD VDD sg13_hv_pmos w=10u l=1u ng=2 $ half unit, 5 uA
+XMPV PV PGATE VDD VDD sg13_hv_pmos w=40u l=10u ng=4 $ half unit, 5 uA
 XMPVC VCN VCP PV VDD sg13_hv_pmos w=10u l=1u ng=2 $ half cascode
 XMCN VCN VCN CNFLOOR VSS sg13_hv_nmos w=10u l=1u ng=2 $ replica of the cascode unit at half current
 XRCN1 CNFLOOR CN1 VSS rppd w=1u l=77u $ 3 units at 5 uA: 0.3 V = 3/8 VREF
@@ -58,10 +58,10 @@ XRCP2 CP1 CP2 VSS rppd w=1u l=77u $ floor unit
 XRCP3 CP2 CP3 VSS rppd w=1u l=77u $ floor unit
 XRCP4 CP3 CPFLOOR VSS rppd w=1u l=77u $ floor unit
 XMCP VCP VCP CPFLOOR VDD sg13_hv_pmos w=10u l=1u ng=2 $ replica of the cascode unit at half current
-XMCPN VCP NGATE VSS VSS sg13_hv_nmos w=10u l=3u ng=2 $ half unit, 5 uA
+XMCPN VCP NGATE VSS VSS sg13_hv_nmos w=40u l=12u ng=4 $ half unit, 5 uA
 XCCP VCP VDD cap_cmim w=18u l=18u $ 0.5 pF, VCP follows VDD
 * STEERING LEVEL VPH
-XMPH PHGATE PGATE VDD VDD sg13_hv_pmos w=11u l=1u ng=2 $ 0.55 unit, 5.5 uA; no cascode: headroom at 3.0 V
+XMPH PHGATE PGATE VDD VDD sg13_hv_pmos w=44u l=10u ng=8 $ 0.55 unit, 5.5 uA; no cascode: headroom at 3.0 V
 XMFR PHGATE PHGATE PHRAW VSS sg13_hv_nmos w=10u l=0.5u ng=2 $ replica of the follower
 XMSR PHRAW PHRAW PHFLOOR VSS sg13_hv_nmos w=4.4u l=0.45u ng=1 $ replica of the steering device at 0.55 of its current
 XRPH1 PHFLOOR PH1 VSS rppd w=1u l=77u $ 5 units at 5.5 uA: 0.55 V = 11/16 VREF
@@ -70,11 +70,11 @@ XRPH3 PH2 PH3 VSS rppd w=1u l=77u $ floor unit
 XRPH4 PH3 PH4 VSS rppd w=1u l=77u $ floor unit
 XRPH5 PH4 VSS VSS rppd w=1u l=77u $ floor unit
 XMF VDD PHGATE VPH VSS sg13_hv_nmos w=10u l=0.5u ng=2 $ follower, 5.5 uA standing current
-XMFL VPH NGATE VSS VSS sg13_hv_nmos w=11u l=3u ng=2 $ 0.55 unit: follower load, as its replica
+XMFL VPH NGATE VSS VSS sg13_hv_nmos w=44u l=12u ng=8 $ 0.55 unit: follower load, as its replica
 XCPH VPH VSS cap_cmim w=57.7u l=57.7u $ 5 pF: 100 fF drawn per edge moves VPH 30 mV
 * ESTIMATED WIRING
-CWPGATE PGATE VSS 30f $ estimate, PMOS gate line to eight mirrors
-CWNGATE NGATE VSS 30f $ estimate, NMOS gate line to seven mirrors
+CWPGATE PGATE VSS 80f $ estimate, PMOS gate line along eight mirrors of up to 80 um
+CWNGATE NGATE VSS 80f $ estimate, NMOS gate line along seven mirrors of up to 80 um
 CWDRIVE DRIVE VSS 5f $ estimate
 CWRTOP RTOP VSS 10f $ estimate, R_B strip
 .ends bias_open

@@ -49,3 +49,17 @@ def test_missing_log_fails(tmp_path):
 def test_empty_run_fails(tmp_path):
     os.makedirs(tmp_path / "spec")
     assert cputime.main(["cputime", str(tmp_path)]) == 1
+
+
+def test_total_over_configurations(tmp_path, capsys):
+    make_run(str(tmp_path / "core" / "spec" / "core_loop" / "tt"), {"": 3})
+    make_run(str(tmp_path / "mocvf" / "spec" / "half" / "tt"), {"": 3600})
+    make_run(str(tmp_path / "mocvf" / "spec" / "half" / "slow_cold"), {"": 1797})
+    assert cputime.main(["cputime", str(tmp_path / "core"), str(tmp_path / "mocvf")]) == 0
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    assert last == "CPU time of every bench run: 3 runs, 5400 s (1.50 CPU-hours)"
+
+
+def test_one_missing_configuration_fails(tmp_path):
+    make_run(str(tmp_path / "mocvf" / "spec" / "half" / "tt"), {"": 10})
+    assert cputime.main(["cputime", str(tmp_path / "core"), str(tmp_path / "mocvf")]) == 1

@@ -332,94 +332,119 @@ def test_oneshot_missing_and_garbled(tmp_path):
         post.oneshot(tmp_path)
 
 
-# TRIM DAC
+# CHOPPER TOGGLE
 
-UNIT = 30e-9  # one LSB of current
-
-
-def test_dac_step_errors_known_answer():
-    # MSB half an LSB high and bit 6 half an LSB low: the sum stays 255 LSB, so the step into
-    # code 128 is two LSB (+1 LSB error) and the step into code 64 half an LSB (-0.5)
-    bits = [UNIT * 2 ** k for k in range(8)]
-    bits[7] += 0.5 * UNIT
-    bits[6] -= 0.5 * UNIT
-    base = 7e-6
-    errors = wave.dac_step_errors(base, [base + b for b in bits], base + 255 * UNIT)
-    assert errors[7] == pytest.approx(1.0, abs=1e-9)
-    assert errors[6] == pytest.approx(-0.5, abs=1e-9)
-    assert np.allclose(errors[:6], 0.0, atol=1e-9)
+def chirp(f_before, f_after, toggle, stop, step=2e-9, duty=0.3, edge=2e-9, swing=1.2):
+    """A pulse train whose phase runs on without a break as the frequency changes at `toggle`."""
+    grid = np.arange(0, stop, step)
+    time = grid + 0.3 * step * np.sin(np.arange(len(grid)))   # uneven steps, still increasing
+    phase = np.where(time < toggle, f_before * time, f_before * toggle + f_after * (time - toggle))
+    position = (phase + 0.3) % 1.0
+    period = np.where(time < toggle, 1 / f_before, 1 / f_after)
+    rise = np.clip(position * period / edge, 0, 1)
+    fall = np.clip((duty * period + edge - position * period) / edge, 0, 1)
+    return time, swing * np.minimum(rise, fall), phase
 
 
-def test_dac_step_errors_ignore_the_reading_sign():
-    bits = [UNIT * 2 ** k * (1.01 if k == 4 else 1.0) for k in range(8)]
-    total = sum(bits)
-    forward = wave.dac_step_errors(0.0, bits, total)
-    backward = wave.dac_step_errors(0.0, [-b for b in bits], -total)
-    assert np.allclose(forward, backward)
-    assert forward[4] > 0.15
+def test_toggle_slip_known_answer():
+    time, signal, _ = chirp(490e3, 492e3, 17e-6, 26e-6)
+    slip = wave.toggle_slip(time, signal, 17e-6, 8e-6, 26e-6, 490e3, 492e3)
+    assert slip == pytest.approx(0.0, abs=0.01)
 
 
-def test_dac_step_errors_bad_input():
+def test_toggle_slip_lost_and_extra_pulse():
+    time, signal, phase = chirp(490e3, 492e3, 17e-6, 26e-6)
+    # remove the pulse that starts in the cycle after the toggle
+    cycle = np.floor(phase + 0.3)
+    target = cycle[np.searchsorted(time, 17.5e-6)]
+    lost = np.where(cycle == target, 0.0, signal)
+    assert wave.toggle_slip(time, lost, 17e-6, 8e-6, 26e-6, 490e3, 492e3) == pytest.approx(-1.0, abs=0.02)
+    # an extra narrow pulse in the middle of a low stretch
+    extra = signal.copy()
+    middle = (phase + 0.3) % 1.0
+    extra[(cycle == target) & (middle > 0.6) & (middle < 0.7)] = 1.2
+    assert wave.toggle_slip(time, extra, 17e-6, 8e-6, 26e-6, 490e3, 492e3) == pytest.approx(1.0, abs=0.02)
+
+
+def test_toggle_slip_frequencies_not_swapped():
+    # given the wrong way round, the two frequencies read as a slip of 50 kHz times the
+    # difference of the 4 us before and the 14 us after the toggle
+    time, signal, _ = chirp(450e3, 500e3, 12e-6, 26e-6)
+    right = wave.toggle_slip(time, signal, 12e-6, 8e-6, 26e-6, 450e3, 500e3)
+    wrong = wave.toggle_slip(time, signal, 12e-6, 8e-6, 26e-6, 500e3, 450e3)
+    edges = wave.rising_crossings(time, signal, 0.6)
+    edges = edges[(edges >= 8e-6) & (edges <= 26e-6)]
+    assert right == pytest.approx(0.0, abs=0.01)
+    assert wrong == pytest.approx(50e3 * ((edges[-1] - 12e-6) - (12e-6 - edges[0])), abs=0.01)
+    assert wrong > 0.3
+
+
+def test_toggle_slip_bad_input():
+    time, signal, _ = chirp(490e3, 492e3, 17e-6, 26e-6)
     with pytest.raises(wave.MeasureError):
-        wave.dac_step_errors(0.0, [UNIT] * 7, 255 * UNIT)
+        wave.toggle_slip(time, signal, 30e-6, 8e-6, 26e-6, 490e3, 492e3)
     with pytest.raises(wave.MeasureError):
-        wave.dac_step_errors(1e-6, [1e-6 + UNIT * 2 ** k for k in range(8)], 1e-6)
+        wave.toggle_slip(time, np.zeros_like(signal), 17e-6, 8e-6, 26e-6, 490e3, 492e3)
 
 
-def dac_table(path, bits, base=-7e-6, sign=-1.0):
-    """A dac.dat with ten 0.5 us windows of flat current and a code-change edge between them."""
-    levels = [base] + [base + sign * b for b in bits] + [base + sign * sum(bits)]
-    time, iout, win = [], [], []
-    for number, level in enumerate(levels, start=1):
-        start = 2e-6 * number
-        for t in np.linspace(start, start + 2e-6, 81, endpoint=False):
-            inside = start + 1.4e-6 <= t <= start + 1.9e-6
-            time.append(t)
-            # the first 0.2 us after a code change rings far from the level
-            iout.append(level + (5e-6 if t - start < 0.2e-6 else 0.0))
-            win.append(number if inside else 0)
-    write_table(path / "dac.dat", {"time": time, "iout": iout, "win": win})
+def chop_table(path, lose=False):
+    time, signal, phase = chirp(490e3, 492e3, 17e-6, 26e-6)
+    if lose:
+        cycle = np.floor(phase + 0.3)
+        signal = np.where(cycle == cycle[np.searchsorted(time, 17.5e-6)], 0.0, signal)
+    win = np.zeros_like(time)
+    win[(time > 8e-6) & (time < 16.5e-6)] = 1
+    win[(time > 17.5e-6)] = 2
+    chop = np.clip((time - 17e-6) / 2e-9, 0, 1) * 1.2
+    write_table(path / "tran.dat", {"time": time, "fout": signal, "win": win, "chop": chop})
 
 
-def every_code_step(bits):
-    """Largest step error over all 255 code steps, summing the bits code by code."""
-    currents = [sum(b for k, b in enumerate(bits) if code >> k & 1) for code in range(256)]
-    lsb = (currents[255] - currents[0]) / 255
-    return max(abs((currents[c + 1] - currents[c]) / lsb - 1) for c in range(255))
+def test_chop_figures(tmp_path):
+    chop_table(tmp_path)
+    figures = post.chop(tmp_path)
+    assert figures["slip_cycles"] == pytest.approx(0.0, abs=0.01)
+    assert figures["f_low_khz"] == pytest.approx(490.0, rel=1e-4)
+    assert figures["f_high_khz"] == pytest.approx(492.0, rel=1e-4)
+    assert figures["offset_share_pct"] == pytest.approx(100 * (492 / 490 - 1), rel=1e-2)
+    chop_table(tmp_path, lose=True)
+    assert post.chop(tmp_path)["slip_cycles"] == pytest.approx(1.0, abs=0.02)
 
 
-def test_dac_figures(tmp_path):
-    bits = [UNIT * 2 ** k for k in range(8)]
-    bits[7] += 0.6 * UNIT
-    dac_table(tmp_path, bits)
-    figures = post.dac(tmp_path)
-    # the step into code 128 is 1.6 units against an LSB of 255.6 / 255 units
-    assert figures["dnl_lsb"] == pytest.approx(1.6 / (255.6 / 255) - 1, rel=1e-6)
-    assert figures["dnl_lsb"] == pytest.approx(every_code_step(bits), rel=1e-6)
-    assert figures["base_ua"] == pytest.approx(7.0, rel=1e-9)
-    assert figures["mid_ua"] == pytest.approx(7.0 + 128.6 * 0.03, rel=1e-9)
-    assert figures["lsb_na"] == pytest.approx(255.6 * 30 / 255, rel=1e-9)
-
-
-def test_dac_worst_in_both_orders(tmp_path):
-    # the larger error on a low bit, then on a high bit: a finder that keeps the first or the
-    # last carry misses one of them
-    for low, high in ((0.45, 0.2), (0.2, 0.45)):
-        bits = [UNIT * 2 ** k for k in range(8)]
-        bits[1] += low * UNIT
-        bits[6] += high * UNIT
-        dac_table(tmp_path, bits)
-        figure = post.dac(tmp_path)["dnl_lsb"]
-        assert figure == pytest.approx(every_code_step(bits), rel=1e-6)
-        assert figure > 0.4
-
-
-def test_dac_missing_and_garbled(tmp_path):
+def test_chop_needs_its_toggle(tmp_path):
+    chop_table(tmp_path)
+    table = wave.read_table(tmp_path / "tran.dat")
+    table["chop"] = np.zeros_like(table["time"])
+    write_table(tmp_path / "tran.dat", table)
     with pytest.raises(wave.MeasureError):
-        post.dac(tmp_path)
-    dac_table(tmp_path, [UNIT * 2 ** k for k in range(8)])
-    table = wave.read_table(tmp_path / "dac.dat")
-    table["win"] = np.where(table["win"] == 10, 0, table["win"])
-    write_table(tmp_path / "dac.dat", table)
+        post.chop(tmp_path)
+    del table["chop"]
+    write_table(tmp_path / "tran.dat", table)
     with pytest.raises(wave.MeasureError):
-        post.dac(tmp_path)
+        post.chop(tmp_path)
+
+
+# INTEGRATOR LOOP, BOTH CHOPPER STATES
+
+def loop_file(path, name, p2):
+    freq = np.logspace(4, 9, 201)
+    loop = two_pole_loop(1e4, 1e3, p2, freq)
+    write_table(path / name, {"frequency": freq, "lre": loop.real, "lim": loop.imag})
+
+
+def test_integ_loop_takes_the_worse_state(tmp_path):
+    for low, high in (("loop_ch0.dat", "loop_ch1.dat"), ("loop_ch1.dat", "loop_ch0.dat")):
+        loop_file(tmp_path, low, 5e6)
+        loop_file(tmp_path, high, 30e6)
+        figures = post.integ_loop(tmp_path)
+        worse = min(figures["pm_ch0_deg"], figures["pm_ch1_deg"])
+        assert figures["pm_deg"] == worse
+        assert abs(figures["pm_ch0_deg"] - figures["pm_ch1_deg"]) > 10
+        freq = np.logspace(4, 9, 201)
+        loop = two_pole_loop(1e4, 1e3, 5e6, freq)
+        assert figures["pm_deg"] == pytest.approx(wave.phase_margin(freq, loop.real, loop.imag)[0])
+
+
+def test_integ_loop_needs_both_states(tmp_path):
+    loop_file(tmp_path, "loop_ch0.dat", 30e6)
+    with pytest.raises(wave.MeasureError):
+        post.integ_loop(tmp_path)

@@ -8,7 +8,8 @@ active integrator takes the input current vin/R into its summing node, and each 
 output falls to VREF the one-shot fires and a packet sink pulls a fixed charge i0 t_os back
 out, so f = vin / (R i0 t_os). An 8-bit trim of the one-shot's ramp current sets the scale
 factor; a calibration state machine (not built yet) will trim it at every start-up against
-the 4 MHz chip clock.
+the 4 MHz chip clock, with the integrator's chopper (pin CHOP) inverted in the middle of every
+counted window so that the OTA's offset cancels.
 
 ```
                  rsel                     C_int 5 pF
@@ -17,6 +18,7 @@ the 4 MHz chip clock.
                                 |    +-----+           |      +--------+
                                 +----|-    |    INT    +------|- incomp|-- TRIG --+
                                 |    | ota |-----------+      |+       |          |
+                                |    |chop-|-- CH/CHB         |        |          |
    VREF --100R-------+----------|----|+    |                  +---+----+          |
                      |          |    +-----+                      |               v
                      |          |                      VREF ------+        +-----------+
@@ -25,7 +27,7 @@ the 4 MHz chip clock.
                      |                                                     | C_os 4 pF |
                      +--> bias: I_B = VREF / R_B  -->  all currents,       | rampcomp  |
                                 VCN, VCP, VPH                              | latch     |
-   SEL_CAL, TRIM[7:0] (1.2 V) -- 9 x lsu --> SEL/SELB, T/TB (VDD) -------> +-----------+
+   SEL_CAL, CHOP, TRIM[7:0] (1.2 V) -- 10 x lsu --> SEL/SELB, CH/CHB, T/TB (VDD) --> +------+
 ```
 
 ## What sets the design apart

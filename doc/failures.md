@@ -1,9 +1,9 @@
 # Design failures
 
-Each failure met while designing the first cut, with its cause and the fix. All were found on
-the schematic at the corner named. Where no `signoff` run is named, the figure comes from a
-one-off scratch deck of the block that is not kept in the project; figures named as from the CI
-run come from the final `.ci/run`.
+Each failure met while designing, with its cause and the fix. All were found on the schematic
+at the corner named unless the note says extracted. Where no `signoff` run is named, the figure
+comes from a one-off scratch deck of the block that is not kept in the project; figures named as
+from the CI run come from a `.ci/run`. The notes of the first cut come first.
 
 ## Input comparator delay over 50 ns
 At fast_hot the input comparator took 56 ns to switch at 10 mV overdrive (50 ns at tt), against
@@ -114,8 +114,9 @@ written into the start-up sequence before calibration.
 The OTA's systematic offset in place is 13 uV, but the ten fixed-seed samples of the CI run at
 tt reach 4.8 mV
 (sigma 1.37 mV). Calibration at one input turns that into a slope error of Vos / 1.5 V, up to
-0.32%. Device area alone cannot bring a random offset to 0.5 mV. Not fixed yet, and listed as
-pending.
+0.32%. Device area alone cannot bring a random offset to 0.5 mV. Fixed by the static chopper in
+the OTA: on the same seeds each state reaches about 3.8 mV and their mean 0.06 mV (`signoff sim
+signoff/mocvf.toml integ_loop --corner tt`, 10 samples, schematic).
 
 ## Transient stopped with a timestep too small at VREF
 The scale and trim benches at tt stopped at the same instant, as the ramp crossed V_TH, with
@@ -141,3 +142,68 @@ before the bias had settled, and the step error read 1.39 LSB at tt. Code 0 is n
 The second CI run failed because the pending list held the stretch rows drift and
 nonlinearity_model, which gate nothing, so nothing failed under them. They left the list; the
 model's item says that they are not measured until the model exists.
+
+## Unpowered operating point with VCAL live
+In the first cut's scale bench at slow_cold, mismatch sample 3 stopped at the transient's
+operating point ("timestep too small", trouble at node cal5 of the R_cal string). At t = 0
+the supplies and the reference are 0 V but VCAL is already 1.5 V, so the R_cal string, its
+switch's inner end, the summing node and the integrator output are held only by junction and
+subthreshold leakage, which at -40 C lies far below the solver's conductance floor (the PSP
+devices add no gmin of their own). Reproduced with `signoff sim` of a 0.6 us copy of the scale
+deck on the first cut (samples 1 to 4 at slow_cold: sample 3 fails). The same sample converges
+with 1 TOhm added from any one of SUM, the idle inner end or INT to VSS, or with VCAL ramping
+from 0 V with the reference; the kit's pad protection diodes on VIN, VCAL and VREF did not help.
+The macro itself survives the case (every junction on the path is reverse biased), so the
+operating point is numerically undefined rather than wrong. On the current circuit all ten
+slow_cold samples pass the first 0.6 us of the same deck and the whole scale bench (crossings
+run, *Crossings of the operating range*). No mend is made in the circuit: a defined level for
+the unpowered summing node would add a leakage path to the precision node. The item stays
+listed (`unpowered_op`).
+
+## Stacked fractional bits carry more than 1/N
+In the segmented trim DAC, stacks of 2, 4 and 8 units in series carry 0.9%, 1.4% and 1.6% more
+than 1/N of a unit (DC at tt): the lower devices of a stack sit in the same well with a small
+V_DS. Bits 4..0 then added up to 0.08 LSB more than one segment less one LSB, and every segment
+step erred by -0.08 LSB; with mismatch that reached 0.522 LSB at slow_cold (3 of 10 samples
+over 0.5) with bit 0 as 8 units in series. Bit 0 is now nine units in series (0.906 LSB): the
+systematic error moves to the bit 0..2 steps (+0.124 LSB), where mismatch is small, and the
+segment steps drop to +0.02 LSB (`signoff sim signoff/mocvf.toml dac`, schematic: worst sample
+0.377 LSB at tt, 0.425 at slow_cold, 0.345 at fast_hot).
+
+## C_int clamped by the cell generator
+Magic's cap_cmim cell generator limits a side to 30 um, so a 57.7 um C_int came out 30 x 30 um
+and LVS would have failed on its size. The script calls `sg13g2::cap_cmim_draw` with the full
+size in a cell of its own.
+
+## Guard ring with no top gate contact
+A transistor drawn with its guard ring and no top gate contact puts the ring's implant 0.22 um
+from the gate, failing pSD.i and pSD.j (0.4 um inside ThickGateOx). Every device keeps both gate
+contacts, and sources and drains are carried up on Metal3 over the top gate pads.
+
+## rppd not a device in LVS
+Magic writes rppd without EXTBlock (111/0), so LVS found no resistor. `layout/extblock.py` adds
+the layer over each rppd cell after the GDS is written.
+
+## Shorted spines in the core
+A capacitor stub was placed from the wrong instance's box, and one Metal4 stub crossed every
+spine; LVS showed the MIM shorted. The script now names each instance and reads its own box.
+
+## Small DRC slips in the core
+Short-gate pads were under Metal2's 0.144 um^2 minimum area, and risers ended flush with their
+via cuts (M3.c1, V2.c1). Pads of gates under 0.6 um are lengthened, and each riser ends 0.05 um
+past its via.
+
+## Wire estimates refused by LVS
+With the core drawn, LVS reads its schematic, and it refuses every capacitor it reaches, an
+`.include` inside the core and the kit's cparasitic alike. The estimates moved to
+`spice/core_wires.spice`, a wrapper `core_wired` that no bench instantiates now: every bench
+runs on the extracted core, which carries its own wiring (about 3.5 pF in all; SUM 101 fF
+against 25 fF estimated, INT 211 fF against 30 fF, IRSNK 432 fF against 10 fF).
+
+## Converter benches several times slower after the changes
+With the chopper, the segmented DAC and the extracted core, the first 6 us of the half bench at
+slow_cold took 826 CPU seconds (294 s on the schematic, 129 s on the first cut), with about the
+same number of time points. ngspice's statistics (`rusage all` on a 3 us copy of the deck) put
+179 of 228 seconds in the SPARSE solver's LU factorisation. With `klu` in the sign-off options
+the same copy took 28 s on the schematic and 35 s with the extracted core, with the same time
+points and FOUT within 16 uV. KLU breaks .noise, which no sign-off bench runs.
