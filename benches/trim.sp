@@ -15,8 +15,8 @@ RIN vis vin 1k
 RCHOP 0 chop 1k
 
 * CODES 128, 0, 255: 2 ns edges at VDDD through 1 kOhm
-VTM trims_msb 0 pwl(0 0 2u {vddd} 11u {vddd} 11.002u 0 19u 0 19.002u {vddd})
-VTL trims_lsb 0 pwl(0 0 19u 0 19.002u {vddd})
+VTM trims_msb 0 pwl(0 0 2u {vddd} 11u {vddd} 11.002u 0 21u 0 21.002u {vddd})
+VTL trims_lsb 0 pwl(0 0 21u 0 21.002u {vddd})
 RT7 trims_msb trim7 1k
 RT6 trims_lsb trim6 1k
 RT5 trims_lsb trim5 1k
@@ -27,11 +27,12 @@ RT1 trims_lsb trim1 1k
 RT0 trims_lsb trim0 1k
 
 * MEASUREMENT WINDOWS: 1 code 128, 2 code 0, 3 code 255
-VWIN win 0 pwl(0 0 6u 0 6.01u 1 11u 1 11.01u 0 13u 0 13.01u 2 19u 2 19.01u 0 20.5u 0 20.51u 3 25u 3)
+* Window 2 holds three periods at slow_cold's code 0, so two whole periods are always counted.
+VWIN win 0 pwl(0 0 6u 0 6.01u 1 11u 1 11.01u 0 13u 0 13.01u 2 21u 2 21.01u 0 22.5u 0 22.51u 3 27u 3)
 RWIN win 0 1meg
 
 .save v(fout) v(win)
-.tran 5n 25u
+.tran 5n 27u
 .control
 run
 set wr_singlescale

@@ -43,103 +43,131 @@ counted window so that the OTA's offset cancels.
   current. P, PB and the discharge gate swing between VSS and the bias level VPH, not VDD.
 - The input and calibration resistors are switched at the virtual-ground end, where the switch
   sees 0.8 V and almost no voltage across it, so its resistance and leakage hardly depend on vin.
+- The OTA is statically chopped: CHOP swaps the input pair's gates, moves the load's diode
+  connection to the other mirror device and takes the second stage from the other drain, so
+  the pair's and the mirror's mismatch both change sign while the gain keeps its sign. A count
+  split between the two states sees the mean offset (0.02 mV worst of ten samples, against
+  about 3.8 mV in either state alone).
+- The trim DAC's top three bits are seven thermometer segments of 4 units, decoded by hv gates
+  inside the block, and its measurement reads 13 currents (base, segments, bits) and builds
+  every code through the decode.
+
+## The drawn core
+
+The core (the OTA with its chopper, C_int, R_in and R_cal with their switches, the packet sink
+and the input comparator) is drawn by `layout/core.tcl`, a Magic script on the kit's device
+generators; `make layout` writes build/layout/core.gds, which is never committed. The sink
+mirror is common-centroid in two rows (R O O R over O R R O) with a dummy at each row end, the
+OTA pair and the comparator pair are split A B B A, and the 42 resistor units stand in one row,
+R_in and R_cal interleaved, with a dummy unit at each end. Every transistor keeps the
+generator's own guard ring as its bulk tie. The cell is 269 x 286 um (77,130 um2).
+
+![core layout](doc/plots/core.png)
+
+`signoff/core.toml` judges the drawn core alone: the kit's DRC decks, LVS against
+`spice/core.spice` and its children, capacitance extraction (3.5 pF of wiring in all), and the
+row core_loop_pm (the integrator loop of the worse chopper state, the core fed by the bias
+block). In `signoff/mocvf.toml` the core is a leaf with its layout, so every bench that
+contains it runs on its extracted netlist; the other blocks are schematics with junction areas
+and estimated wire loads. The estimates that the core's files carried before it was drawn
+stand in `spice/core_wires.spice`, which no bench includes now (LVS refuses any capacitor it
+can reach from the core's schematic).
 
 ## Results
 
-All figures below are from one `signoff run signoff/mocvf.toml` (the CI run named under CI time) on the schematic,
-with junction areas and estimated wire loads; no block is drawn or extracted yet, and the model
-is not built yet. Corners: tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and
-fast_hot (ff, bcs passives, 3.6 V, 125 C).
+The figures below come from one sign-off run of both configurations, `signoff run
+signoff/core.toml` and `signoff run signoff/mocvf.toml` (the CI run named under CI time).
+"Extracted" means a bench on the whole converter or the core with the core's extracted netlist
+(capacitance only) and every other block as a schematic with junction areas and estimated wire
+loads; "schematic" means a block bench that holds no part of the core. The model is not built
+yet. Corners: tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff,
+bcs passives, 3.6 V, 125 C). The margin is the distance from the worst figure to its limit.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| convert_typ: f at half scale (1.0 V), mid code | 450 to 550 kHz | 488.16 kHz | | | met |
-| convert: f at half scale, every corner | 400 to 600 kHz | 488.16 kHz | 409.73 kHz | 585.43 kHz | met |
-| nonlinearity: endpoint, five inputs | +-0.25% FS | | | worst 0.0014% FS | met |
-| scale_untrimmed: f / vin at 75% FS, mid code | 0.4 to 0.6 MHz/V | 0.4882 | 0.4097 | 0.5854 | met |
-| scale_untrimmed_mismatch: 10 samples at tt | 0.4 to 0.6 MHz/V | 0.4744 to 0.5065 | | | met |
-| trim_span_down: code 128 to 0 | at least 30% | | | worst 32.73% | met |
-| trim_span_up: code 128 to 255 | at least 30% | | | worst 32.28% | met |
-| supply_sensitivity: 3.0 to 3.6 V, 75% FS | at most 0.25%/V | 0.061%/V | | | met |
-| integrator_pm: in place | at least 55 deg | | | worst 74.2 deg | met |
-| bias_pm: self-biased loop | at least 45 deg | | | worst 89.5 deg | met |
-| startup: 10 us supply ramp to 1% of final I_B | at most 30 us | | worst 7.23 us | | met |
-| power: full scale, both supplies | at most 1.5 mW | 0.825 mW | | | met |
-| oneshot_ramp_start (project row) | at most 0.1 mV | | | worst 0.086 mV | met |
-| oneshot_tos_per_volt (project row) | at most 0.25 ns/V | | | worst 0.065 ns/V | met |
-| oneshot_delay, t_d (project row) | at most 15 ns | | 10.02 ns | 10.47 ns | met |
-| oneshot_retrigger (project row) | at least 3 pulses | | worst 6 | | met |
-| oneshot_no_overlap, P and PB both low (project row) | 0 ns | 0 | 0 | 0 | met |
-| dac_step: largest code-step error (project row) | at most 0.5 LSB | | | worst 0.095 LSB | met |
-| dac_step_mismatch: 10 samples at tt (project row) | at most 0.5 LSB | 0.18 to 0.61 LSB | | | missed, pending |
-| integrator_offset_mismatch: 10 samples at tt (project row) | at most 0.5 mV | 0.01 to 4.81 mV | | | missed, pending |
-| cal_error, agreement, logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | not built yet, pending |
-| drift, nonlinearity_model (stretch) | | | | | not built yet |
+| row | limit | tt | slow_cold | fast_hot | margin | netlist |
+|---|---|---|---|---|---|---|
+| convert_typ: f at half scale (1.0 V), mid code | 450 to 550 kHz | 489.43 kHz | | | 39.4 kHz | extracted |
+| convert: f at half scale, every corner | 400 to 600 kHz | 489.43 | 414.64 | 579.82 | 3.4% (fast_hot) | extracted |
+| nonlinearity: endpoint, five inputs | +-0.25% FS | 0.0022 | 0.0012 | 0.0041 | 0.246% FS | extracted |
+| scale_untrimmed: f / vin at 75% FS, mid code | 0.4 to 0.6 MHz/V | 0.4894 | 0.4146 | 0.5798 | 3.4% (fast_hot) | extracted |
+| scale_untrimmed_mismatch: 10 samples at tt | 0.4 to 0.6 MHz/V | 0.4831 to 0.4930 | | | 17% | extracted |
+| scale_sigma: sigma / mean of those samples (project row) | at most 0.8% | 0.64% | | | 0.16 points | extracted |
+| trim_span_down: code 128 to 0 | at least 30% | 32.69 | 32.72 | 32.64 | 2.6 points | extracted |
+| trim_span_up: code 128 to 255 | at least 30% | 32.20 | 32.25 | 32.10 | 2.1 points | extracted |
+| supply_sensitivity: 3.0 to 3.6 V, 75% FS | at most 0.25%/V | 0.053%/V | | | 0.197%/V | extracted |
+| integrator_pm: in place, worse chopper state | at least 55 deg | 65.8 | 68.5 | 61.6 | 6.6 deg | extracted |
+| core_loop_pm: the core alone (core.toml) | at least 55 deg | 65.8 | 68.5 | 61.6 | 6.6 deg | extracted |
+| bias_pm: self-biased loop | at least 45 deg | 89.5 | 89.6 | 89.4 | 44.4 deg | schematic |
+| startup: 10 us supply ramp to 1% of final I_B | at most 30 us | 7.52 | 7.91 | 6.94 | 22.1 us | schematic |
+| power: full scale, both supplies | at most 1.5 mW | 0.908 mW | | | 0.59 mW | extracted |
+| chop_toggle: cycles lost or gained at a CHOP toggle (project row) | at most 0.1 | 0.0004 | 0.0004 | 0.0056 | 0.094 | extracted |
+| integrator_offset_mismatch: mean of both states, 10 samples at tt (project row) | at most 0.5 mV | 0.0007 to 0.024 mV | | | 0.48 mV | extracted |
+| resistor_match_mismatch: abs(R_cal/R_in - 1), 10 samples at tt (project row) | at most 0.09% | 0.013 to 0.071% | | | 0.019 points | schematic |
+| dac_step: largest code-step error (project row) | at most 0.5 LSB | 0.124 | 0.124 | 0.124 | 0.38 LSB | schematic |
+| dac_step_mismatch: 10 samples at tt (project row) | at most 0.5 LSB | 0.19 to 0.38 LSB | | | 0.12 LSB | schematic |
+| oneshot_ramp_start (project row) | at most 0.1 mV | 0.080 | 0.072 | 0.087 | 0.013 mV | schematic |
+| oneshot_tos_per_volt (project row) | at most 0.25 ns/V | 0.006 | 0.004 | 0.025 | 0.23 ns/V | schematic |
+| oneshot_delay, t_d (project row) | at most 15 ns | 12.17 | 12.38 | 11.59 | 2.6 ns | schematic |
+| oneshot_retrigger (project row) | at least 3 pulses | 7 | 7 | 8 | 4 pulses | schematic |
+| oneshot_no_overlap, P and PB both low (project row) | 0 ns | 0 | 0 | 0 | | schematic |
+| cal_error, agreement, logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | | not built yet, pending |
+| drift, nonlinearity_model (stretch) | | | | | | not built yet |
 
-A "worst" entry is the worst of the three corners, at the corner whose column holds it.
+The one-shot delay lies within -0.58 and +0.21 ns of tt at the extreme corners (the plan allows
++-2.5 ns). The resistor match is the thinnest row: its worst sample sits 0.019 points under the
+0.09% limit, as the units' area predicts (0.03% sigma, 0.09% at three sigma).
+
+The transfer at tt (extracted) reads 97.89, 244.72, 489.43, 734.14 and 978.82 kHz at 0.2, 0.5,
+1.0, 1.5 and 2.0 V.
 
 Rows that are missed or not built yet stand in `signoff/pending` with their reason, which CI
-prints. Each bench's CPU time is printed by `.ci/run` at the end of the run.
+prints. The crossings of the operating range, run once outside CI, are in
+*Crossings of the operating range* (doc/crossings.md).
 
-One planted circuit fault is kept in `tests/faults/`: the bias start-up injector's drain left
-unconnected (`startup_open`). `signoff run` applies it to a copy and the startup row catches it:
-in the CI run the bias never started at tt and slow_cold (settle_us 40, the whole run), while at
-fast_hot leakage at 125 C started it by itself (settle_us 19.3, schematic).
+## Planted faults
+
+Two planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a copy:
+
+- `startup_open` (circuit, `signoff/mocvf.toml`): the bias start-up injector's drain is left
+  unconnected. The startup row catches it at every corner, where the bias never starts
+  (settle_us 40, the whole run, at tt, slow_cold and fast_hot).
+- `core_dummy_gate` (layout, `signoff/core.toml`): the left dummy of the sink mirror has its gate
+  on the mirror gate line instead of VSS, rebuilt with `make layout`. LVS catches it: an extra
+  NMOS on IRSNK.
 
 ## CI time
 
-The CI run of 2026-12-24 (a clean clone of commit 31d3649, on 8 cores) took 1181 s of wall
-time, inside the 30-minute aim, and its ngspice runs took 5351 CPU seconds (printed by
-`.ci/run` from each run's log). Every figure of the results table came out the same to the
-digits shown.
-
-| bench | runs | CPU s |
-|---|---|---|
-| transfer | 3 | 1651 |
-| oneshot | 3 | 1226 |
-| scale | 13 | 1012 |
-| trim | 3 | 783 |
-| half | 3 | 374 |
-| psens | 1 | 98 |
-| dac | 13 | 90 |
-| power | 1 | 72 |
-| startup | 3 | 42 |
-| integ_loop | 13 | 3 |
-| bias_loop | 3 | 0 (AC, under a second) |
-
-In an earlier CI run the same decks took 2084 s of wall time and 10800 CPU seconds on a
-slower machine of 8 cores, over the aim; by these CPU times a machine of 2 cores would need 45 to 90 minutes. The
-three long transient benches (transfer, oneshot, scale) set the wall time. The sign-off options
-carry `trtol=1`, because the default stops the scale bench with a timestep too small; where it
-was measured it took about 70% more time steps (docs/failures.md).
+CI_TIME_TEXT
 
 ## Running it
 
 The main job runs the whole converter at tt with five inputs (10 to 100% of full scale through
-1 kOhm, mid code) and prints f against vin:
+1 kOhm, mid code) on the extracted core and prints f against vin:
 
     make main
 
-The tests (the measurement code's unit tests, then the whole sign-off, which took 20 to 35
-minutes on 8 cores) are run by:
+The tests (the measurement code's unit tests, the drawn core's GDS from its script, then the
+sign-off of the core and of the whole converter) are run by:
 
     make test
 
 Other corners and single benches: `make main CORNER=fast_hot`, `make bench BENCH=oneshot`.
+The crossings, once outside CI: `make crossings`. The layout's picture: `make layout-plot`.
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice 45
-with the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
-off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs make,
-patch and the Python packages of `requirements.txt`, then runs `make test`.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with the
+IHP SG13G2 kit under `$PDK_ROOT`, Magic, and a Python with KLayout's module in `$PYTHON_EXE`.
+Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`
+the verdict of `signoff/mocvf.toml` is SIGNOFF OPEN. `.ci/run` installs make, patch and the
+Python packages of `requirements.txt`, checks for the tools of the machine image, then runs
+`make test`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a file: ota, rsel, sink, incomp, trimdac, rampcomp, bias, lsu, lsd, and the levels above them, core, oneshot and mocvf |
-| `benches/` | ngspice decks, one transient or AC run each; `converter.inc` holds the common bench around the whole converter |
-| `meas/` | measurements of the decks' data (frequency over whole periods, nonlinearity, power, settling, phase margin, DAC step error, one-shot figures) and the CPU-time report |
-| `tests/` | unit tests of `meas/`, and `faults/` with the planted circuit fault |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | design review table, design failures |
-| `doc/` | the second design review |
+| `spice/` | one subcircuit a file: ota, rsel, sink, incomp, trimdac, rampcomp, bias, lsu, lsd, and the levels above them, core, oneshot and mocvf; `core_wires.spice` holds the core's former wire estimates |
+| `layout/` | the core's Magic script, the EXTBlock step for its rppd units, and the script that draws its picture |
+| `benches/` | ngspice decks, one transient, DC or AC run each; `converter.inc` holds the common bench around the whole converter; `crossings.toml` the configuration of the crossings |
+| `meas/` | measurements of the decks' data (frequency over whole periods, nonlinearity, power, settling, phase margin, the chopper toggle's slip, the DAC's 13 currents through its decode, one-shot figures) and the CPU-time report |
+| `tests/` | unit tests of `meas/`, and `faults/` with the planted faults |
+| `signoff/` | the sign-off configurations (`mocvf.toml`, `core.toml`), the locked limits and the pending list |
+| `doc/` | design review table, design failures, the crossings, plots |

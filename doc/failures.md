@@ -75,7 +75,9 @@ outside its window. Each window is now the longest unbroken run of its number.
 ## Planted start-up fault not caught at fast_hot
 With the start-up injector's drain left unconnected, the bias never starts at tt and slow_cold,
 but at fast_hot leakage at 125 C starts it by itself within 19 us, inside the 30 us row. The
-fault is caught at two of the three corners; the circuit was not weakened to change that.
+fault is caught at two of the three corners; the circuit was not weakened to change that. With the
+bias's longer mirror devices (L 10 and 12 um) the same fault now holds the bias off at fast_hot
+too, so it is caught at every corner (settle_us 40 at all three in the sign-off run).
 
 ## One-shot period moved 0.56 ns/V with the bias's own currents
 With the bias block's IRDAC and IBRC feeding the one-shot bench, the period moved 0.56 ns/V at
@@ -207,3 +209,31 @@ same number of time points. ngspice's statistics (`rusage all` on a 3 us copy of
 179 of 228 seconds in the SPARSE solver's LU factorisation. With `klu` in the sign-off options
 the same copy took 28 s on the schematic and 35 s with the extracted core, with the same time
 points and FOUT within 16 uV. KLU breaks .noise, which no sign-off bench runs.
+
+## The ramp comparator's offset led the untrimmed scale
+Before the resizing, the scale bench's ten tt samples gave a sigma of 3.7% of the mean (with
+the chopped OTA and the larger resistor units already in), and scratch DC decks at tt with
+fixed seeds split it into its chains. The ramp comparator's 2u x 0.45u
+mirror load gave 9.6 mV input offset sigma in 30 seeds, 1.2% of V_TH; it had been ranked after
+the mirrors and never measured. The pair is now 80u x 0.5u with a 40 uA tail, and the load and
+XM6 are 2u x 1u at equal density: 2.6 to 3.8 mV. The delay on the ramp rose by 2.3 ns (t_d
+12.2 ns at tt), and C_os was recentred to 3.81 pF for the pair's larger input capacitance.
+
+## Mirror units sized for headroom, not matching
+The bias block's 20u x 1u PMOS units at gm/Id 9.5 gave about 0.96% current sigma a device, and
+its 20u x 3u NMOS units 0.84%, so IRDAC / IRSNK had 2.4% sigma and the sink's i0 / IRSNK 1.2%.
+The PMOS units are now 80u x 10u (W/L 8, gm/Id 6.2) and the NMOS units 80u x 12u at the old
+W/L, in the bias and in the sink: 0.43% and 0.26% (40 seeds, scratch DC decks), with the same
+headroom (sink worst Vds - Vdsat 124 mV at slow_cold) and three times the sink's Rout. The
+untrimmed scale's sigma over its mean is 0.64% in the sign-off run's ten samples.
+
+## Loop and start-up benches behind the OTA's new pins
+When the OTA gained CH and CHB, the start-up and bias-loop benches still instantiated it with
+six pins. Both now tie CH low and CHB high through 1 kOhm. When the sink moved under the drawn
+core, the one-shot bench lost its definition of the sink and now includes spice/sink.spice
+itself, as the start-up bench does.
+
+## Too few periods in the trim bench's code-0 window at slow_cold
+After the scale was recentred, code 0 at slow_cold ran at 418 kHz, and its 6 us window held
+two rising edges, one whole period (the sign-off run's trim rows read no value there). The
+window is 8 us now, three periods at that frequency, and the bench runs 27 us.
