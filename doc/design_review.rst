@@ -111,8 +111,8 @@ README's results table says the core is extracted. Parts not built yet stand in
    * - N6. The untrimmed scale's mismatch (sigma 1.8%) leaves the window at the extreme
        corners.
      - serious
-     - Larger devices in the mirror chains that set i0 and I_ramp and in the ramp
-       comparator's pair.
+     - Larger devices in the mirror chains that set i0 and I_ramp (bias and sink units at L 10
+       and 12 um) and a larger ramp comparator pair with a longer load; C_os recentred.
      - CI: row scale_sigma (sigma over mean of the ten tt samples). Outside CI: the scale
        bench's ten samples at slow_cold and fast_hot in ``make crossings``.
    * - N7. The design review lived in two folders.
@@ -122,5 +122,9 @@ README's results table says the core is extracted. Parts not built yet stand in
    * - N8. A slow_cold mismatch sample stopped at the transient's first point, with VCAL live
        while VDD was still 0 V.
      - serious
-     - See *Design failures*, "Unpowered operating point with VCAL live".
-     - Outside CI: the scale bench's ten samples at slow_cold in ``make crossings``.
+     - Cause found: with VCAL live and the supplies at 0 V, the summing node, the idle inner
+       end and the integrator output are held only by leakage, below the solver's conductance
+       floor at -40 C (*Design failures*, "Unpowered operating point with VCAL live"). Not
+       mended in the circuit; listed as ``unpowered_op``.
+     - Outside CI: the scale bench's ten samples at slow_cold in ``make crossings``, all
+       simulated (*Crossings of the operating range*).

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from meas import dac, post, wave
+from tables import write_table
 
 LSB = 16e-9  # one LSB of current
 BASE = 4.25e-6
@@ -30,14 +31,6 @@ def every_step(segments, bits):
     errors = [(levels[code + 1] - levels[code]) / lsb - 1 for code in range(255)]
     worst = max(range(255), key=lambda code: abs(errors[code]))
     return abs(errors[worst]), worst
-
-
-def write_table(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns.values()):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def dac_table(path, segments, bits, sign=-1.0, code255=None):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from meas import post, wave
+from tables import write_table
 
 
 def square(freq, duty, stop, step=2e-9, phase=0.3, swing=1.2, edge=2e-9):
@@ -15,14 +16,6 @@ def square(freq, duty, stop, step=2e-9, phase=0.3, swing=1.2, edge=2e-9):
     rise = np.clip(position * period / edge, 0, 1)
     fall = np.clip((duty * period + edge - position * period) / edge, 0, 1)
     return time, swing * np.minimum(rise, fall)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns.values()):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 # FREQUENCY

@@ -136,7 +136,35 @@ Two planted faults are kept in `tests/faults/`, each a patch that `signoff run` 
 
 ## CI time
 
-CI_TIME_TEXT
+The CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 850752f, 8 cores, empty HOME)
+ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the converter (every open item on the
+pending list), took 1187 s of wall time, inside the 30-minute aim, and its ngspice runs took
+6767 CPU seconds (1.88 CPU-hours), as `.ci/run` prints them from each run's log. Every figure
+of the results table came from that run; a full sign-off run and single-bench runs made just
+before it gave the same figures.
+
+| bench | runs | CPU s |
+|---|---|---|
+| transfer | 3 | 1572 |
+| scale | 13 | 1501 |
+| oneshot | 3 | 1382 |
+| trim | 3 | 745 |
+| chop | 3 | 508 |
+| half | 3 | 353 |
+| dac | 13 | 184 |
+| psens | 1 | 173 |
+| integ_loop | 13 | 142 |
+| power | 1 | 109 |
+| core_loop (core.toml) | 3 | 52 |
+| startup | 3 | 46 |
+| bias_loop, rratio | 13 | 0 (AC and DC, under a second each) |
+
+The sign-off options select the KLU solver: with the extracted core and the larger DAC, the
+SPARSE solver's LU factorisation took about 80% of each run, and the converter benches ran
+several times slower (doc/failures.md). They also carry `trtol=1`, because the default stopped
+the scale bench with a timestep too small on the first cut. By these CPU times a machine of 2
+cores would need about 60 minutes; the three one-shot runs, about 460 s each, set the end of
+the run on 8 cores.
 
 ## Running it
 

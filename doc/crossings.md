@@ -1,8 +1,9 @@
 # Crossings of the operating range
 
 The three sign-off corners pair slow devices with slow passives and fast with fast. We also ran
-the crossings that the specification's ranges allow, once, outside CI, with `make crossings`
-on commit CROSSINGS_COMMIT (2026-12-24, 8 cores). Every figure here comes from that run: the
+the crossings that the specification's ranges allow, once, outside CI, with `make crossings` on
+2026-12-24 (8 cores), on the working tree that became commit 850752f (the crossings documents
+and the pending list were written after the run). Every figure here comes from that run: the
 converter benches (scale, trim) and integ_loop with the core extracted and the other blocks as
 schematics, the block benches on their schematics. The configuration is
 `benches/crossings.toml`, which adds four corners to `signoff/mocvf.toml`:
