@@ -24,7 +24,7 @@ counted window so that the OTA's offset cancels.
                      |          |                      VREF ------+        +-----------+
                      |          +-- OUT  sink  DUMP -- VDD                 |  oneshot  |
                      |                  P  PB  <---------------------------| trimdac   |-- Q -- lsd -- FOUT
-                     |                                                     | C_os 4 pF |
+                     |                                                     | C_os 3.8pF|
                      +--> bias: I_B = VREF / R_B  -->  all currents,       | rampcomp  |
                                 VCN, VCP, VPH                              | latch     |
    SEL_CAL, CHOP, TRIM[7:0] (1.2 V) -- 10 x lsu --> SEL/SELB, CH/CHB, T/TB (VDD) --> +------+
@@ -46,8 +46,8 @@ counted window so that the OTA's offset cancels.
 - The OTA is statically chopped: CHOP swaps the input pair's gates, moves the load's diode
   connection to the other mirror device and takes the second stage from the other drain, so
   the pair's and the mirror's mismatch both change sign while the gain keeps its sign. A count
-  split between the two states sees the mean offset (0.02 mV worst of ten samples, against
-  about 3.8 mV in either state alone).
+  split between the two states sees the mean offset (0.024 mV worst of ten samples, against
+  up to 5.4 mV in either state alone, extracted core, CI run).
 - The trim DAC's top three bits are seven thermometer segments of 4 units, decoded by hv gates
   inside the block, and its measurement reads 13 currents (base, segments, bits) and builds
   every code through the decode.
