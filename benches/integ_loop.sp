@@ -1,5 +1,7 @@
 integrator loop gain and offset in place, both chopper states: core at half scale, packet steered to the dump
 .include spice/core.spice
+* the bias block is a leaf of the converter's configuration but not of the core's own
+.include spice/bias.spice
 
 * SUPPLY AND REFERENCE
 VVDD vdds 0 {vdd}
