@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit signoff pending crossings layout layout-plot clean
+.PHONY: all main bench test unit signoff pending crossings layout layout-plot cal-sweep lin-sweep noise plots flow reset clean
 
 all: test
 
@@ -61,6 +61,60 @@ crossings:
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings/corners 2>&1 | tee build/crossings/corners.txt
 	-signoff sim benches/crossings.toml scale --corner slow_cold,fast_hot --samples 10 \
 	    --out build/crossings/samples 2>&1 | tee build/crossings/samples.txt
+
+# CALIBRATION LOGIC
+flow:
+	$(PYTHON) -m meas.flow build/flow
+
+reset:
+	$(PYTHON) -m meas.reset build/reset
+
+# LONG MODEL RECORDS, OUTSIDE CI
+# Each runs the block benches at its corner, then the logic and the model in Icarus; the
+# results are copied to doc/records/ by hand with the run named.
+SWEEP_CORNERS ?= tt
+cal-sweep:
+	signoff sim benches/sweeps.toml cal_sweep --corner $(SWEEP_CORNERS) --out build/cal_sweep 2>&1 | tee build/cal_sweep.txt
+	@for corner in $$(echo $(SWEEP_CORNERS) | tr , ' '); do \
+	    cp build/cal_sweep/spec/cal_sweep/$$corner/sweep.csv build/cal_sweep/sweep_$$corner.csv; done
+
+lin-sweep:
+	signoff sim benches/sweeps.toml lin_sweep --corner tt,slow_cold,fast_hot --out build/lin_sweep 2>&1 | tee build/lin_sweep.txt
+	@for corner in tt slow_cold fast_hot; do \
+	    cp build/lin_sweep/spec/lin_sweep/$$corner/linmodel.csv build/lin_sweep/linmodel_$$corner.csv; done
+
+# NOISE AND JITTER ESTIMATE, OUTSIDE CI
+# Plain ngspice without KLU, which breaks .noise; one run folder a corner under build/noise.
+NOISE_CORNERS := tt slow_cold fast_hot
+NGSPICE ?= ngspice
+
+noise:
+	@for corner in $(NOISE_CORNERS); do \
+	    folder=build/noise/$$corner; \
+	    mkdir -p $$folder && rm -f $$folder/*.raw $$folder/*.log; \
+	    cp benches/noise.sp benches/noise/rppd.sp $$folder/; \
+	    cp benches/noise/$$corner.inc $$folder/corner.inc; \
+	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
+	    ln -sfn $(CURDIR)/spice $$folder/spice; \
+	    for deck in rppd noise; do \
+	        echo "ngspice $$folder/$$deck.sp"; \
+	        (cd $$folder && PDK=ihp-sg13g2 $(NGSPICE) -b $(CURDIR)/$$folder/$$deck.sp > $$deck.log 2>&1) \
+	            || { tail -5 $$folder/$$deck.log; echo "noise: $$deck deck failed at $$corner"; exit 1; }; \
+	    done; \
+	done
+	$(PYTHON) -m meas.noise build/noise $(NOISE_CORNERS)
+
+# DATASHEET PLOTS
+# From one sign-off run of the converter and the model's records; a plot whose input is not
+# there yet must be named in PLOTS_LEAVE_OUT, or the target fails.
+PLOTS_RUN ?= build/signoff/mocvf
+PLOTS_LEAVE_OUT ?=
+# matplotlib is in requirements-plots.txt: CI makes no plot
+PLOTS_RECORDS ?= --cal-sweep tt=build/cal_sweep/sweep_tt.csv fast_hot=build/cal_sweep/sweep_fast_hot.csv \
+	--linmodel build/lin_sweep/linmodel_tt.csv build/lin_sweep/linmodel_slow_cold.csv build/lin_sweep/linmodel_fast_hot.csv
+plots:
+	$(PYTHON) doc/plots/make_plots.py $(PLOTS_RUN) $(PLOTS_RECORDS) \
+	    $(if $(PLOTS_LEAVE_OUT),--leave-out $(PLOTS_LEAVE_OUT))
 
 clean:
 	rm -rf build .pytest_cache

@@ -29,8 +29,10 @@ README's results table says the core is extracted. Parts not built yet stand in
        does not close.
      - serious
      - A rounding step after the search; the bow and the offset are held as block figures.
-     - Not built yet: the calibration logic and the model (pending ``calibration_logic``,
-       ``model``, ``cal_sweep``).
+     - CI: bench ``cal`` (rows cal_error at every corner, cal_mismatch over ten samples);
+       bench ``logic``, case offset_follows_chop and the untrimmed cases (row logic_bench);
+       ``make cal-sweep``, -20% to +20% in 0.02% steps with and without the rounding step
+       (*Datasheet*, calibration).
    * - R3. The one-shot's fixed delay shrinks the trim span and moves the untrimmed centre.
      - serious
      - Trim law I_ramp = I_mid (0.67 + 0.33 code/128); the typical centred near
@@ -40,7 +42,8 @@ README's results table says the core is extracted. Parts not built yet stand in
    * - R4. Calibration can count before the converter runs, and an open VCAL fails silently.
      - serious
      - 512 cycles of settling after reset; cal_err on code 0 or 255 or a count under 768.
-     - Not built yet: the calibration logic (pending ``calibration_logic``).
+     - CI: bench ``logic``, cases late_analog_start (first pulse 32 us after power-up) and
+       vcal_open (must end with cal_err) (row logic_bench).
    * - R5. Set and reset together stop a NOR-latch one-shot.
      - serious
      - A reset-dominant latch; Q-bar, P, PB and the discharge all come from Q.
@@ -51,7 +54,7 @@ README's results table says the core is extracted. Parts not built yet stand in
      - serious for the crossings
      - No compensation, by decision; the trim covers the crossings.
      - The crossings run (``make crossings``, results in *Crossings of the operating range*);
-       drift needs the model (pending ``model``).
+       CI: bench ``drift`` (stretch row drift, the model at -40, 27 and 125 C).
    * - R7. CI would take about 40 minutes.
      - serious for the work
      - One transient a bench, inputs and codes stepped by PWL; 2 us supply ramps; frequency
@@ -70,15 +73,17 @@ README's results table says the core is extracted. Parts not built yet stand in
      - The OTA is chopped (N1), the DAC segmented (N2) and the resistor units enlarged (N3);
        the calibration bench must also run on mismatch samples.
      - CI: rows integrator_offset_mismatch, dac_step_mismatch and resistor_match_mismatch,
-       ten fixed-seed samples at tt. The calibration bench itself waits for the model and the
-       logic (pending ``cal_mismatch``).
+       ten fixed-seed samples at tt; bench ``cal`` on the same ten samples, each with its own
+       offsets, resistor ratio and DAC currents from its block benches (row cal_mismatch).
    * - Second round, case 2. A model whose packet charge depends on the code alone is linear
        by construction, so its nonlinearity row cannot fail.
      - serious
      - The model's packet charge depends on the code and on the time since the last packet,
        from packet-path transistor runs at several rates and after a long idle interval.
-     - Not built yet (pending ``packet_vs_rate``). The transistor bow is measured by bench
-       ``transfer`` (row nonlinearity).
+     - The model's parameter benches (``meas/params.py``, packet-path transient at several
+       rates and after a long idle) in every model bench; bench ``linmodel`` (stretch row
+       nonlinearity_model). The transistor bow is measured by bench ``transfer`` (row
+       nonlinearity).
    * - N1. The integrator offset (sigma 1.37 mV, worst 4.8 mV) enters the calibrated slope.
      - serious
      - A static chopper in the OTA on a new pin CHOP: it swaps the pair's gates, moves the
@@ -101,13 +106,15 @@ README's results table says the core is extracted. Parts not built yet stand in
        into truncation.
      - serious
      - Every counted window is chopped, the rounding window included.
-     - Not built yet: the calibration logic and its bench (pending ``calibration_logic``).
+     - CI: bench ``logic``, cases offset_follows_chop_plus and _minus (+-4.8 mV following
+       CHOP, target 0.9 code above 67, the fast_hot corner's code; both must end at 68).
    * - N5. Segment currents do not add like bits, so a step predicted from bit currents errs
        by seg1 - seg3.
      - minor
      - The 13 currents are read in one run and I_ramp(code) is built through the decode.
      - Unit test ``tests/test_dac.py``: +0.6 LSB planted in segment 3 fails at the 95 to 96
-       step; bench ``dac`` reads the 13 currents in CI.
+       step; bench ``dac`` reads the 13 currents in CI, and the model builds I_ramp(code)
+       through the same decode from the 13 currents of its own block bench.
    * - N6. The untrimmed scale's mismatch (sigma 1.8%) leaves the window at the extreme
        corners.
      - serious

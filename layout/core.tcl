@@ -427,4 +427,8 @@ select top cell
 file mkdir [file dirname $out]
 gds write $out
 puts "core: [box values] written to $out"
+# abstract view for the chip's floorplan, beside the GDS
+set lef [file rootname $out].lef
+lef write $lef -hide
+puts "core: abstract written to $lef"
 quit -noprompt

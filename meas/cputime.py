@@ -2,6 +2,8 @@
 
 Every deck ends with `shell ps -C ngspice -o times -o args`, which prints the CPU seconds of
 each ngspice process running at that moment; the line naming the run's own deck is its time.
+A command bench prints `cpu_s = N`, the CPU time of its child processes (ngspice, Icarus, the
+flow), as its last figure.
 """
 
 import os
@@ -9,6 +11,7 @@ import re
 import sys
 
 LINE = re.compile(r"^\s*(\d+)\s+\S*ngspice\s+-b\s+(\S+)\s*$")
+COMMAND_LINE = re.compile(r"^cpu_s = ([0-9.]+)\s*$")
 
 
 class CpuTimeError(Exception):
@@ -33,6 +36,20 @@ def run_seconds(log_path, deck_path):
     return found[-1]
 
 
+def command_seconds(log_path):
+    """CPU seconds that a command bench printed in its log."""
+    try:
+        with open(log_path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise CpuTimeError(f"cannot read {log_path}: {error.strerror}") from error
+    found = [float(match.group(1)) for match in map(COMMAND_LINE.match, text.splitlines())
+             if match]
+    if not found:
+        raise CpuTimeError(f"{log_path}: no cpu_s line")
+    return int(round(found[-1]))
+
+
 def bench_times(spec_folder):
     """{bench: (runs, seconds)} over every corner and sample folder under spec_folder."""
     times = {}
@@ -45,8 +62,12 @@ def bench_times(spec_folder):
         for root, _, files in sorted(os.walk(bench_folder)):
             if "run.sp" in files:
                 seconds = run_seconds(os.path.join(root, "run.log"), os.path.join(root, "run.sp"))
-                runs, total = times.get(bench, (0, 0))
-                times[bench] = (runs + 1, total + seconds)
+            elif "command.log" in files:
+                seconds = command_seconds(os.path.join(root, "command.log"))
+            else:
+                continue
+            runs, total = times.get(bench, (0, 0))
+            times[bench] = (runs + 1, total + seconds)
     if not times:
         raise CpuTimeError(f"{spec_folder}: no bench runs")
     return times
@@ -63,7 +84,7 @@ def main(argv):
         except CpuTimeError as error:
             print(f"cputime: {error}", file=sys.stderr)
             return 1
-        print(f"CPU time by bench of {build} (ngspice, all corners and samples)")
+        print(f"CPU time by bench of {build} (ngspice, Icarus and the flow, all corners and samples)")
         for bench, (runs, seconds) in sorted(times.items(), key=lambda item: -item[1][1]):
             print(f"  {bench:12s} {runs:3d} runs {seconds:7d} s")
         runs = sum(r for r, _ in times.values())

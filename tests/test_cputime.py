@@ -63,3 +63,16 @@ def test_total_over_configurations(tmp_path, capsys):
 def test_one_missing_configuration_fails(tmp_path):
     make_run(str(tmp_path / "mocvf" / "spec" / "half" / "tt"), {"": 10})
     assert cputime.main(["cputime", str(tmp_path / "core"), str(tmp_path / "mocvf")]) == 1
+
+
+def test_command_bench_time_and_missing_line(tmp_path):
+    folder = tmp_path / "spec" / "cal" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("cal: code 136\nsf_err_pct = 0.11\ncpu_s = 96.6\n")
+    make_run(str(tmp_path / "spec" / "half" / "tt"), {"": 10})
+    times = cputime.bench_times(str(tmp_path / "spec"))
+    assert times["cal"] == (1, 97)
+    assert times["half"] == (1, 10)
+    (folder / "command.log").write_text("cal: code 136\nsf_err_pct = 0.11\n")
+    with pytest.raises(cputime.CpuTimeError):
+        cputime.bench_times(str(tmp_path / "spec"))

@@ -1,0 +1,532 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from meas import dac as trimdac
+from meas import wave
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VREF_V = 0.8
+SOURCE_OHM = 1e3  # bench source of VIN and VCAL, not part of the paths
+
+# DECKS
+# name: (title, levels above the listed cells, data file)
+DECKS = {
+    "dac": ("mocvf model parameters: trim DAC currents", (), "dac.dat"),
+    "loop": ("mocvf model parameters: integrator offset, paths, leakage",
+             ("spice/oneshot.spice",), "loop.dat"),
+    "packet": ("mocvf model parameters: one-shot widths, packet charge, input comparator",
+               ("spice/oneshot.spice",), "packet.dat"),
+}
+NGSPICE_MINUTES = 30
+LOG_FAILURE = re.compile(r"error|timestep too small|no such vector|not available", re.IGNORECASE)
+
+# TRIM DAC
+# 32.5 units of I_B / 76 at code 0; a bias that never started gives far less
+BASE_RANGE_A = (2e-6, 8.5e-6)
+
+# STEPS OF THE LOOP DECK, as its sequence sets them
+STEP_OFFSET = (0, 90)  # chopper state 0 and 1
+STEP_LEAK = 10
+STEP_INPUT_PATH = 30
+STEP_CAL_PATH = 60
+PATH_DRIVE_V = 1.5
+OTA_BIAS_MIN_V = 0.5
+INT_RANGE_V = (0.6, 2.4)
+
+# PACKET DECK
+SUPPLY_SETTLED = 0.999  # of the final VDD
+PACKET_MARGIN_S = 50e-9  # charge window beyond each edge of Q
+IDLE_MIN_S = 20e-6
+DT_REF_S = 2e-6
+DT_MATCH = 0.01  # relative, for picking the 2 us intervals
+WIDTH_CODES = (0, 128, 255)
+RATE_CODE = 128
+IDLE_WINDOW = 1
+RAMP_WINDOW = 2
+SLOW_WINDOWS = (3, 4)  # slow INT ramp down, up
+FAST_WINDOW = 5
+
+
+class ParamsError(Exception):
+    """A simulation or measurement that cannot give its parameter."""
+
+
+# RUNNING THE DECKS
+
+def deck_text(name, header, netlist):
+    """Title, the corner's header, the listed cells, the levels above them, then the body."""
+    title, levels, _ = DECKS[name]
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {os.path.join(ROOT, level)}" for level in levels]
+    lines.append(".option num_threads=1")
+    with open(os.path.join(ROOT, "benches", "model", f"{name}.sp")) as handle:
+        lines.append(handle.read())
+    return "\n".join(lines)
+
+
+def log_failures(text):
+    """Lines of an ngspice log that report a failed analysis or a missing vector."""
+    return [line.strip() for line in text.splitlines() if LOG_FAILURE.search(line)]
+
+
+def run_deck(name, folder, header, netlist):
+    """Write and run one deck in folder; return (its data table, CPU seconds)."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    data = os.path.join(folder, DECKS[name][2])
+    with open(deck, "w") as handle:
+        handle.write(deck_text(name, header, netlist))
+    if os.path.exists(data):
+        os.remove(data)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
+    except FileNotFoundError as error:
+        raise ParamsError(f"{name}: cannot run ngspice ({error.strerror})") from error
+    except subprocess.TimeoutExpired as error:
+        raise ParamsError(f"{name}: ngspice ran longer than {NGSPICE_MINUTES} minutes") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(log, errors="replace") as handle:
+        failures = log_failures(handle.read())
+    if result.returncode != 0:
+        raise ParamsError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    if failures:
+        raise ParamsError(f"{name}: {failures[0]} (see {log})")
+    try:
+        table = wave.read_table(data)
+    except wave.MeasureError as error:
+        raise ParamsError(f"{name}: {error}") from error
+    return table, seconds
+
+
+# TRIM DAC
+
+def dac_currents(table):
+    """The 13 currents (magnitudes, A) and I_ramp of every code, through the segment decode."""
+    means = {code: wave.window_mean(table, number, "iout")
+             for code, number in trimdac.WINDOWS.items()}
+    currents = {code: means[code] for code in trimdac.READ_CODES}
+    # the code 255 check of the DAC bench: the currents must add as the decode assumes
+    trimdac.figures(currents, means[trimdac.CHECK_CODE])
+    built = trimdac.build(currents)
+    sign = np.sign(built[0])
+    if sign == 0:
+        raise ParamsError("the DAC gives no current at code 0")
+    built = sign * built
+    base = built[0]
+    levels = [base] + [built[code] for code in trimdac.SEGMENT_CODES]
+    segments = np.diff(levels)
+    bits = np.array([built[code] - base for code in trimdac.BIT_CODES])
+    if base <= 0 or np.any(segments <= 0) or np.any(bits <= 0):
+        raise ParamsError("a DAC current has the wrong sign")
+    low, high = BASE_RANGE_A
+    if not low <= base <= high:
+        raise ParamsError(f"DAC code 0 current {base * 1e6:.3g} uA, outside {low * 1e6:g} to "
+                          f"{high * 1e6:g} uA: is the bias up?")
+    return {"base": float(base), "segments": [float(value) for value in segments],
+            "bits": [float(value) for value in bits]}, built
+
+
+# LOOP DECK
+
+def at_step(table, step, name):
+    """Value of column name at sequence step `step`."""
+    steps = wave.column(table, "step")
+    index = np.nonzero(np.abs(steps - step) < 0.25)[0]
+    if len(index) != 1:
+        raise ParamsError(f"loop: no single point at step {step}")
+    return float(wave.column(table, name)[index[0]])
+
+
+def path_resistance(across, current):
+    """Pin to summing node resistance of a path from its voltage and pin current."""
+    if not current > 0:
+        raise ParamsError(f"path current {current:.3g} A: the path does not conduct")
+    if not abs(across - PATH_DRIVE_V) < 0.1:
+        raise ParamsError(f"path drive {across:.4g} V across, need about {PATH_DRIVE_V} V")
+    return across / current
+
+
+def loop_parameters(table):
+    """Offsets in both chopper states, path resistances and leakage from the loop deck."""
+    params = {}
+    for state, step in enumerate(STEP_OFFSET):
+        if not at_step(table, step, "otabias") > OTA_BIAS_MIN_V:
+            raise ParamsError(f"loop: OTA bias diode off in chopper state {state}")
+        low, high = INT_RANGE_V
+        if not low < at_step(table, step, "int") < high:
+            raise ParamsError(f"loop: integrator output out of its range in chopper state {state}")
+        params[f"vos_ch{state}_v"] = at_step(table, step, "offset")
+    # the loop takes every current into SUM; the input pin's share is the path's own
+    params["i_leak_a"] = -(at_step(table, STEP_LEAK, "iin") + at_step(table, STEP_LEAK, "iloop"))
+    if not abs(at_step(table, STEP_LEAK, "vin")) < 0.01:
+        raise ParamsError("loop: VIN is not at the reference in the leakage step")
+    for key, step, pin, other in (("r_in_ohm", STEP_INPUT_PATH, "vin", "vcal"),
+                                  ("r_cal_ohm", STEP_CAL_PATH, "vcal", "vin")):
+        if not abs(at_step(table, step, other)) < 0.01:
+            raise ParamsError(f"loop: the other pin is not at the reference for {key}")
+        current = at_step(table, step, "iin" if pin == "vin" else "ical")
+        params[key] = path_resistance(at_step(table, step, pin), current)
+    reference = float(np.median(wave.column(table, "vref")))
+    if not abs(reference - VREF_V) < 1e-3:
+        raise ParamsError(f"loop: VREF reads {reference:.4g} V")
+    return params
+
+
+# PACKET DECK
+
+def crossings(time, signal, level, rising):
+    """Interpolated times where signal - level changes sign upward (or downward)."""
+    difference = np.asarray(signal, float) - level
+    if not rising:
+        difference = -difference
+    return wave.rising_crossings(np.asarray(time, float), difference, 0.0)
+
+
+def supply_settled(time, supply):
+    """First time the supply reaches SUPPLY_SETTLED of its final value."""
+    final = float(supply[-1])
+    if not final > 0:
+        raise ParamsError("the supply never comes up")
+    index = np.nonzero(np.asarray(supply) >= SUPPLY_SETTLED * final)[0]
+    return float(time[index[0]])
+
+
+def pulses(time, q, supply, after):
+    """(start, end) of each Q pulse after `after`, at half of the supply."""
+    time, q, supply = (np.asarray(values, float) for values in (time, q, supply))
+    rises = crossings(time, q - 0.5 * supply, 0.0, True)
+    falls = crossings(time, q - 0.5 * supply, 0.0, False)
+    found = []
+    for start in rises[rises > after]:
+        later = falls[falls > start]
+        if len(later) == 0:
+            raise ParamsError(f"the Q pulse from {start * 1e6:.3f} us does not end in the run")
+        found.append((float(start), float(later[0])))
+    if any(b[0] < a[1] for a, b in zip(found, found[1:])):
+        raise ParamsError("Q pulses overlap")
+    return found
+
+
+def integral(time, signal, first, last):
+    """Trapezoid integral of signal from first to last, with the ends interpolated."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not time[0] <= first < last <= time[-1]:
+        raise ParamsError("integration window outside the data")
+    inside = (time > first) & (time < last)
+    grid = np.concatenate(([first], time[inside], [last]))
+    return float(np.trapezoid(np.interp(grid, time, signal), grid))
+
+
+def packet_charge(time, current, start, end, idle, margin=PACKET_MARGIN_S):
+    """Charge pulled out of the held summing node by one packet, idle current removed.
+
+    current is the ammeter's (positive into SUM), so a packet reads negative and its charge
+    is returned positive.
+    """
+    first, last = start - margin, end + margin
+    return -(integral(time, current, first, last) - idle * (last - first))
+
+
+def code_at(table, instant):
+    """The trim code on the bench's T lines at an instant."""
+    time = wave.column(table, "time")
+    high = float(np.interp(instant, time, wave.column(table, "supply")))
+    code = 0
+    for bit in range(8):
+        level = float(np.interp(instant, time, wave.column(table, f"t{bit}")))
+        if abs(level) < 0.1 * high:
+            continue
+        if abs(level - high) < 0.1 * high:
+            code |= 1 << bit
+            continue
+        raise ParamsError(f"line T{bit} at {level:.3g} V at {instant * 1e6:.3f} us, between levels")
+    return code
+
+
+def window_span(table, number):
+    """(first, last) time of a measurement window."""
+    time = wave.column(table, "time")[wave.window_mask(table, number)]
+    return float(time[0]), float(time[-1])
+
+
+def packets(table):
+    """Every packet after the supply is up: start, width, code, interval before it, charge."""
+    time = wave.column(table, "time")
+    supply = wave.column(table, "supply")
+    current = wave.column(table, "isum")
+    up = supply_settled(time, supply)
+    first, last = window_span(table, IDLE_WINDOW)
+    idle = integral(time, current, first, last) / (last - first)
+    found = pulses(time, wave.column(table, "q"), supply, up)
+    if not found:
+        raise ParamsError("no packet")
+    listed = []
+    for number, (start, end) in enumerate(found):
+        previous = found[number - 1] if number else None
+        if previous and start - PACKET_MARGIN_S < previous[1] + PACKET_MARGIN_S:
+            raise ParamsError(f"packets at {start * 1e6:.3f} us too close for their charge windows")
+        listed.append({
+            "start": start, "width": end - start, "code": code_at(table, start),
+            "interval": start - (previous[0] if previous else up), "idle": previous is None,
+            "charge": packet_charge(time, current, start, end, idle),
+        })
+    return listed, idle
+
+
+def near(value, target, relative=DT_MATCH):
+    return abs(value - target) <= relative * target
+
+
+def reference_packet(listed, code):
+    """The last packet at `code` that follows the one before it by DT_REF_S."""
+    chosen = [item for item in listed
+              if item["code"] == code and not item["idle"] and near(item["interval"], DT_REF_S)]
+    if not chosen:
+        raise ParamsError(f"no packet at code {code} {DT_REF_S * 1e6:g} us after another")
+    return chosen[-1]
+
+
+def rate_table(listed):
+    """(interval, Q / Q(dt_ref)) at RATE_CODE, interval ascending; the idle packet included."""
+    reference = reference_packet(listed, RATE_CODE)["charge"]
+    if not reference > 0:
+        raise ParamsError("the reference packet carries no charge")
+    idle = [item for item in listed if item["idle"]]
+    if len(idle) != 1 or idle[0]["code"] != RATE_CODE:
+        raise ParamsError(f"the first packet must be at code {RATE_CODE}")
+    if idle[0]["interval"] < IDLE_MIN_S:
+        raise ParamsError(f"the first packet comes {idle[0]['interval'] * 1e6:.3g} us after the "
+                          f"supply, need {IDLE_MIN_S * 1e6:g} us")
+    points = {}
+    for item in listed:
+        if item["code"] == RATE_CODE:
+            # a repeated interval keeps its later packet
+            points[round(item["interval"] * 1e9)] = (item["interval"], item["charge"] / reference)
+    return [points[key] for key in sorted(points)], reference
+
+
+def fit_width(widths, ramp):
+    """w = cv / I_ramp + t_d by least squares; (cv, t_d, largest residual)."""
+    codes = sorted(widths)
+    if len(codes) < 3:
+        raise ParamsError("the width fit needs three codes")
+    x = np.array([1.0 / ramp[code] for code in codes])
+    w = np.array([widths[code] for code in codes])
+    if not np.all(np.isfinite(x)) or not np.all(x > 0) or not np.all(w > 0):
+        raise ParamsError("a width or ramp current is not positive")
+    matrix = np.column_stack((x, np.ones_like(x)))
+    (cv, delay), *_ = np.linalg.lstsq(matrix, w, rcond=None)
+    residual = float(np.max(np.abs(w - (cv * x + delay))))
+    if not cv > 0:
+        raise ParamsError("the width fit gives no charge C_os V_TH")
+    return float(cv), float(delay), residual
+
+
+def ramp_threshold(time, level, trig, supply, first, last, falling):
+    """Comparator input level (relative to VREF) where TRIG switches on a slow ramp.
+
+    Between first and last, TRIG must switch exactly once: up while the input falls (falling =
+    True), down while it rises.
+    """
+    time, level, trig, supply = (np.asarray(values, float) for values in (time, level, trig, supply))
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < 3:
+        raise ParamsError("comparator ramp: too few points")
+    # the comparator's kickback moves its inputs by tens of microvolts as it switches, so only
+    # the ramp's net direction is checked
+    moving = level[inside][-1] - level[inside][0]
+    if falling and not moving < 0 or not falling and not moving > 0:
+        raise ParamsError("comparator ramp: the input does not move in the expected direction")
+    edges = crossings(time[inside], trig[inside] - 0.5 * supply[inside], 0.0, True)
+    other = crossings(time[inside], trig[inside] - 0.5 * supply[inside], 0.0, False)
+    if not falling:
+        edges, other = other, edges
+    if len(edges) != 1 or len(other) != 0:
+        raise ParamsError(f"comparator ramp: TRIG switches {len(edges) + len(other)} times, "
+                          "need once the expected way")
+    return float(np.interp(edges[0], time, level))
+
+
+def comparator_delay(time, level, trig, supply, threshold, falling, first, last):
+    """Time from the input's crossing of its threshold to TRIG at half the supply.
+
+    level is the comparator input relative to VREF; TRIG rises when it falls (falling = True).
+    Between first and last there must be exactly one TRIG edge of that sense, after the
+    crossing.
+    """
+    time, level, trig, supply = (np.asarray(values, float) for values in (time, level, trig, supply))
+    edges = crossings(time, trig - 0.5 * supply, 0.0, falling)
+    edges = edges[(edges >= first) & (edges <= last)]
+    if len(edges) != 1:
+        raise ParamsError(f"{len(edges)} TRIG edges of one sense, need 1")
+    edge = float(edges[0])
+    passes = crossings(time, level, threshold, not falling)
+    passes = passes[(passes >= first) & (passes <= edge)]
+    if len(passes) == 0:
+        raise ParamsError("TRIG switches before its input crosses the threshold")
+    cross = float(passes[-1])
+    slope = float(np.interp(cross + 1e-9, time, level) - np.interp(cross - 1e-9, time, level)) / 2e-9
+    return edge - cross, slope
+
+
+def comparator_parameters(table):
+    """Thresholds on the slow ramp and delays on the fast one, relative to VREF."""
+    time = wave.column(table, "time")
+    level = wave.column(table, "int") - wave.column(table, "vref")
+    trig, supply = wave.column(table, "trig"), wave.column(table, "supply")
+    fall = ramp_threshold(time, level, trig, supply, *window_span(table, SLOW_WINDOWS[0]), True)
+    rise = ramp_threshold(time, level, trig, supply, *window_span(table, SLOW_WINDOWS[1]), False)
+    if not rise > fall:
+        raise ParamsError("comparator: the rising threshold is not above the falling one")
+    first, last = window_span(table, FAST_WINDOW)
+    fall_delay, fall_slope = comparator_delay(time, level, trig, supply, fall, True, first, last)
+    rise_delay, rise_slope = comparator_delay(time, level, trig, supply, rise, False, first, last)
+    return {"comp_fall_v": fall, "comp_rise_v": rise, "comp_delay_s": fall_delay,
+            "comp_delay_rise_s": rise_delay, "comp_slope_v_per_s": fall_slope,
+            "comp_rise_slope_v_per_s": rise_slope}
+
+
+def integrator_capacitance(table, idle):
+    """Capacitance between INT and the held SUM: the ammeter's charge over INT's change."""
+    time = wave.column(table, "time")
+    first, last = window_span(table, RAMP_WINDOW)
+    charge = integral(time, wave.column(table, "isum"), first, last) - idle * (last - first)
+    change = float(np.interp(last, time, wave.column(table, "int"))
+                   - np.interp(first, time, wave.column(table, "int")))
+    if change == 0:
+        raise ParamsError("INT does not move in its ramp window")
+    capacitance = charge / change
+    if not capacitance > 0:
+        raise ParamsError("the integrator capacitance reads negative")
+    return capacitance
+
+
+def packet_parameters(table, ramp):
+    listed, idle = packets(table)
+    rates, reference = rate_table(listed)
+    widths = {code: reference_packet(listed, code)["width"] for code in WIDTH_CODES}
+    cv, delay, residual = fit_width(widths, ramp)
+    return {
+        "cv_c": cv, "t_d_s": delay, "fit_residual_s": residual,
+        **{f"w_code{code}_s": widths[code] for code in WIDTH_CODES},
+        "i0_a": reference / widths[RATE_CODE], "q_ref_c": reference, "rates": rates,
+        "c_int_f": integrator_capacitance(table, idle), "i_idle_a": idle,
+        **comparator_parameters(table),
+    }
+
+
+# PARAMETER FILE
+
+def parameter_lines(loop, dac, packet, corner, seed):
+    """The parameter file's lines, in the order and with the names that the model reads."""
+    lines = [f"# mocvf model parameters, corner {corner}, mismatch seed {seed or 'none'}",
+             "# from block simulations: core extracted, other blocks schematic"]
+    values = [
+        ("r_in_ohm", loop["r_in_ohm"]), ("r_cal_ohm", loop["r_cal_ohm"]),
+        ("vos_ch0_v", loop["vos_ch0_v"]), ("vos_ch1_v", loop["vos_ch1_v"]),
+        ("i_leak_a", loop["i_leak_a"]), ("i_dac_base_a", dac["base"]),
+    ]
+    values += [(f"i_dac_seg{k}_a", value) for k, value in enumerate(dac["segments"], start=1)]
+    values += [(f"i_dac_bit{j}_a", value) for j, value in enumerate(dac["bits"])]
+    values += [(name, packet[name]) for name in
+               ("cv_c", "t_d_s", "w_code0_s", "w_code128_s", "w_code255_s", "fit_residual_s",
+                "i0_a")]
+    lines += [f"{name} {value:.9e}" for name, value in values]
+    lines.append(f"rate_points {len(packet['rates'])}")
+    for k, (interval, relative) in enumerate(packet["rates"]):
+        lines.append(f"rate_dt_s_{k} {interval:.9e}")
+        lines.append(f"rate_q_rel_{k} {relative:.12f}")
+    values = [("q_ref_c", packet["q_ref_c"]), ("comp_delay_s", packet["comp_delay_s"]),
+              ("comp_hyst_v", packet["comp_rise_v"] - packet["comp_fall_v"]),
+              ("comp_vth_v", 0.5 * (packet["comp_rise_v"] + packet["comp_fall_v"])),
+              ("c_int_f", packet["c_int_f"]), ("vref_v", VREF_V)]
+    lines += [f"{name} {value:.9e}" for name, value in values]
+    return lines
+
+
+def half_scale_frequency(loop, packet, vin=1.0):
+    """f at vin through the 1 kOhm source, mid code, chopper state 0, by the model's equations."""
+    current = (vin - loop["vos_ch0_v"]) / (loop["r_in_ohm"] + SOURCE_OHM) + loop["i_leak_a"]
+    return current / packet["q_ref_c"]
+
+
+def figures(loop, dac, packet, seconds):
+    """A few figures for the run's log, as `name = number`."""
+    rates = dict((round(interval * 1e9), relative) for interval, relative in packet["rates"])
+    longest = max(rates)
+    result = {
+        "r_in_kohm": loop["r_in_ohm"] / 1e3,
+        "r_ratio_pct": 100.0 * abs(loop["r_cal_ohm"] / loop["r_in_ohm"] - 1.0),
+        "vos_ch0_mv": loop["vos_ch0_v"] * 1e3, "vos_ch1_mv": loop["vos_ch1_v"] * 1e3,
+        "leak_na": loop["i_leak_a"] * 1e9,
+        "dac_base_ua": dac["base"] * 1e6,
+        "td_ns": packet["t_d_s"] * 1e9, "fit_residual_ns": packet["fit_residual_s"] * 1e9,
+        "w128_ns": packet["w_code128_s"] * 1e9, "i0_ua": packet["i0_a"] * 1e6,
+        "q_ref_pc": packet["q_ref_c"] * 1e12,
+        "q_rel_1p3mhz": rates.get(750, float("nan")), "q_rel_100khz": rates.get(10000, float("nan")),
+        "q_rel_idle": rates[longest],
+        "comp_hyst_mv": (packet["comp_rise_v"] - packet["comp_fall_v"]) * 1e3,
+        "comp_vth_mv": 0.5 * (packet["comp_rise_v"] + packet["comp_fall_v"]) * 1e3,
+        "comp_delay_ns": packet["comp_delay_s"] * 1e9,
+        "comp_delay_rise_ns": packet["comp_delay_rise_s"] * 1e9,
+        "cint_pf": packet["c_int_f"] * 1e12,
+        "f_half_khz": half_scale_frequency(loop, packet) / 1e3,
+    }
+    for name, value in seconds.items():
+        result[f"cpu_{name}_s"] = value
+    result["cpu_s"] = sum(seconds.values())
+    return result
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ParamsError(f"{', '.join(missing)} not set: run it as a signoff command bench")
+    header, netlist, folder = (os.path.abspath(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise ParamsError(f"{path}: no such file")
+    if not os.path.isdir(folder):
+        raise ParamsError(f"{folder}: no such folder")
+    return header, netlist, folder
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m meas.params OUTFILE", file=sys.stderr)
+        return 2
+    try:
+        header, netlist, folder = environment()
+        seconds = {}
+        tables = {}
+        for name in DECKS:
+            tables[name], seconds[name] = run_deck(name, folder, header, netlist)
+        dac, ramp = dac_currents(tables["dac"])
+        loop = loop_parameters(tables["loop"])
+        packet = packet_parameters(tables["packet"], ramp)
+        lines = parameter_lines(loop, dac, packet, os.environ.get("SIGNOFF_CORNER", "?"),
+                                os.environ.get("SIGNOFF_SEED", ""))
+    except (ParamsError, wave.MeasureError) as error:
+        print(f"meas.params: {error}", file=sys.stderr)
+        return 1
+    partial = argv[1] + ".partial"
+    with open(partial, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    os.replace(partial, argv[1])
+    for name, value in figures(loop, dac, packet, seconds).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -237,3 +237,38 @@ itself, as the start-up bench does.
 After the scale was recentred, code 0 at slow_cold ran at 418 kHz, and its 6 us window held
 two rising edges, one whole period (the sign-off run's trim rows read no value there). The
 window is 8 us now, three periods at that frequency, and the bench runs 27 us.
+
+## The model's event loop stalled at one time point
+The first event loop of model/mocvf_model.sv woke at a threshold crossing computed from the
+integrator's slope, then compared the integrator with the threshold again. The delay had been
+rounded to the 1 fs time step, so the integrator stood a hair short of the threshold, no event
+fired and the loop waited zero time for ever (vvp filled the memory). The loop now acts on the
+event that it waited for and puts the integrator exactly on the threshold.
+
+## Icarus compares a string with a literal wrongly
+In Icarus 13, `name == "r_in_ohm"` and a `case` on a string variable compiled, then stopped vvp
+with "operand width mismatch" or a segmentation fault. The model and the bench compare strings
+only through a function with two string arguments.
+
+## Clock root fanout of 16 in the flow
+The first full flow, with `CTS_BUF_DISTANCE = 100`, left the root clock buffer driving 16 leaf
+buffers against Liberty's limit of 8; on a block about 200 um wide that distance added no level
+above the leaves. With `CTS_BUF_DISTANCE = 50` the tree has four levels with fanouts of 4 and
+5, and the final report lists no fanout violator.
+
+## Unconstrained synchroniser input
+With only `set_max_delay -from fout`, `check_setup` still reported the first synchroniser
+flop's D pin as unconstrained, because an input with no input delay has no arrival. The
+asynchronous inputs now get `set_input_delay 0 -clock clk` ahead of the 10 ns bound and the
+hold false path, and meas/flow.py fails on any `check_setup` warning.
+
+## Bias loop noise led the first noise estimate
+Weighted by duty alone, the sink-on .noise runs put the bias loop amplifier's flicker at 85 to
+90% of the 1 ms noise. I_B also sets I_ramp, so its noise leaves the packet charge except for
+the one-shot delay's share (12 ns of 0.5 us). The estimate now cuts I_B's own noise by that
+share squared, and weights slow packet noise by duty squared and fast noise by duty less duty
+squared. The tt 1 ms noise at 10% FS fell from 60 to 16 uV rms.
+
+## The noise run stopped on its input source
+`.noise` aborted with "Too many iterations without convergence" after "input source vins has
+no AC value". VINS now carries `ac 0`.
