@@ -7,9 +7,31 @@ output, for a sensor-interface chip that sends the value over an isolated or lon
 active integrator takes the input current vin/R into its summing node, and each time its
 output falls to VREF the one-shot fires and a packet sink pulls a fixed charge i0 t_os back
 out, so f = vin / (R i0 t_os). An 8-bit trim of the one-shot's ramp current sets the scale
-factor; a calibration state machine (not built yet) will trim it at every start-up against
+factor; a calibration state machine (`rtl/mocvf_cal.sv`) trims it at every start-up against
 the 4 MHz chip clock, with the integrator's chopper (pin CHOP) inverted in the middle of every
-counted window so that the OTA's offset cancels.
+counted window so that the OTA's offset cancels, and a rounding step after the binary search.
+
+## Calibration logic and model
+
+After reset the logic selects VCAL (1.5 V above VREF) and waits 512 cycles. For bits 7 to 0 it
+sets the bit, waits 64 cycles and counts FOUT's pulses (two-flop synchroniser, edge detector)
+over 8192 cycles with CHOP inverted at the middle, and clears the bit if the count exceeds 1536.
+The rounding step compares the counts at c and c + 1 (reusing bit 0's window where bit 0 was
+cleared) and keeps the nearer. Then it holds the trim, reselects VIN and raises cal_done,
+after 66,562 or 74,818 cycles. cal_err rises and stays on a result at code 0 or 255 or on any
+window under 768 counts. The logic passes the kit's stock OpenROAD flow with sg13g2_stdcell
+(`flow/`, `make flow`) and a reset test in Icarus (`make reset`).
+
+`model/mocvf_model.sv` is a real-number, event-driven model that reads like the converter's
+equation: I_in = (vin - V_os(CHOP)) / (R + R_source) + I_leak, packets of
+i0 (C_os V_TH / I_ramp(code) + t_d) g(dt), I_ramp built from the DAC's 13 currents through the
+segment decode, g the packet's change with the time since the last packet, and the input
+comparator's delay and hysteresis. Every model bench (cal, agree, linmodel, drift, logic)
+takes these parameters from block benches that it runs itself at its corner and sample
+(`meas/params.py`, `benches/model/`), with the core extracted. The self-checking logic bench's
+cases are in `tests/cases/logic_cases.toml`. The long records (`make cal-sweep`,
+`make lin-sweep`) are in *Long records of the model* (doc/records.md), and the noise and
+jitter estimate (`make noise`, from .noise runs without KLU) is printed by that target.
 
 ```
                  rsel                     C_int 5 pF
@@ -79,8 +101,9 @@ The figures below come from one sign-off run of both configurations, `signoff ru
 signoff/core.toml` and `signoff run signoff/mocvf.toml` (the CI run named under CI time).
 "Extracted" means a bench on the whole converter or the core with the core's extracted netlist
 (capacitance only) and every other block as a schematic with junction areas and estimated wire
-loads; "schematic" means a block bench that holds no part of the core. The model is not built
-yet. Corners: tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff,
+loads; "schematic" means a block bench that holds no part of the core; "model" means the
+real-number model in Icarus with parameters from block benches run at the same corner (the core
+extracted). Corners: tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff,
 bcs passives, 3.6 V, 125 C). The margin is the distance from the worst figure to its limit.
 
 | row | limit | tt | slow_cold | fast_hot | margin | netlist |
@@ -109,8 +132,15 @@ bcs passives, 3.6 V, 125 C). The margin is the distance from the worst figure to
 | oneshot_delay, t_d (project row) | at most 15 ns | 12.17 | 12.38 | 11.59 | 2.6 ns | schematic |
 | oneshot_retrigger (project row) | at least 3 pulses | 7 | 7 | 8 | 4 pulses | schematic |
 | oneshot_no_overlap, P and PB both low (project row) | 0 ns | 0 | 0 | 0 | | schematic |
-| cal_error, agreement, logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | | not built yet, pending |
-| drift, nonlinearity_model (stretch) | | | | | | not built yet |
+| cal_error: scale error after calibration, endpoint slope | +-0.5% | 0.110 | 0.022 | 0.068 | 0.39 points | model, parameters from the extracted core |
+| cal_mismatch: 10 samples at tt (project row) | +-0.5% | 0.004 to 0.107 | | | 0.39 points | model, extracted core |
+| cal_flag: cal_err raised (project row) | 0 | 0 | 0 | 0 | | model |
+| agreement: model against transistors at half scale | +-0.5% | 0.010 | 0.009 | 0.011 | 0.49 points | model and extracted |
+| logic_bench: failed checks, 13 cases | 0 | 0 | | | | model and RTL |
+| logic_reset: unknown outputs in Icarus | 0 | 0 | | | | RTL |
+| flow_routed, flow_setup, flow_hold | 0; slack >= 0 | 0 violations; setup 9.639 ns, hold 0.124 ns (fast) | | | 0.124 ns hold | routed netlist |
+| drift (stretch): after a 27 C calibration | at most 100 ppm/C | 303 (125 C), 256 (-40 C) | | | missed | model |
+| nonlinearity_model (stretch): 64 inputs | +-0.1% FS | 0.00014 | 0.00033 | 0.00019 | 0.1 points | model |
 
 The one-shot delay lies within -0.58 and +0.21 ns of tt at the extreme corners (the plan allows
 +-2.5 ns). The resistor match is the thinnest row: its worst sample sits 0.019 points under the
@@ -125,16 +155,29 @@ prints. The crossings of the operating range, run once outside CI, are in
 
 ## Planted faults
 
-Two planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a copy:
+Four planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a copy:
 
 - `startup_open` (circuit, `signoff/mocvf.toml`): the bias start-up injector's drain is left
   unconnected. The startup row catches it at every corner, where the bias never starts
   (settle_us 40, the whole run, at tt, slow_cold and fast_hot).
+- `rcal_unit_shorted` (circuit through the layout, `signoff/mocvf.toml`): a Metal3 strap left
+  over the first R_cal unit joins its pads, so R_cal has 19 units; rebuilt with `make layout`,
+  it moves the model's R_cal and must fail the row cal_error.
+- `cal_decision_inverted` (logic, `signoff/mocvf.toml`): the search clears a bit when its count
+  is at or below 1536; the logic bench must fail (on a copy run by hand before CI: 32 failed
+  checks in 13 cases).
 - `core_dummy_gate` (layout, `signoff/core.toml`): the left dummy of the sink mirror has its gate
   on the mirror gate line instead of VSS, rebuilt with `make layout`. LVS catches it: an extra
   NMOS on IRSNK.
 
 ## CI time
+
+The CI run of 6ad20d4 (`.ci/run` on a clean clone, 8 cores, empty HOME) ended with SIGNOFF PASS
+for both configurations, in 2215 s of wall time and 12181 CPU seconds (3.38 CPU-hours) of
+ngspice, Icarus and the flow. Both are over the aims of 30 minutes and about 3 CPU-hours; the
+model benches' block benches (about 100 CPU seconds a run, in 24 runs) added most of it, and
+this stands in `signoff/pending` as `ci_time`. The model and logic figures of the results table
+come from that run; the others are the earlier run's below, which this run repeated.
 
 The CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 850752f, 8 cores, empty HOME)
 ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the converter (every open item on the
