@@ -177,7 +177,9 @@ for both configurations, in 2215 s of wall time and 12181 CPU seconds (3.38 CPU-
 ngspice, Icarus and the flow. Both are over the aims of 30 minutes and about 3 CPU-hours; the
 model benches' block benches (about 100 CPU seconds a run, in 24 runs) added most of it, and
 this stands in `signoff/pending` as `ci_time`. The model and logic figures of the results table
-come from that run; the others are the earlier run's below, which this run repeated.
+come from that run; the others are the earlier run's below. This run's convert, trim_span_up,
+integrator_pm and power figures were read and match them to the digits shown; the other rows
+were not compared.
 
 The CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 850752f, 8 cores, empty HOME)
 ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the converter (every open item on the

@@ -272,3 +272,10 @@ squared. The tt 1 ms noise at 10% FS fell from 60 to 16 uV rms.
 ## The noise run stopped on its input source
 `.noise` aborted with "Too many iterations without convergence" after "input source vins has
 no AC value". VINS now carries `ac 0`.
+
+## Comparator thresholds by DC sweep failed at slow_cold
+A DC continuation through the input comparator's switching points, for the model's hysteresis,
+worked at tt but stopped at slow_cold one step past the falling switch ("timestep too small",
+trouble at VREF); gmin and source stepping failed too. The comparator's positive feedback
+leaves no nearby solution, so each point must jump branches. The thresholds now come from a
+2 mV/us transient ramp in the packet deck, about 1 mV outside the static values at tt.
