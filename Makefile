@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit signoff pending crossings layout layout-plot cal-sweep lin-sweep noise plots flow reset clean
+.PHONY: all main bench test unit signoff pending crossings layout layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
 
 all: test
 
@@ -115,6 +115,17 @@ PLOTS_RECORDS ?= --cal-sweep tt=build/cal_sweep/sweep_tt.csv fast_hot=build/cal_
 plots:
 	$(PYTHON) doc/plots/make_plots.py $(PLOTS_RUN) $(PLOTS_RECORDS) \
 	    $(if $(PLOTS_LEAVE_OUT),--leave-out $(PLOTS_LEAVE_OUT))
+
+# DATASHEET TABLE
+# The rows of doc/datasheet.md from one sign-off run of each configuration; name the run, for
+# example make datasheet DATASHEET_RUN="CI run of 1234abc".
+DATASHEET_RUN ?=
+DATASHEET_MOCVF ?= build/signoff/mocvf
+DATASHEET_CORE ?= build/signoff/core
+datasheet:
+	@test -n "$(DATASHEET_RUN)" || { echo "datasheet: name the run in DATASHEET_RUN"; exit 1; }
+	$(PYTHON) -m meas.datasheet doc/datasheet.md "$(DATASHEET_RUN)" \
+	    signoff/mocvf.toml=$(DATASHEET_MOCVF) signoff/core.toml=$(DATASHEET_CORE)
 
 clean:
 	rm -rf build .pytest_cache

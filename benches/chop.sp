@@ -29,8 +29,10 @@ RT0 0 trim0 1k
 VWIN win 0 pwl(0 0 8u 0 8.01u 1 16.5u 1 16.51u 0 17.5u 0 17.51u 2 26u 2)
 RWIN win 0 1meg
 
+* Step limit 20 ns: the edges' steps come from the truncation-error control; with 5 ns the
+* converter benches read the same frequencies to five or six digits at tt
 .save v(fout) v(win) v(chop)
-.tran 5n 26u
+.tran 20n 26u
 .control
 run
 set wr_singlescale

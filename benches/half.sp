@@ -28,8 +28,10 @@ RT0 0 trim0 1k
 VWIN win 0 pwl(0 0 8u 0 8.01u 1 16u 1)
 RWIN win 0 1meg
 
+* Step limit 20 ns: the edges' steps come from the truncation-error control; with 5 ns the
+* converter benches read the same frequencies to five or six digits at tt
 .save v(fout) v(win)
-.tran 5n 16u
+.tran 20n 16u
 .control
 run
 set wr_singlescale

@@ -73,8 +73,10 @@ VWIN win 0 pwl(0 0 4.9u 0 4.91u 1 7.1u 1 7.11u 0 7.5u 0 7.51u 2 12.1u 2 12.11u 0
 + 12.5u 0 12.51u 3 16.9u 3 16.91u 0 19u 0 19.01u 4 25u 4)
 RWIN win 0 1meg
 
+* Step limit 1 ns: P and PB edges take steps of 15 to 30 ps from the truncation-error control;
+* against a 0.2 ns limit, t_d reads 0.03 ns longer at tt
 .save v(q) v(p) v(pb) v(vph) v(vdd) v(vth) v(xdut.ramp) v(win)
-.tran 0.2n 25u
+.tran 1n 25u
 .control
 run
 set wr_singlescale

@@ -28,8 +28,10 @@ RT0 0 trim0 1k
 VWIN win 0 pwl(0 0 7u 0 7.01u 1 11u 1)
 RWIN win 0 1meg
 
+* Step limit 20 ns: the edges' steps come from the truncation-error control; with 5 ns the
+* converter benches read the same frequencies to five or six digits at tt
 .save v(fout) v(win) v(vdd) v(vddd) i(VVDD) i(VVDDD)
-.tran 5n 11u
+.tran 20n 11u
 .control
 run
 set wr_singlescale

@@ -28,8 +28,10 @@ RT0 0 trim0 1k
 VWIN win 0 pwl(0 0 6u 0 6.01u 1 11u 1 11.01u 0 14u 0 14.01u 2 19u 2)
 RWIN win 0 1meg
 
+* Step limit 20 ns: the edges' steps come from the truncation-error control; with 5 ns the
+* converter benches read the same frequencies to five or six digits at tt
 .save v(fout) v(win) v(vdd)
-.tran 5n 19u
+.tran 20n 19u
 .control
 run
 set wr_singlescale

@@ -28,8 +28,10 @@ RT0 0 trim0 1k
 VWIN win 0 pwl(0 0 7u 0 7.01u 1 12u 1)
 RWIN win 0 1meg
 
+* Step limit 20 ns: the edges' steps come from the truncation-error control; with 5 ns the
+* converter benches read the same frequencies to five or six digits at tt
 .save v(fout) v(win) v(vis) v(vrs)
-.tran 5n 12u
+.tran 20n 12u
 .control
 run
 set wr_singlescale

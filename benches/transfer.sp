@@ -30,8 +30,10 @@ RT0 0 trim0 1k
 VWIN win 0 pwl(0 0 6u 0 6.01u 5 10u 5 10.01u 0 12u 0 12.01u 4 17.5u 4 17.51u 0 20u 0 20.01u 3 28u 3 28.01u 0 33u 0 33.01u 2 49u 2 49.01u 0 62u 0 62.01u 1 102u 1)
 RWIN win 0 1meg
 
+* Step limit 20 ns: the edges' steps come from the truncation-error control; with 5 ns the
+* converter benches read the same frequencies to five or six digits at tt
 .save v(fout) v(win) v(vis) v(vrs)
-.tran 5n 102u
+.tran 20n 102u
 .control
 run
 set wr_singlescale

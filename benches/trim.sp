@@ -31,8 +31,10 @@ RT0 trims_lsb trim0 1k
 VWIN win 0 pwl(0 0 6u 0 6.01u 1 11u 1 11.01u 0 13u 0 13.01u 2 21u 2 21.01u 0 22.5u 0 22.51u 3 27u 3)
 RWIN win 0 1meg
 
+* Step limit 20 ns: the edges' steps come from the truncation-error control; with 5 ns the
+* converter benches read the same frequencies to five or six digits at tt
 .save v(fout) v(win)
-.tran 5n 27u
+.tran 20n 27u
 .control
 run
 set wr_singlescale
