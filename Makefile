@@ -71,7 +71,7 @@ reset:
 
 # LONG MODEL RECORDS, OUTSIDE CI
 # Each runs the block benches at its corner, then the logic and the model in Icarus; the
-# results are copied to doc/records/ by hand with the run named.
+# results are written into doc/records.md with the run named.
 SWEEP_CORNERS ?= tt
 cal-sweep:
 	signoff sim benches/sweeps.toml cal_sweep --corner $(SWEEP_CORNERS) --out build/cal_sweep 2>&1 | tee build/cal_sweep.txt
@@ -109,12 +109,13 @@ noise:
 # there yet must be named in PLOTS_LEAVE_OUT, or the target fails.
 PLOTS_RUN ?= build/signoff/mocvf
 PLOTS_LEAVE_OUT ?=
+PLOTS_RUN_NAME ?=
 # matplotlib is in requirements-plots.txt: CI makes no plot
 PLOTS_RECORDS ?= --cal-sweep tt=build/cal_sweep/sweep_tt.csv fast_hot=build/cal_sweep/sweep_fast_hot.csv \
 	--linmodel build/lin_sweep/linmodel_tt.csv build/lin_sweep/linmodel_slow_cold.csv build/lin_sweep/linmodel_fast_hot.csv
 plots:
 	$(PYTHON) doc/plots/make_plots.py $(PLOTS_RUN) $(PLOTS_RECORDS) \
-	    $(if $(PLOTS_LEAVE_OUT),--leave-out $(PLOTS_LEAVE_OUT))
+	    $(if $(PLOTS_RUN_NAME),--run-name "$(PLOTS_RUN_NAME)") $(if $(PLOTS_LEAVE_OUT),--leave-out $(PLOTS_LEAVE_OUT))
 
 # DATASHEET TABLE
 # The rows of doc/datasheet.md from one sign-off run of each configuration; name the run, for

@@ -32,7 +32,8 @@ README's results table says the core is extracted. Parts not built yet stand in
      - CI: bench ``cal`` (rows cal_error at every corner, cal_mismatch over ten samples);
        bench ``logic``, case offset_follows_chop and the untrimmed cases (row logic_bench);
        ``make cal-sweep``, -20% to +20% in 0.02% steps with and without the rounding step
-       (*Datasheet*, calibration).
+       (*Long records of the model*, calibration over the untrimmed error; *mocvf datasheet*,
+       Curves).
    * - R3. The one-shot's fixed delay shrinks the trim span and moves the untrimmed centre.
      - serious
      - Trim law I_ramp = I_mid (0.67 + 0.33 code/128); the typical centred near

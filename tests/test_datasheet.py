@@ -94,7 +94,7 @@ def test_table_rows_in_order_and_text_kept(tmp_path):
     assert text.startswith("# head\n") and text.rstrip().endswith("tail")
     names = [line.split(":")[0][2:] for line in text.splitlines() if line.startswith("| ") and ":" in line]
     assert names == ["convert", "trim_span_up", "dac_step", "dac_step_mismatch"]
-    assert "CI run of test" in text
+    assert "Figures of the CI run of test," in text
 
 
 def test_window_row_worst_is_the_nearer_limit(tmp_path):

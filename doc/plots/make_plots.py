@@ -23,6 +23,7 @@ PLOTS = ("transfer", "startup", "loop_gain", "cal_sweep", "linmodel")
 SIZE_IN = (6.0, 4.0)
 DPI = 100
 MAX_BYTES = 100 * 1024
+RUN_NAME = ""  # the run's name for the captions, from --run-name; else its folder
 
 CAL_ERROR_LIMIT_PCT = 0.5
 LINEARITY_LIMIT_PCT = 0.25
@@ -99,6 +100,8 @@ def source(run, bench):
     if len(kinds) != 1:
         raise PlotError(f"{bench}: corners ran on different netlists ({', '.join(sorted(kinds))})")
     report = need(os.path.join(run, "report.json"))
+    if RUN_NAME:
+        return f"{kinds.pop()}, {RUN_NAME} ({stamp(report)})"
     return f"{kinds.pop()}, sign-off run {shown(run)} of {stamp(report)}"
 
 
@@ -268,9 +271,13 @@ def main(argv):
     parser.add_argument("--linmodel", nargs="+", metavar="CSV",
                         default=[os.path.join(ROOT, "build", "linmodel", "linmodel.csv")],
                         help="model nonlinearity records, each with its corner column")
+    parser.add_argument("--run-name", default="", metavar="NAME",
+                        help="the sign-off run's name for the captions, for example 'CI run of 1234abc'")
     parser.add_argument("--leave-out", default="", metavar="PLOT[,PLOT]",
                         help=f"plots not to make, from {', '.join(PLOTS)}")
     options = parser.parse_args(argv[1:])
+    global RUN_NAME
+    RUN_NAME = options.run_name.strip()
     left_out = [name for name in options.leave_out.split(",") if name]
     unknown = [name for name in left_out if name not in PLOTS]
     if unknown:

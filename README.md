@@ -10,6 +10,8 @@ out, so f = vin / (R i0 t_os). An 8-bit trim of the one-shot's ramp current sets
 factor; a calibration state machine (`rtl/mocvf_cal.sv`) trims it at every start-up against
 the 4 MHz chip clock, with the integrator's chopper (pin CHOP) inverted in the middle of every
 counted window so that the OTA's offset cancels, and a rounding step after the binary search.
+The datasheet (*mocvf datasheet*, doc/datasheet.md) gives its pins, operating conditions, the
+figures of every row at every corner, its curves and the noise estimate.
 
 ## Calibration logic and model
 
@@ -69,7 +71,7 @@ jitter estimate (`make noise`, from .noise runs without KLU) is printed by that 
   connection to the other mirror device and takes the second stage from the other drain, so
   the pair's and the mirror's mismatch both change sign while the gain keeps its sign. A count
   split between the two states sees the mean offset (0.024 mV worst of ten samples, against
-  up to 5.4 mV in either state alone, extracted core, CI run).
+  up to 5.4 mV in either state alone, extracted core, CI run of dc20bf9).
 - The trim DAC's top three bits are seven thermometer segments of 4 units, decoded by hv gates
   inside the block, and its measurement reads 13 currents (base, segments, bits) and builds
   every code through the decode.
@@ -97,57 +99,33 @@ can reach from the core's schematic).
 
 ## Results
 
-The figures below come from one sign-off run of both configurations, `signoff run
-signoff/core.toml` and `signoff run signoff/mocvf.toml` (the CI run named under CI time).
-"Extracted" means a bench on the whole converter or the core with the core's extracted netlist
-(capacitance only) and every other block as a schematic with junction areas and estimated wire
-loads; "schematic" means a block bench that holds no part of the core; "model" means the
-real-number model in Icarus with parameters from block benches run at the same corner (the core
-extracted). Corners: tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff,
-bcs passives, 3.6 V, 125 C). The margin is the distance from the worst figure to its limit.
+Every row of the specification and of the project, with its figure at each corner, its worst
+and its margin, stands in the datasheet's table (*mocvf datasheet*, doc/datasheet.md, section
+Electrical characteristics), which `make datasheet` writes from the figures of one sign-off run
+of both configurations, `signoff run signoff/mocvf.toml` and `signoff run signoff/core.toml`.
+The table names its run: the CI run of dc20bf9 (`.ci/run` on a clean clone, 8 cores, empty
+HOME, 2026-12-24), which ended with SIGNOFF PASS for both configurations. "Extracted core" there means a bench on the whole
+converter or the core with the core's extracted netlist (capacitance only) and every other
+block as a schematic with junction areas and estimated wire loads; "schematic" a block bench
+that holds no part of the core; "model" the real-number model in Icarus with parameters from
+block benches run at the same corner (the core extracted). Corners: tt (3.3 V, 27 C),
+slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 125 C).
 
-| row | limit | tt | slow_cold | fast_hot | margin | netlist |
-|---|---|---|---|---|---|---|
-| convert_typ: f at half scale (1.0 V), mid code | 450 to 550 kHz | 489.43 kHz | | | 39.4 kHz | extracted |
-| convert: f at half scale, every corner | 400 to 600 kHz | 489.43 | 414.64 | 579.82 | 3.4% (fast_hot) | extracted |
-| nonlinearity: endpoint, five inputs | +-0.25% FS | 0.0022 | 0.0012 | 0.0041 | 0.246% FS | extracted |
-| scale_untrimmed: f / vin at 75% FS, mid code | 0.4 to 0.6 MHz/V | 0.4894 | 0.4146 | 0.5798 | 3.4% (fast_hot) | extracted |
-| scale_untrimmed_mismatch: 10 samples at tt | 0.4 to 0.6 MHz/V | 0.4831 to 0.4930 | | | 17% | extracted |
-| scale_sigma: sigma / mean of those samples (project row) | at most 0.8% | 0.64% | | | 0.16 points | extracted |
-| trim_span_down: code 128 to 0 | at least 30% | 32.69 | 32.72 | 32.64 | 2.6 points | extracted |
-| trim_span_up: code 128 to 255 | at least 30% | 32.20 | 32.25 | 32.10 | 2.1 points | extracted |
-| supply_sensitivity: 3.0 to 3.6 V, 75% FS | at most 0.25%/V | 0.053%/V | | | 0.197%/V | extracted |
-| integrator_pm: in place, worse chopper state | at least 55 deg | 65.8 | 68.5 | 61.6 | 6.6 deg | extracted |
-| core_loop_pm: the core alone (core.toml) | at least 55 deg | 65.8 | 68.5 | 61.6 | 6.6 deg | extracted |
-| bias_pm: self-biased loop | at least 45 deg | 89.5 | 89.6 | 89.4 | 44.4 deg | schematic |
-| startup: 10 us supply ramp to 1% of final I_B | at most 30 us | 7.52 | 7.91 | 6.94 | 22.1 us | schematic |
-| power: full scale, both supplies | at most 1.5 mW | 0.908 mW | | | 0.59 mW | extracted |
-| chop_toggle: cycles lost or gained at a CHOP toggle (project row) | at most 0.1 | 0.0004 | 0.0004 | 0.0056 | 0.094 | extracted |
-| integrator_offset_mismatch: mean of both states, 10 samples at tt (project row) | at most 0.5 mV | 0.0007 to 0.024 mV | | | 0.48 mV | extracted |
-| resistor_match_mismatch: abs(R_cal/R_in - 1), 10 samples at tt (project row) | at most 0.09% | 0.013 to 0.071% | | | 0.019 points | schematic |
-| dac_step: largest code-step error (project row) | at most 0.5 LSB | 0.124 | 0.124 | 0.124 | 0.38 LSB | schematic |
-| dac_step_mismatch: 10 samples at tt (project row) | at most 0.5 LSB | 0.19 to 0.38 LSB | | | 0.12 LSB | schematic |
-| oneshot_ramp_start (project row) | at most 0.1 mV | 0.080 | 0.072 | 0.087 | 0.013 mV | schematic |
-| oneshot_tos_per_volt (project row) | at most 0.25 ns/V | 0.006 | 0.004 | 0.025 | 0.23 ns/V | schematic |
-| oneshot_delay, t_d (project row) | at most 15 ns | 12.17 | 12.38 | 11.59 | 2.6 ns | schematic |
-| oneshot_retrigger (project row) | at least 3 pulses | 7 | 7 | 8 | 4 pulses | schematic |
-| oneshot_no_overlap, P and PB both low (project row) | 0 ns | 0 | 0 | 0 | | schematic |
-| cal_error: scale error after calibration, endpoint slope | +-0.5% | 0.110 | 0.022 | 0.068 | 0.39 points | model, parameters from the extracted core |
-| cal_mismatch: 10 samples at tt (project row) | +-0.5% | 0.004 to 0.107 | | | 0.39 points | model, extracted core |
-| cal_flag: cal_err raised (project row) | 0 | 0 | 0 | 0 | | model |
-| agreement: model against transistors at half scale | +-0.5% | 0.010 | 0.009 | 0.011 | 0.49 points | model and extracted |
-| logic_bench: failed checks, 13 cases | 0 | 0 | | | | model and RTL |
-| logic_reset: unknown outputs in Icarus | 0 | 0 | | | | RTL |
-| flow_routed, flow_setup, flow_hold | 0; slack >= 0 | 0 violations; setup 9.639 ns, hold 0.124 ns (fast) | | | 0.124 ns hold | routed netlist |
-| drift (stretch): after a 27 C calibration | at most 100 ppm/C | 303 (125 C), 256 (-40 C) | | | missed | model |
-| nonlinearity_model (stretch): 64 inputs | +-0.1% FS | 0.00014 | 0.00033 | 0.00019 | 0.1 points | model |
+In that run every row was met but the stretch row drift (303 ppm/C against 100, model). The
+rows with the least room, each at its worst corner or sample:
 
-The one-shot delay lies within -0.58 and +0.21 ns of tt at the extreme corners (the plan allows
-+-2.5 ns). The resistor match is the thinnest row: its worst sample sits 0.019 points under the
-0.09% limit, as the units' area predicts (0.03% sigma, 0.09% at three sigma).
+| row | limit | worst | netlist |
+|---|---|---|---|
+| resistor_match_mismatch | at most 0.09% | 0.0708% (tt sample 8) | schematic |
+| convert, scale_untrimmed | 400 to 600 kHz; 0.4 to 0.6 MHz/V | 579.8 kHz, 0.5798 MHz/V (fast_hot); 414.6 kHz, 0.4146 MHz/V (slow_cold) | extracted core |
+| scale_sigma | at most 0.008 | 0.00639 | extracted core |
+| trim_span_up | at least 30% | 32.10% (fast_hot) | extracted core |
+| integrator_pm | at least 55 deg | 61.6 deg (fast_hot) | extracted core |
+| oneshot_delay | at most 15 ns | 12.43 ns (slow_cold) | schematic |
+| cal_error | +-0.5% | 0.110% (tt) | model |
 
-The transfer at tt (extracted) reads 97.89, 244.72, 489.43, 734.14 and 978.82 kHz at 0.2, 0.5,
-1.0, 1.5 and 2.0 V.
+The transfer at tt (extracted core) reads 97.89, 244.72, 489.43, 734.14 and 978.82 kHz at 0.2,
+0.5, 1.0, 1.5 and 2.0 V.
 
 Rows that are missed or not built yet stand in `signoff/pending` with their reason, which CI
 prints. The crossings of the operating range, run once outside CI, are in
@@ -162,54 +140,60 @@ Four planted faults are kept in `tests/faults/`, each a patch that `signoff run`
   (settle_us 40, the whole run, at tt, slow_cold and fast_hot).
 - `rcal_unit_shorted` (circuit through the layout, `signoff/mocvf.toml`): a Metal3 strap left
   over the first R_cal unit joins its pads, so R_cal has 19 units; rebuilt with `make layout`,
-  it moves the model's R_cal and must fail the row cal_error.
+  it moves the model's R_cal and must fail the row cal_error (in the CI run of dc20bf9: 5.00 to
+  5.08% at the three corners, against 0.5%).
 - `cal_decision_inverted` (logic, `signoff/mocvf.toml`): the search clears a bit when its count
-  is at or below 1536; the logic bench must fail (on a copy run by hand before CI: 32 failed
-  checks in 13 cases).
+  is at or below 1536; the logic bench must fail (in the CI run of dc20bf9: 32 failed checks in
+  13 cases).
 - `core_dummy_gate` (layout, `signoff/core.toml`): the left dummy of the sink mirror has its gate
   on the mirror gate line instead of VSS, rebuilt with `make layout`. LVS catches it: an extra
   NMOS on IRSNK.
 
 ## CI time
 
-The CI run of 6ad20d4 (`.ci/run` on a clean clone, 8 cores, empty HOME) ended with SIGNOFF PASS
-for both configurations, in 2215 s of wall time and 12181 CPU seconds (3.38 CPU-hours) of
-ngspice, Icarus and the flow. Both are over the aims of 30 minutes and about 3 CPU-hours; the
-model benches' block benches (about 100 CPU seconds a run, in 24 runs) added most of it, and
-this stands in `signoff/pending` as `ci_time`. The model and logic figures of the results table
-come from that run; the others are the earlier run's below. This run's convert, trim_span_up,
-integrator_pm and power figures were read and match them to the digits shown; the other rows
-were not compared.
-
-The CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 850752f, 8 cores, empty HOME)
-ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the converter (every open item on the
-pending list), took 1187 s of wall time, inside the 30-minute aim, and its ngspice runs took
-6767 CPU seconds (1.88 CPU-hours), as `.ci/run` prints them from each run's log. Every figure
-of the results table came from that run; a full sign-off run and single-bench runs made just
-before it gave the same figures.
+The CI run of dc20bf9 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-24) ended with
+SIGNOFF PASS for both configurations in 1639 s of wall time, inside the 30-minute aim, and its
+bench runs took 10140 CPU seconds (2.82 CPU-hours) of ngspice, Icarus and the flow, as
+`.ci/run` prints them from each run's log:
 
 | bench | runs | CPU s |
 |---|---|---|
-| transfer | 3 | 1572 |
-| scale | 13 | 1501 |
-| oneshot | 3 | 1382 |
-| trim | 3 | 745 |
-| chop | 3 | 508 |
-| half | 3 | 353 |
-| dac | 13 | 184 |
-| psens | 1 | 173 |
-| integ_loop | 13 | 142 |
-| power | 1 | 109 |
-| core_loop (core.toml) | 3 | 52 |
-| startup | 3 | 46 |
-| bias_loop, rratio | 13 | 0 (AC and DC, under a second each) |
+| scale | 13 | 1630 |
+| transfer | 3 | 1616 |
+| cal | 13 | 1483 |
+| trim | 3 | 971 |
+| agree | 3 | 765 |
+| oneshot | 3 | 648 |
+| chop | 3 | 614 |
+| half | 3 | 410 |
+| linmodel | 3 | 361 |
+| drift | 1 | 350 |
+| dac | 13 | 263 |
+| psens | 1 | 219 |
+| flow | 1 | 198 |
+| integ_loop | 13 | 163 |
+| logic | 1 | 159 |
+| power | 1 | 157 |
+| core_loop (core.toml) | 3 | 76 |
+| startup | 3 | 57 |
+| bias_loop, rratio, reset | 14 | 0 (AC, DC and Icarus, under a second each) |
 
-The sign-off options select the KLU solver: with the extracted core and the larger DAC, the
-SPARSE solver's LU factorisation took about 80% of each run, and the converter benches ran
-several times slower (doc/failures.md). They also carry `trtol=1`, because the default stopped
-the scale bench with a timestep too small on the first cut. By these CPU times a machine of 2
-cores would need about 60 minutes; the three one-shot runs, about 460 s each, set the end of
-the run on 8 cores.
+The run before it, of 6ad20d4, took 2215 s and 3.38 CPU-hours. Between the two, the converter
+benches' step limit went from 5 to 20 ns and the one-shot bench's from 0.2 to 1 ns; the edges'
+steps come from the truncation-error control either way. Before the change each deck of the
+6ad20d4 run at tt was run again in plain ngspice with only its `.tran` line changed: the
+converter benches' frequencies agreed to five or six digits, and the one-shot's t_d read
+0.03 ns longer. Between the two CI runs, at every corner and sample, the largest changes were
+nonlinearity +0.0002% FS (tt), oneshot_delay +0.05 ns (slow_cold), oneshot_tos_per_volt
+-0.0012 ns/V (fast_hot) and agreement +0.0003 points (slow_cold), each under 1% of its limit;
+every other figure moved by less than 0.6% of itself.
+
+The model benches (cal, agree, linmodel, drift, logic) each run their own block benches at their
+corner and sample, about 110 CPU seconds a set in 23 sets; the packet-path deck takes most of
+it, in the time steps around its six packets. The sign-off options select the KLU solver: with
+the extracted core and the larger DAC, the SPARSE solver's LU factorisation took about 80% of
+each run (*Design failures*, doc/failures.md). They also carry `trtol=1`, because the default
+stopped the scale bench with a timestep too small.
 
 ## Running it
 
@@ -225,9 +209,14 @@ sign-off of the core and of the whole converter) are run by:
 
 Other corners and single benches: `make main CORNER=fast_hot`, `make bench BENCH=oneshot`.
 The crossings, once outside CI: `make crossings`. The layout's picture: `make layout-plot`.
+The model's long records: `make cal-sweep`, `make lin-sweep`; the noise estimate: `make noise`;
+the logic alone: `make flow`, `make reset`. The datasheet's table from a sign-off run:
+`make datasheet DATASHEET_RUN="CI run of ..."`; its curves: `make plots PLOTS_RUN_NAME="..."`
+with a Python that has matplotlib (`requirements-plots.txt`; CI makes no plot).
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with the
-IHP SG13G2 kit under `$PDK_ROOT`, Magic, and a Python with KLayout's module in `$PYTHON_EXE`.
+IHP SG13G2 kit under `$PDK_ROOT`, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, and a Python
+with KLayout's module in `$PYTHON_EXE`.
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`
 the verdict of `signoff/mocvf.toml` is SIGNOFF OPEN. `.ci/run` installs make, patch and the
 Python packages of `requirements.txt`, checks for the tools of the machine image, then runs
@@ -240,7 +229,11 @@ Python packages of `requirements.txt`, checks for the tools of the machine image
 | `spice/` | one subcircuit a file: ota, rsel, sink, incomp, trimdac, rampcomp, bias, lsu, lsd, and the levels above them, core, oneshot and mocvf; `core_wires.spice` holds the core's former wire estimates |
 | `layout/` | the core's Magic script, the EXTBlock step for its rppd units, and the script that draws its picture |
 | `benches/` | ngspice decks, one transient, DC or AC run each; `converter.inc` holds the common bench around the whole converter; `crossings.toml` the configuration of the crossings |
-| `meas/` | measurements of the decks' data (frequency over whole periods, nonlinearity, power, settling, phase margin, the chopper toggle's slip, the DAC's 13 currents through its decode, one-shot figures) and the CPU-time report |
-| `tests/` | unit tests of `meas/`, and `faults/` with the planted faults |
+| `meas/` | measurements of the decks' data (frequency over whole periods, nonlinearity, power, settling, phase margin, the chopper toggle's slip, the DAC's 13 currents through its decode, one-shot figures), the model's block benches and benches, the noise estimate, the flow's report, the CPU-time report and the datasheet's table |
+| `model/` | the real-number model of the converter |
+| `rtl/` | the calibration logic |
+| `tb/` | the Icarus benches of the logic on the model, and the reset test |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and the script that runs it |
+| `tests/` | unit tests of `meas/`, `cases/` with the logic and reset tests' cases, and `faults/` with the planted faults |
 | `signoff/` | the sign-off configurations (`mocvf.toml`, `core.toml`), the locked limits and the pending list |
-| `doc/` | design review table, design failures, the crossings, plots |
+| `doc/` | the datasheet, design review table, design failures, the crossings, the model's long records, plots and their script |

@@ -1,0 +1,248 @@
+# mocvf datasheet
+
+mocvf is a charge-balancing voltage-to-frequency converter macro on IHP SG13G2, built from
+sg13_hv devices. It turns an input voltage of 0 to 2.0 V above a 0.8 V reference pin into a
+pulse train of 0.5 MHz/V (1 MHz at 2.0 V) on a 1.2 V output. An 8-bit trim sets its scale
+factor, and a calibration state machine (delivered as synthesisable RTL) trims it at every
+start-up against a 4 MHz chip clock and a calibration voltage 1.5 V above the reference.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the
+real-number model, from schematics, or from a bench that holds the core's extracted layout.
+Only the core (integrator with its chopper, C_int, input and calibration resistors with their
+switches, packet sink, input comparator) is drawn; the one-shot, trim DAC, bias and level
+shifters are schematics with junction areas and estimated wire loads. A macro layout of the
+whole converter does not exist yet.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply of every block |
+| VDDD | supply | 1.08 to 1.32 V | logic supply of the level shifters and the output buffer |
+| VSS | supply | 0 V | ground, substrate |
+| VREF | input | 0.8 V | reference and sensor return; high impedance (the OTA's and the bias loop's inputs only); sets every current through I_B = VREF / R_B |
+| VIN | input | VREF to VREF + 2.0 V | signal input into R_in = 400 kOhm at the summing node, 5 uA at full scale |
+| VCAL | input | VREF + 1.5 V | calibration input into R_cal = 400 kOhm, the same resistor units as R_in; its error enters the calibrated scale factor one for one |
+| SEL_CAL | input | VDDD logic | 1 connects R_cal and disconnects R_in; both are switched at the summing-node end |
+| CHOP | input | VDDD logic | the integrator OTA's chopper state; the calibration logic inverts it at the middle of every counted window |
+| TRIM[7:0] | input | VDDD logic | scale trim, the one-shot's ramp current: code 0 the lowest frequency, 255 the highest, 128 mid code, about 0.26% of mid code a step (spans in the rows trim_span_down and trim_span_up); bits 7 to 5 are decoded into seven thermometer segments inside the macro |
+| FOUT | output | VDDD logic | one pulse a packet, high for the one-shot time t_os (about 0.5 us at mid code); load 50 fF and one standard-cell input |
+
+Every logic input goes through a level shifter to VDD inside the macro; FOUT comes out through
+a VDD-to-VDDD buffer.
+
+## Operating conditions
+
+| quantity | range | notes |
+|---|---|---|
+| VDD | 3.0 to 3.6 V | supply sensitivity: see the row supply_sensitivity |
+| VDDD | 1.08 to 1.32 V | 1.2 V +-10%, the chip's logic supply |
+| temperature | -40 to 125 C | |
+| VREF | 0.8 V | benches drive it through 100 Ohm with 2 pF of pad |
+| vin = V(VIN) - V(VREF) | 0 to 2.0 V | full scale 2.0 V; benches drive it through 1 kOhm (0.25% of R_in, calibrated out only if VCAL sees the same source) |
+| calibration clock | 4 MHz | its error enters the calibrated scale factor one for one |
+
+The sign-off corners are tt (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss with wcs passives, 3.0 V,
+1.08 V, -40 C) and fast_hot (ff with bcs passives, 3.6 V, 1.32 V, 125 C). Four crossings of
+the passives against the transistors were run once outside CI (*Crossings of the operating
+range*, doc/crossings.md); the untrimmed scale leaves the +-20% window at three of them, and
+the trim reaches 0.5 MHz/V at all four.
+
+## Function
+
+The integrator holds its summing node at VREF and takes I_in = vin / (R_in + R_source). Each
+time its output falls to the input comparator's threshold, the one-shot fires for
+t_os = C_os VREF / I_ramp(code) + t_d and the packet sink pulls i0 = I_B = VREF / R_B out of the
+summing node. Charge balance gives
+
+    f = I_in / (i0 t_os) = (vin / VREF) (kr(code) / k0) / (R C_os)
+
+to first order, where I_ramp = kr(code) I_B: neither R_B nor VDD appears, and the untrimmed
+scale rests on R C_os (rppd times cap_cmim), mirror ratios and the one-shot delay t_d. The
+model (`model/mocvf_model.sv`) adds the integrator offset in each chopper state, summing-node
+leakage, the packet's change with the time since the last packet, and the input comparator's
+delay and hysteresis.
+
+## Calibration
+
+The calibration logic (`rtl/mocvf_cal.sv`, on the 4 MHz clock, FOUT through a two-flop
+synchroniser) runs after every reset:
+
+1. selects VCAL (SEL_CAL = 1) and waits 512 cycles;
+2. for bits 7 to 0: sets the bit, waits 64 cycles, counts FOUT's rising edges over 8192 cycles
+   with CHOP inverted at the middle, and clears the bit if the count exceeds 1536
+   (750 kHz at VCAL, the 0.5 MHz/V target);
+3. counts at code c + 1 (reusing bit 0's window where bit 0 was cleared) and keeps whichever of
+   c and c + 1 counts nearer 1536;
+4. holds TRIM, reselects VIN and raises cal_done.
+
+It ends after 66,562 or 74,818 cycles (16.6 or 18.7 ms at 4 MHz), counted in the RTL from the
+release of reset. cal_err rises and stays on a result at code 0 or 255 or on any window under
+768 counts (the converter not running, VCAL open). The offset of either chopper state cancels
+in the split count, so the calibrated slope sees only the mean offset over 1.5 V.
+
+Over an untrimmed error from -20% to +20% in 0.02% steps (model, `make cal-sweep` at tt and
+fast_hot, run on 2026-12-24 from the sources of commit dc20bf9), the scale error after
+calibration stays within +0.190% at tt and +0.178% at fast_hot, and no point raises cal_err;
+without the rounding step it would reach -0.321% and -0.326% (*Long records of the model*,
+doc/records.md; the curve below).
+
+| logic port | direction | function |
+|---|---|---|
+| clk | input | 4 MHz chip clock |
+| rst_n | input | asynchronous active-low reset, released inside through two flops |
+| fout | input | the macro's FOUT, asynchronous |
+| sel_cal, chop, trim[7:0] | outputs | to the macro's SEL_CAL, CHOP and TRIM[7:0] |
+| cal_done | output | 1 once the trim is held and VIN is selected |
+| cal_err | output | 1 on a result at code 0 or 255 or a window under 768 counts |
+
+Through the kit's stock OpenROAD flow with sg13g2_stdcell (`make flow`), the logic synthesises
+to 9,148 um2 of cells (Yosys) and ends at 9,957 um2 after the clock tree and timing repair, at
+39% utilisation; it routes with no violation and keeps positive setup and hold slack at the
+slow and fast corners with a 5% derate (rows flow_routed, flow_setup and flow_hold below; all
+from the flow bench of the CI run of dc20bf9).
+
+## Electrical characteristics
+
+Every row of the specification and of the project, with its figure at each sign-off corner and
+its worst. "netlist" says what the bench simulates: "extracted core" is the core's extracted
+netlist (capacitance) with every other block as a schematic; "schematic" a block bench with no
+part of the core; "model" the real-number model in Icarus, whose parameters come from block
+benches run at the same corner and sample with the core extracted. Rows marked stretch gate
+nothing. The margin is the distance from the worst figure to the nearer limit, in the row's
+unit.
+
+<!-- BEGIN ROWS: generated by meas/datasheet.py (make datasheet) from the figures of the CI run of dc20bf9 (clean clone, 8 cores, 2026-12-24); edit the generator, not these lines -->
+
+Figures of the CI run of dc20bf9 (clean clone, 8 cores, 2026-12-24), written into this table by `make datasheet`.
+
+| row | limit | tt | slow_cold | fast_hot | worst (where) | margin | status | netlist |
+|---|---|---|---|---|---|---|---|---|
+| convert_typ: output frequency at half scale (vin 1.0 V through 1 kOhm), mid trim; transistors, whole circuit | 450 to 550 kHz | 489.4 |  |  | 489.4 (tt) | 39.43 | met | extracted core |
+| convert: output frequency at half scale, mid trim, within the untrimmed +-20%; transistors, whole circuit | 400 to 600 kHz | 489.4 | 414.6 | 579.8 | 414.6 (slow_cold) | 14.64 | met | extracted core |
+| nonlinearity: +- endpoint nonlinearity, five inputs 10 to 100% FS through 1 kOhm, mid trim; transistors, core extracted once drawn | at most 0.25 % FS | 0.002434 | 0.001193 | 0.004188 | 0.004188 (fast_hot) | 0.2458 | met | extracted core |
+| scale_untrimmed: scale factor before trim, mid code, f/vin at 75% FS; transistors, whole circuit | 0.4 to 0.6 MHz/V | 0.4894 | 0.4146 | 0.5798 | 0.4146 (slow_cold) | 0.01464 | met | extracted core |
+| scale_untrimmed_mismatch: scale factor before trim, mid code, every one of 10 fixed-seed mismatch samples; transistors | 0.4 to 0.6 MHz/V | 10 samples, 0.4831 to 0.493 |  |  | 0.4831 (tt sample 5) | 0.08308 | met | extracted core |
+| trim_span_down: scale factor fall from mid code to code 0, at 75% FS; transistors, whole circuit | at least 30 % | 32.69 | 32.72 | 32.64 | 32.64 (fast_hot) | 2.638 | met | extracted core |
+| trim_span_up: scale factor rise from mid code to code 255, at 75% FS; transistors, whole circuit | at least 30 % | 32.2 | 32.25 | 32.1 | 32.1 (fast_hot) | 2.1 | met | extracted core |
+| cal_error: +- scale-factor error after calibration (endpoint slope 10 to 100% FS through the input path); model with the calibration logic, parameters from block benches at the corner | at most 0.5 % | 0.1101 | 0.02223 | 0.06756 | 0.1101 (tt) | 0.3899 | met | model (parameters: extracted core) |
+| supply_sensitivity: +- frequency change per volt of VDD at 75% FS, 3.0 to 3.6 V; transistors, whole circuit | at most 0.25 %/V | 0.05367 |  |  | 0.05367 (tt) | 0.1963 | met | extracted core |
+| integrator_pm: phase margin of the integrator loop in place, with its real summing-node load; core extracted once drawn | at least 55 deg | 65.75 | 68.52 | 61.55 | 61.55 (fast_hot) | 6.553 | met | extracted core |
+| startup: time from the start of a 10 us supply ramp until the bias current stays within 1% of final; transistors | at most 30 us | 7.524 | 7.909 | 6.943 | 7.909 (slow_cold) | 22.09 | met | schematic |
+| power: power from VDD and VDDD at full-scale input, averaged over whole output periods; transistors, whole circuit | at most 1.5 mW | 0.9077 |  |  | 0.9077 (tt) | 0.5923 | met | extracted core |
+| agreement: +- difference between model and transistors in half-scale frequency at the same corner | at most 0.5 % | 0.01047 | 0.009176 | 0.01124 | 0.01124 (fast_hot) | 0.4888 | met | model against extracted core |
+| drift: +- scale-factor drift after a 27 C calibration, -40 to 125 C; model | at most 100 ppm/C | 302.6 |  |  | 302.6 (tt) | -202.6 | missed (stretch) | model (parameters: extracted core) |
+| nonlinearity_model: +- endpoint nonlinearity, 64 inputs from 0.5 to 100% FS; model | at most 0.1 % FS | 0.0001391 | 0.0003271 | 0.0001874 | 0.0003271 (slow_cold) | 0.09967 | met (stretch) | model (parameters: extracted core) |
+| bias_pm: phase margin of the self-biased reference loop; transistors | at least 45 deg | 89.47 | 89.57 | 89.37 | 89.37 (fast_hot) | 44.37 | met | schematic |
+| logic_bench: failed checks of the self-checking calibration bench on the real-number model | at most 0 | 0 |  |  | 0 (tt) | 0 | met | model and RTL |
+| logic_reset: outputs unknown after reset in Icarus | at most 0 | 0 |  |  | 0 (tt) | 0 | met | RTL in Icarus |
+| flow_routed: routing violations of the calibration logic through the kit's stock OpenROAD flow (sg13g2_stdcell) | at most 0 | 0 |  |  | 0 (tt) | 0 | met | routed netlist |
+| flow_setup: worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 9.639 |  |  | 9.639 (tt) | 9.639 | met | routed netlist |
+| flow_hold: worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.1242 |  |  | 0.1242 (tt) | 0.1242 | met | routed netlist |
+| chop_toggle: +- output cycles gained or lost when CHOP toggles in the middle of a half-scale window, against the frequencies before and after it (a lost or extra pulse is 1); core extracted | at most 0.1 cycles | 0.0003923 | 0.0003803 | 0.005628 | 0.005628 (fast_hot) | 0.09437 | met | extracted core |
+| scale_sigma: sigma over mean of the untrimmed scale factor in the 10 fixed-seed mismatch samples; three sigma must fit the 2.4% left at slow_cold and fast_hot; core extracted | at most 0.008 | 0.006387 |  |  | 0.006387 (tt, sigma/mean of 10 samples) | 0.001613 | met | extracted core |
+| dac_step: +- largest code-step error of the trim DAC, from its thirteen currents (base, seven segments, five bits) through the segment decode; schematic | at most 0.5 LSB | 0.1241 | 0.1243 | 0.1242 | 0.1243 (slow_cold) | 0.3757 | met | schematic |
+| dac_step_mismatch: +- largest code-step error of the trim DAC through the segment decode, every one of 10 fixed-seed mismatch samples; schematic | at most 0.5 LSB | 10 samples, 0.1892 to 0.3774 |  |  | 0.3774 (tt sample 5) | 0.1226 | met | schematic |
+| integrator_offset_mismatch: +- input offset of the integrator in place, mean of the two chopper states, every one of 10 fixed-seed mismatch samples; it enters the calibrated slope as Vos / 1.5 V; core extracted | at most 0.5 mV | 10 samples, 0.0007094 to 0.02435 |  |  | 0.02435 (tt sample 7) | 0.4756 | met | extracted core |
+| resistor_match_mismatch: abs(R_cal/R_in - 1) with the switches, every one of 10 fixed-seed mismatch samples; it enters the calibrated slope one for one; rsel schematic | at most 0.09 % | 10 samples, 0.01334 to 0.07076 |  |  | 0.07076 (tt sample 8) | 0.01924 | met | schematic |
+| oneshot_ramp_start: +- C_os voltage when Q rises, worst of VDD 3.0, 3.3 and 3.6 V; schematic | at most 0.1 mV | 0.07978 | 0.07172 | 0.08721 | 0.08721 (fast_hot) | 0.01279 | met | schematic |
+| oneshot_tos_per_volt: +- change of the one-shot period per volt of VDD, 3.0 to 3.6 V; schematic | at most 0.25 ns/V | 0.005694 | 0.003864 | 0.02355 | 0.02355 (fast_hot) | 0.2265 | met | schematic |
+| oneshot_delay: packet width less C_os V_TH / I_ramp at mid code; schematic | at most 15 ns | 12.2 | 12.43 | 11.61 | 12.43 (slow_cold) | 2.57 | met | schematic |
+| oneshot_retrigger: Q pulses while TRIG is held high through the supply ramp and after it; schematic | at least 3 | 7 | 7 | 8 | 7 (tt) | 4 | met | schematic |
+| oneshot_no_overlap: time with P and PB both below half of VPH, over the whole bench; schematic | at most 0 ns | 0 | 0 | 0 | 0 (tt) | 0 | met | schematic |
+| cal_mismatch: +- scale-factor error after calibration in every one of 10 fixed-seed mismatch samples, each with its own offsets, resistor ratio and DAC currents from the block benches; model with the calibration logic | at most 0.5 % | 10 samples, 0.004333 to 0.1065 |  |  | 0.1065 (tt sample 4) | 0.3935 | met | model (parameters: extracted core) |
+| cal_flag: cal_err raised by the calibration on the model with the corner's parameters (1 when raised) | at most 0 | 0 | 0 | 0 | 0 (tt) | 0 | met | model (parameters: extracted core) |
+| core_loop_pm: integrator phase margin of the worse chopper state, core alone with its bias; extracted core | at least 55 deg | 65.75 | 68.52 | 61.55 | 61.55 (fast_hot) | 6.553 | met | extracted core |
+
+<!-- END ROWS -->
+
+## Curves
+
+All curves below were drawn by `make plots` (doc/plots/make_plots.py): the transfer, start-up
+and loop-gain curves from the CI run of dc20bf9, the model's curves from the records run on
+2026-12-24 from the sources of commit dc20bf9. Each picture's title names its source.
+
+![transfer](plots/transfer.png)
+
+Transfer and endpoint nonlinearity at the five inputs of the row nonlinearity, mid code, through
+1 kOhm, at the three corners (extracted core). The untrimmed scale differs between the corners
+by the rppd and cap_cmim corners; calibration removes it.
+
+![calibration sweep](plots/cal_sweep.png)
+
+Scale error after calibration against the untrimmed error, from -20% to +20% in 0.02% steps,
+with and without the rounding step, at tt and fast_hot (model, `make cal-sweep`; *Long records
+of the model*, doc/records.md).
+
+![model nonlinearity](plots/linmodel.png)
+
+Endpoint nonlinearity of the model, 1024 inputs from 0.5 to 100% FS at each corner, mid code
+(model, `make lin-sweep`): 0.00033% FS at worst (slow_cold), against the stretch row's 0.1%.
+
+![start-up](plots/startup.png)
+
+Bias start-up from a 10 us supply ramp (schematic): the bias current holds within 1% of its
+final value from 7.9 us at worst (slow_cold), against 30 us.
+
+![loop gain](plots/loop_gain.png)
+
+Integrator loop gain in place, both chopper states (extracted core): 61.6 degrees at worst
+(fast_hot, CH = 1), against 55.
+
+## Noise and jitter (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so these
+figures are an estimate from .noise runs of the schematic (`make noise`, run on 2026-12-24 from the sources of commit dc20bf9): the
+noise at the integrator output, source by source, with the packet sink in each state, weighted
+by the comparator's gain and by the change of the noise over one period or one gate time, over
+the integrator's slope. Not included: the one-shot's own noise (ramp mirrors, trim DAC, ramp
+comparator), the output buffer, and noise below 1 Hz.
+
+| vin | % FS | period jitter, ps rms (tt / slow_cold / fast_hot) | ppm of the period at tt | input noise of a 1 ms count, uV rms (tt / slow_cold / fast_hot) |
+|---|---|---|---|---|
+| 0.2 V | 10 | 2986 / 3100 / 2920 | 299 | 15.8 / 14.6 / 17.1 |
+| 1.0 V | 50 | 535 / 570 / 505 | 267 | 28.8 / 28.8 / 27.9 |
+| 2.0 V | 100 | 263 / 281 / 246 | 263 | 50.3 / 51.6 / 47.0 |
+
+A 1 ms count at 0.5 MHz/V resolves 2.0 mV a count, so its quantisation (at most 1.0 mV rms)
+stands well above this noise. The packet sink and its bias share most of the 1 ms noise near
+full scale, the OTA most of it at 10% FS (`make noise` prints the share of each source).
+
+## Layout
+
+![core layout](plots/core.png)
+
+The picture is drawn by `make layout-plot` from the GDS that `make layout` writes. The core is
+drawn by `layout/core.tcl` (Magic, on the kit's device generators): 269 x 286 um
+(77,130 um2), the sink mirror common-centroid in two rows with a dummy at each row end, the OTA
+pair and the comparator pair split A B B A, and the 42 rppd units of R_in, R_cal and their two
+dummies interleaved in one row. It passes the kit's DRC decks and LVS against its schematic
+in `signoff/core.toml` (CI run of dc20bf9). The one-shot, trim DAC, bias and level shifters
+are not drawn.
+
+## Views
+
+| view | where | made by |
+|---|---|---|
+| transistor netlists, one block a file | `spice/` | hand-written |
+| core layout (GDS) and abstract (LEF) | build/layout/core.gds, build/layout/core.lef | `make layout` (not committed) |
+| extracted core | build/signoff/core/netlists/core.spice | `signoff run signoff/core.toml` (not committed) |
+| real-number model | `model/mocvf_model.sv` | hand-written; parameters from `meas/params.py` at each corner |
+| calibration logic | `rtl/mocvf_cal.sv`, flow in `flow/` | hand-written; routed by `make flow` |
+| benches | `benches/`, `tb/` | hand-written |
+
+## Open items
+
+These stand in `signoff/pending`, which CI prints:
+
+- drift (stretch): the scale factor drifts by 303 ppm/C after a 27 C calibration (model, CI run
+  of dc20bf9), against 100 ppm/C, from rppd's temperature coefficient, which the design leaves
+  uncompensated (design review R6); periodic background recalibration, later work, would
+  remove it.
+- crossings_scale: the untrimmed scale leaves the +-20% window at three crossings of passives
+  against transistors (0.395 to 0.610 MHz/V, extracted core, `make crossings` run once outside
+  CI, *Crossings of the operating range*); the trim reaches 0.5 MHz/V at each.
+- unpowered_op: with VCAL live while VDD and VREF are 0 V, some inner nodes are held only by
+  leakage, and a transient's operating point there is numerically undefined at -40 C.
+- kit_rule_scripts: the project writes no script of its own for the kit's LU.b and wide-metal
+  spacing rules; the kit's decks that signoff runs hold them.
