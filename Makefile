@@ -8,13 +8,13 @@ BENCH ?= half
 all: test
 
 # MAIN JOB
-# The whole converter at five inputs, mid code, at one corner.
-main:
+# The whole converter at five inputs, mid code, at one corner, on the extracted core.
+main: layout
 	signoff sim $(CONFIG) transfer --corner $(CORNER)
 	@$(PYTHON) -m meas.post transfer build/signoff/mocvf.sim.transfer/spec/transfer/$(CORNER) | grep -v ' = '
 
 # ONE BENCH WHILE DESIGNING
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
@@ -55,7 +55,7 @@ layout-plot: $(LAYOUT_GDS)
 # Each block's shortest bench with scale and trim at the four crossings, then the scale
 # bench's ten fixed-seed samples at both extreme corners.
 CROSSINGS := ss_bcs_cold,ff_wcs_hot,ff_hot_low,ss_wcs_hot_low
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	-signoff sim benches/crossings.toml dac oneshot integ_loop bias_loop startup rratio scale trim \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings/corners 2>&1 | tee build/crossings/corners.txt
@@ -73,12 +73,12 @@ reset:
 # Each runs the block benches at its corner, then the logic and the model in Icarus; the
 # results are written into doc/records.md with the run named.
 SWEEP_CORNERS ?= tt
-cal-sweep:
+cal-sweep: layout
 	signoff sim benches/sweeps.toml cal_sweep --corner $(SWEEP_CORNERS) --out build/cal_sweep 2>&1 | tee build/cal_sweep.txt
 	@for corner in $$(echo $(SWEEP_CORNERS) | tr , ' '); do \
 	    cp build/cal_sweep/spec/cal_sweep/$$corner/sweep.csv build/cal_sweep/sweep_$$corner.csv; done
 
-lin-sweep:
+lin-sweep: layout
 	signoff sim benches/sweeps.toml lin_sweep --corner tt,slow_cold,fast_hot --out build/lin_sweep 2>&1 | tee build/lin_sweep.txt
 	@for corner in tt slow_cold fast_hot; do \
 	    cp build/lin_sweep/spec/lin_sweep/$$corner/linmodel.csv build/lin_sweep/linmodel_$$corner.csv; done

@@ -9,7 +9,12 @@
 VREFS vrs 0 pwl(0 0 2u 0.8)
 RREF vrs vref 100
 CPADREF vref 0 2p $ estimate, bond pad and protection of the VREF pin
-VCALS vcs vrs 1.5
+* VCAL comes up with the reference, as the sensor chip's own drive does: with VCAL live while
+* VDD and VREF are 0 V, the summing node, R_cal's idle inner end and the integrator output sit
+* on leakage alone, the operating point needs ngspice's transient fallback, and at slow_cold
+* one mismatch sample stopped during the supply ramp (Design failures, "A live VCAL before the
+* supply, and a floating start-up node")
+VCALS vcs vrs pwl(0 0 2u 1.5)
 RCAL vcs vcal 1k
 
 * SELECT: input path

@@ -1,7 +1,9 @@
 integrator loop gain and offset in place, both chopper states: core at half scale, packet steered to the dump
 .include spice/core.spice
-* the bias block is a leaf of the converter's configuration but not of the core's own
+* the bias and ramp comparator are leaves of the converter's configuration but not
+* of the core's own
 .include spice/bias.spice
+.include spice/rampcomp.spice
 
 * SUPPLY AND REFERENCE
 VVDD vdds 0 {vdd}
@@ -11,9 +13,6 @@ RREF vrs vref 100
 
 * BIAS
 Xbias vref ibota ibinc ibrc irdac irsnk vcn vcp vph vdd 0 bias
-* one-shot's bias loads: ramp comparator and trim DAC reference diodes
-XMBRC ibrc ibrc vdd vdd sg13_hv_pmos w=10u l=1u ng=2
-XMBDAC irdac irdac vdd vdd sg13_hv_pmos w=10u l=1u ng=2
 
 * INPUTS: 1.0 V above the reference through 1 kOhm; calibration drive idle
 VINS vis vrs 1.0
@@ -40,6 +39,21 @@ RPB vph pb 1k
 Xcore vin vcal vref sel selb ch chb p pb ibota ibinc irsnk vcn trig fb sum int vdd 0 core
 * comparator load on TRIG: one-shot input
 CTRIG trig 0 15f
+
+* ONE-SHOT'S TRIM DAC REFERENCE AND RAMP COMPARATOR, IDLE
+* After the core, so that a mismatch sample draws the core's devices as the other benches do.
+* IRDAC sees the trim DAC's reference device and the gates of its 80 unit sources (3,120 um2
+* of PMOS gate, as in spice/trimdac.spice); this bench reads only operating points and the
+* OTA's loop, so the units' channels, switches and series stacks, whose floating inner nodes
+* kept two mismatch samples' operating points from converging, stand as a gate load.
+XMREFL irdac irdac vdd vdd sg13_hv_pmos w=152u l=10u ng=76 $ the DAC's reference device
+XMUNITG vdd irdac vdd vdd sg13_hv_pmos w=160u l=10u ng=80 $ gates of the 80 unit sources
+* The ramp comparator with C_os held discharged, as between packets.
+XCOS ramp 0 cap_cmim w=50.4u l=50.4u $ C_os, as in the one-shot
+XMDIS ramp vph 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 $ discharge switch, its gate at VPH while Q is low
+CWRAMP ramp 0 10f $ estimate, as in the one-shot
+XRC ramp vref rcout ibrc vdd 0 rampcomp
+CWRCOUT rcout 0 5f $ estimate, the latch's reset input and wiring
 
 * OPERATING POINT: 1e12 H across C_int holds INT 0.5 V above SUM at DC only
 LDC int dcmid 1e12

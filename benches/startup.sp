@@ -25,13 +25,40 @@ Xinc vref vref trig ibinc vdd 0 incomp
 CTRIG trig 0 15f
 Xsink irsnk sum vdd p pb vcn vdd 0 sink
 
+* LOADS: THE ONE-SHOT'S TRIM DAC AND RAMP COMPARATOR, IDLE AT MID CODE
+* As the one-shot holds them between packets: Q low, so the DAC's whole current goes to its
+* dump, and C_os held discharged. The one-shot's latch is left out, as in the integrator loop
+* bench, whose operating point did not converge at tt with it in place.
+* ammeters of IRDAC and IBRC
+VAMMDAC irdacos irdac 0
+VAMMRC ibrcos ibrc 0
+XDAC t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 irdacos qos qbos ramp 0 vcp vph vdd 0 trimdac
+RQOS 0 qos 1k $ Q low from the latch
+RQBOS vdd qbos 1k
+XCOS ramp 0 cap_cmim w=50.4u l=50.4u $ C_os, as in the one-shot
+XMDIS ramp vph 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 $ discharge switch, its gate at VPH while Q is low
+CWRAMP ramp 0 10f $ estimate, as in the one-shot
+XRC ramp vref rcout ibrcos vdd 0 rampcomp
+CWRCOUT rcout 0 5f $ estimate, the latch's reset input and wiring
+* mid code 128 from the level shifters
+RT7 vdd t7 1k
+RT6 0 t6 1k
+RT5 0 t5 1k
+RT4 0 t4 1k
+RT3 0 t3 1k
+RT2 0 t2 1k
+RT1 0 t1 1k
+RT0 0 t0 1k
+RTB7 0 tb7 1k
+RTB6 vdd tb6 1k
+RTB5 vdd tb5 1k
+RTB4 vdd tb4 1k
+RTB3 vdd tb3 1k
+RTB2 vdd tb2 1k
+RTB1 vdd tb1 1k
+RTB0 vdd tb0 1k
+
 * LOADS: FIXTURES FOR BLOCKS NOT IN THIS BENCH
-* ramp comparator's bias diode, with the ammeter of ib
-VAMM vdd rcsource 0
-XRC ibrc ibrc rcsource vdd sg13_hv_pmos w=10u l=1u ng=2
-* trim DAC's reference diode and its cascode gate line
-XDAC irdac irdac vdd vdd sg13_hv_pmos w=10u l=1u ng=2
-CDACVCP vcp vdd 0.2p
 * summing node held at VREF by the integrator
 VSUMS sums 0 pwl(0 0 2u 0.8)
 RSUM sums sum 100
@@ -49,15 +76,16 @@ XDBP pb q vph vdd sg13_hv_pmos w=10u l=0.4u ng=2
 CWP p 0 20f
 CWPB pb 0 20f
 
-.save i(vamm) v(vph)
+.save i(vammdac) i(vammrc) v(vph)
 .tran 10n 40u
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-let ib = i(vamm)
-wrdata startup.dat ib
+let ib = i(vammrc)
+let irdac = i(vammdac)
+wrdata startup.dat ib irdac
 shell ps -C ngspice -o times -o args
 .endc
 .end

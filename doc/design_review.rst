@@ -136,3 +136,122 @@ README's results table says the core is extracted. Parts not built yet stand in
        mended in the circuit; listed as ``unpowered_op``.
      - Outside CI: the scale bench's ten samples at slow_cold in ``make crossings``, all
        simulated (*Crossings of the operating range*).
+
+Round 4: the built design
+-------------------------
+
+The fourth round read the built circuits, benches, logic and model as they stood with every
+row of the specification met (P1 to P10), and the plan's changes for chopped conversion and
+the final recount (T6, T7). Its findings on temperature tracking (T1 to T5, T8 to T14) and on
+the frequency-to-voltage converter's plan (F1 to F5) belong to that later work and enter this
+table with it. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 35 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1. A converter that starts 0.4 to 1.3 ms late, or drops out for a third of a window,
+       ends the search at code 128 or 129 with the whole untrimmed error and no flag.
+     - serious
+     - After the search the final code is counted once more in a fresh window; cal_err rises
+       when that count misses 1536 by more than 8.
+     - CI: bench ``logic`` (row logic_bench), cases late_start_700us, dropout_in_bit7 and
+       bit7_misses_46us, each expecting cal_err; exact-count cases at 8 and 9 counts off.
+   * - T7. The count kept from the search misses a short bit-7 window that lands near 1536
+       (+2% untrimmed, the first 46 us missed: 1531 counts, code 128, +2.0%).
+     - serious
+     - The fresh recount window of P1, not the kept count.
+     - CI: bench ``logic``, case bit7_misses_46us.
+   * - P2. The reset test sampled the outputs until 5,103 cycles after release, before the
+       first decision at 8,770, so a search register left out of the reset passed.
+     - serious
+     - The reset test runs to cal_done with FOUT's period following the trim, checks every
+       output on every clock edge after release, checks the search registers once after
+       reset and once in a reset asserted during bit 4's window.
+     - CI: bench ``reset`` (rows logic_reset and logic_reset_registers); unit test
+       ``tests/test_reset.py`` applies a planted case that leaves probe out of the reset,
+       which must fail.
+   * - P3, T6. CHOP was parked after calibration, so the converter ran with one chopper
+       state's offset (up to 5.4 mV in the ten samples, 0.27% of full scale); chopping every
+       4096 cycles would leave a 1 ms gate almost wholly in one state.
+     - serious
+     - The logic inverts CHOP every 128 cycles from reset, in calibration and in conversion
+       (input chop_run parks it); the half-period was chosen from the per-state offset and
+       the mean slip of toggles at spread phases (*Design failures*, "Chopper toggles inside
+       a packet slip charge"); calibration windows hold whole chopper periods.
+     - CI: bench ``logic``, cases chopped_gates (+-5.4 mV per state, 1 ms and 1.37 ms gates
+       at phases that are not whole chopper periods, each within 0.5 mV) and parked_gates;
+       bench ``chop`` (row chop_toggle, one rise and seven toggles at spread phases) at every
+       corner; *mocvf datasheet*, Chopped conversion.
+   * - P4, P5. The model was compared with the transistors at one input and code 128 only,
+       while calibration uses it near code 200 (slow_cold) and 75 (fast_hot), and its
+       linearity holds by construction.
+     - serious
+     - The agreement bench compares the model with the transistors at codes 0 and 255 and at
+       the transfer bench's five inputs, at every corner, each a project row; the datasheet
+       says which terms the model carries.
+     - CI: bench ``agree`` (locked row agreement and the project rows on codes and inputs).
+   * - P6. The one-shot bench fed its block from ideal 10 uA sources, 8% more current than
+       the real bias gives at slow_cold.
+     - serious
+     - IREF and IB come from the bias block's IRDAC and IBRC, as in the converter. Fed so,
+       the one-shot's period followed VDD through the bias (0.639 ns/V at fast_hot, against
+       0.25), so the bias's loop amplifier now drives its follower through a level shift, the
+       follower is longer and each pulled output has a top cascode (*Design failures*, "The
+       one-shot's period followed the supply once the real bias fed it").
+     - CI: bench ``oneshot`` (every one-shot row) at every corner.
+   * - P7. IRDAC was loaded by a 10 um2 diode in three benches; the start-up row watched IBRC
+       alone.
+     - minor
+     - The trim DAC loads IRDAC (the whole DAC in the start-up and bias-loop benches, its
+       reference device and unit gates in the integrator loop's operating points); the
+       start-up row is the later of IBRC and IRDAC, the branch that sets the scale factor.
+     - CI: benches ``startup``, ``bias_loop`` and ``integ_loop`` at every corner.
+   * - P8. Since the step limit went to 20 ns, a slow_cold sample of the scale bench stopped
+       during the supply ramp, and five converter benches reached their operating point only
+       through the transient fallback.
+     - serious for the evidence
+     - Two causes. VCAL was live while the supplies and VREF were 0 V, so the operating point
+       at t = 0 came only from ngspice's transient fallback: the converter benches bring VCAL
+       up with the reference, and every operating point converges at once. And the bias
+       start-up node KICK had no conductance at all at VDD near 0.8 V at -40 C and drifted
+       below ground: a 50 fF capacitor from VDD now carries it up with the ramp (*Design
+       failures*, "A live VCAL before the supply, and a floating start-up node"). The
+       unpowered circuit with VCAL live stays listed as unpowered_op. The model's loop deck,
+       a DC sweep with no ramp, runs again from ngspice's own start where the designed levels
+       fail it (*Design failures*, "The model's loop deck found no operating point in one
+       sample").
+     - Outside CI: ``make crossings`` of 2026-12-25, every one of the twenty samples
+       simulated (*Crossings of the operating range*). CI: the model benches' ten samples at
+       tt.
+   * - P9. Only one planted fault was a circuit slip in a netlist.
+     - minor
+     - A second circuit slip in the trim DAC's netlist, which moves a figure of the model:
+       the fourth unit of segment 4 left off its segment's line (3 units instead of 4, about
+       7 LSB less from code 127 to 128).
+     - CI: planted fault dac_unit_open, which must fail the row dac_step.
+   * - P10. ``make main`` on a fresh clone stopped for want of the core's GDS, and the README
+       said that mocvf.toml ends with SIGNOFF OPEN while items stand pending.
+     - serious for a user
+     - ``make main`` and ``make bench`` build the layout first; the README says what CI
+       prints.
+     - A fresh clone's ``make main``.
+   * - Lesser findings of round 4: the DAC's superposition check at 1.0 LSB; the packet deck's
+       comparator delay taken at 0.2 V/us; summing-node leakage taken in one state only; the
+       model going on with an unknown control input; the sweep's "without rounding" figure
+       taken outside code 255; the model's restart after an over-range packet at READY; the
+       flow's single SPEF unwritten.
+     - minor
+     - The superposition check at 0.5 LSB, the step row's own limit; the comparator's delay on
+       the half-scale slope of 0.5 V/us; leakage by path and chopper state; the model stops on
+       an unknown control line once powered; the sweep takes the search result before rounding from the
+       logic bench and stops on one outside codes 0 to 255; the
+       packet deck measures the restart while TRIG stays high and the model restarts after
+       it; the flow's configuration and report say that one SPEF from the typical extraction
+       serves both timing corners.
+     - CI: unit tests ``tests/test_meas.py``, ``tests/test_params.py``, ``tests/test_model.py``;
+       the model's block benches in every model bench; bench ``flow``.

@@ -11,7 +11,8 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
 # TIMING CORNERS
-# The stock flow repairs one corner unless it is given both.
+# The stock flow repairs one corner unless it is given both. Its one SPEF (6_final.spef,
+# from the routed design at the rules' single RC corner) serves both in flow/report.tcl.
 export CORNERS          = slow fast
 export SLOW_LIB_FILES   = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES   = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib

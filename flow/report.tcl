@@ -5,8 +5,27 @@ define_corners slow fast
 read_liberty -corner slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# The flow extracts one RC set; it annotates both corners.
+# PARASITICS
+# The stock flow writes one SPEF: OpenRCX extracts the routed design with the platform's
+# rules, which hold a single RC model. Read without a corner, it annotates both timing
+# corners, so slow and fast differ in their cell libraries and derates, not in their wiring.
 read_spef $::env(FLOW_RESULTS)/6_final.spef
+puts "ANNOTATION BEGIN"
+report_parasitic_annotation -report_unannotated
+puts "ANNOTATION END"
+
+# Clock-tree dummy loads (clkload*) leave their outputs on no net, which no SPEF can annotate.
+puts "NO NET BEGIN"
+foreach instance [get_cells *] {
+    foreach pin [get_pins -quiet -of_objects $instance] {
+        # get_nets gives the string NULL, not an empty list, for a pin on no net
+        if {[get_property $pin direction] == "output"
+                && [get_nets -quiet -of_objects $pin] in {NULL {}}} {
+            puts [get_full_name $pin]
+        }
+    }
+}
+puts "NO NET END"
 
 set ::clock_tree_built 1
 source $::env(MOCVF_SDC)

@@ -13,8 +13,8 @@ CHECK_CODE = 255
 WINDOWS = {code: number for number, code in enumerate(READ_CODES + (CHECK_CODE,), start=1)}
 
 # A measured code 255 further than this from the built one means that the currents do not add
-# as the decode assumes, and the built steps cannot be trusted
-CHECK_MAX_LSB = 1.0
+# as the decode assumes, and the built steps cannot be trusted: the step row's own limit
+CHECK_MAX_LSB = 0.5
 
 
 def build(currents):

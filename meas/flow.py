@@ -16,6 +16,7 @@ ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 ANTENNA_PINS = re.compile(r"\[INFO ANT-0001\] Found (\d+) pin violations\.")
 SLACK = re.compile(r"^SLACK (\S+) (setup|hold) (\S+)$")
+UNANNOTATED = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 
 
 class FlowError(Exception):
@@ -53,15 +54,52 @@ def violations(work):
     return {"routing": routing, "antenna_nets": nets, "antenna_pins": pins}
 
 
+def section(lines, name, log_path):
+    """The lines between NAME BEGIN and NAME END of flow/report.tcl's log."""
+    try:
+        begin, end = lines.index(f"{name} BEGIN"), lines.index(f"{name} END")
+    except ValueError as error:
+        raise FlowError(f"{log_path}: no {name.lower()} section") from error
+    return lines[begin + 1:end]
+
+
+def annotated(lines, log_path):
+    """The one SPEF must reach every driver; its annotation section says so, or the run fails.
+
+    A driver whose output is on no net (the clock tree's dummy loads) has nothing to annotate:
+    it passes only when the report's own list of such outputs names it.
+    """
+    found, unannotated, listing = {}, [], False
+    for line in section(lines, "ANNOTATION", log_path):
+        match = UNANNOTATED.match(line.strip())
+        if match:
+            found[match.group(2)] = int(match.group(1))
+            listing = match.group(2) == "unannotated"
+        elif listing and line.strip():
+            unannotated.append(line.strip())
+    if set(found) != {"unannotated", "partially unannotated"}:
+        raise FlowError(f"{log_path}: the parasitic annotation report is not complete")
+    if len(unannotated) != found["unannotated"]:
+        raise FlowError(f"{log_path}: {found['unannotated']} unannotated drivers counted, "
+                        f"{len(unannotated)} named")
+    no_net = {line.strip() for line in section(lines, "NO NET", log_path) if line.strip()}
+    wired = [name for name in unannotated if name not in no_net]
+    if wired or found["partially unannotated"]:
+        raise FlowError(f"{log_path}: drivers without parasitics from the SPEF: "
+                        f"{wired or found}")
+    return sorted(set(unannotated))
+
+
 def slacks(work):
-    """{(corner, 'setup' or 'hold'): slack in ns} from flow/report.tcl's log; check_setup must be clean."""
+    """{(corner, 'setup' or 'hold'): slack in ns} from flow/report.tcl's log.
+
+    The flow writes one SPEF, from the routed design at one RC corner, and the report reads it
+    for both timing corners: every driver must be annotated, and check_setup must be clean.
+    """
     log_path = os.path.join(work, "timing.log")
     lines = read(log_path).splitlines()
-    try:
-        begin, end = lines.index("CHECK_SETUP BEGIN"), lines.index("CHECK_SETUP END")
-    except ValueError as error:
-        raise FlowError(f"{log_path}: no check_setup section") from error
-    warnings = [line for line in lines[begin + 1:end] if line.strip()]
+    annotated(lines, log_path)
+    warnings = [line for line in section(lines, "CHECK_SETUP", log_path) if line.strip()]
     if warnings:
         raise FlowError(f"{log_path}: check_setup is not clean: " + "; ".join(warnings[:6]))
 

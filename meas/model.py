@@ -1,4 +1,6 @@
-"""Command benches of the real-number model: cal, agree, linmodel, drift, logic and the sweep.
+"""Command benches of the real-number model: cal, linmodel, drift, logic and the sweep.
+
+The agreement bench, which also runs the converter on transistors, is meas.agree.
 
 Usage: python3 -m meas.model BENCH   (from the project's root, inside a signoff command bench)
 
@@ -18,7 +20,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from meas import post
 from meas import wave
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -28,8 +29,9 @@ LOGIC_CASES = "tests/cases/logic_cases.toml"
 SCALE_MHZ_PER_V = 0.5
 FULL_SCALE_V = 2.0
 CAL_TEMP_C = 27.0
-# 512 + 8 (64 + 8192) + (64 + 8192) cycles of the whole search, and a few of synchroniser
-SEARCH_CYCLES_MAX = 74816 + 8
+# 512 + 8 (64 + 8192) cycles of the bits, 64 + 8192 of the rounding window and 64 + 8192 of
+# the final code's own window, and a few of synchroniser
+SEARCH_CYCLES_MAX = 83072 + 8
 VVP_TIMEOUT_S = 600
 
 
@@ -185,47 +187,6 @@ def drift_ppm_per_c(scales):
     return worst
 
 
-def agreement_pct(f_model, f_transistors):
-    if not (f_model > 0 and f_transistors > 0):
-        raise BenchError("no half-scale frequency")
-    return 100.0 * (f_model / f_transistors - 1.0)
-
-
-# WHOLE CONVERTER AT HALF SCALE
-
-def half_deck(folder):
-    """benches/half.sp with the corner's header and netlist in place of the project's copies."""
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    lines = [f"mocvf at half scale, for the model's agreement", f".include {header}",
-             f".include {netlist}",
-             f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/"
-             "sg13g2_stdcell.spice"]
-    with open(os.path.join(ROOT, "benches/converter.inc")) as handle:
-        for line in handle:
-            if line.startswith(".include spice/core.spice"):
-                continue
-            lines.append(re.sub(r"^\.include (\S+)", lambda m: f".include {ROOT}/{m.group(1)}",
-                                line.rstrip("\n")))
-    with open(os.path.join(ROOT, "benches/half.sp")) as handle:
-        body = handle.read().splitlines()[1:]
-    lines += [line for line in body if not line.startswith(".include benches/converter.inc")]
-    deck = os.path.join(folder, "half.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return deck
-
-
-def transistor_half(folder):
-    os.makedirs(folder, exist_ok=True)
-    deck = half_deck(folder)
-    with open(os.path.join(folder, "half.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError("the half-scale transient failed (half.log)")
-    return post.half(folder)["f_khz"] * 1e3
-
-
 # BENCHES
 
 def work_folder():
@@ -243,25 +204,11 @@ def bench_cal():
                            os.path.join(folder, "cal.log"))
     error = scale_error_pct(figures)
     print(f"cal: code {figures['code']:.0f} (nearest by the equation "
-          f"{figures['nearest_code']:.0f}), {figures['cycles']:.0f} cycles, "
-          f"scale error {error:+.4f}%")
+          f"{figures['nearest_code']:.0f}), {figures['cycles']:.0f} cycles, final code's count "
+          f"{figures['final_count']:.0f}, scale error {error:+.4f}%")
     return {"sf_err_pct": abs(error), "code": figures["code"],
             "nearest_code": figures["nearest_code"], "cal_err": figures["cal_err"],
-            "cycles": figures["cycles"]}
-
-
-def bench_agree():
-    folder = work_folder()
-    params = block_parameters(os.path.join(folder, "blocks"))
-    vvp = compile_bench(folder)
-    figures, _ = run_bench(vvp, ["mode=agree", f"model_params={params}"],
-                           os.path.join(folder, "agree.log"))
-    f_transistors = transistor_half(os.path.join(folder, "half"))
-    difference = agreement_pct(figures["f_half_hz"], f_transistors)
-    print(f"agree: model {figures['f_half_hz'] / 1e3:.3f} kHz, transistors "
-          f"{f_transistors / 1e3:.3f} kHz, {difference:+.4f}%")
-    return {"err_pct": abs(difference), "f_model_khz": figures["f_half_hz"] / 1e3,
-            "f_transistors_khz": f_transistors / 1e3}
+            "cycles": figures["cycles"], "final_count": figures["final_count"]}
 
 
 def bench_linmodel(points=64, csv=None):
@@ -315,10 +262,57 @@ def case_plusargs(case, params, folder):
             for name, value in overrides.items():
                 handle.write(f"{name} {float(value):.12g}\n")
         args.append(f"case_params={path}")
-    for key in ("place_code", "untrimmed_pct", "analog_start_us", "reset_us"):
+    for key in ("place_code", "untrimmed_pct", "analog_start_us", "reset_us", "dropout_at_us",
+                "dropout_us", "rerst_at_us", "rerst_us"):
         if key in case:
             args.append(f"{key}={float(case[key]):g}")
+    for key in ("chop_run", "count_base", "count_slope", "count_code"):
+        if key in case:
+            value = case[key]
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise BenchError(f"case {case['name']}: {key} must be an integer")
+            args.append(f"{key}={value}")
+    inputs, gates = gate_plan(case)
+    if inputs:
+        args.append(f"inputs={len(inputs)}")
+        args += [f"input_pct_{k}={percent:g}" for k, percent in enumerate(inputs)]
+        args.append(f"gates={len(gates)}")
+        for k, (phase, gate_ms) in enumerate(gates):
+            args += [f"gate_phase_{k}={phase:g}", f"gate_ms_{k}={gate_ms:g}"]
     return args
+
+
+def gate_plan(case):
+    """The chopped mode's inputs in % FS and its gates as (chop periods after a toggle, ms)."""
+    inputs = [float(value) for value in case.get("inputs_pct", [])]
+    gates = []
+    for gate in case.get("gates", []):
+        if len(gate) != 2 or not float(gate[1]) > 0:
+            raise BenchError(f"case {case['name']}: a gate is [phase, ms], got {gate}")
+        gates.append((float(gate[0]), float(gate[1])))
+    if bool(inputs) != bool(gates):
+        raise BenchError(f"case {case['name']}: inputs_pct and gates go together")
+    return inputs, gates
+
+
+def gate_residuals(case, figures):
+    """[(input % FS, phase, ms, residual mV, total mV)] of a chopped case; a missing gate fails.
+
+    The residual is the gate's reading against the model's chop-mean frequency; the total adds
+    the mean of the two states' offsets, so it is the reading's error against the input.
+    """
+    inputs, gates = gate_plan(case)
+    rows = []
+    for i, percent in enumerate(inputs):
+        for g, (phase, gate_ms) in enumerate(gates):
+            key = f"gate_{i}_{g}_mv"
+            if key not in figures or "mean_offset_mv" not in figures:
+                raise BenchError(f"no {key} or mean_offset_mv in the bench's output")
+            if figures.get(f"gate_{i}_{g}_periods", 0) < 2:
+                raise BenchError(f"gate {i} {g} holds fewer than two whole periods")
+            residual = figures[key]
+            rows.append((percent, phase, gate_ms, residual, residual - figures["mean_offset_mv"]))
+    return rows
 
 
 def check_case(case, figures):
@@ -330,11 +324,30 @@ def check_case(case, figures):
         if not condition:
             failures.append(text)
 
+    def equal(name, value):
+        return name in figures and figures[name] == float(value)
+
+    # EVERY CASE
     need(figures.get("cal_done") == 1.0, "cal_done never rose")
     need(figures.get("cycles", 1e9) <= SEARCH_CYCLES_MAX,
          f"the search took {figures.get('cycles', float('nan')):.0f} cycles")
     need(figures.get("sel_cal_after") == 0.0, "VIN not reselected")
-    need(figures.get("chop_after") == 0.0, "CHOP not back at its reset level")
+    half = figures.get("chop_half_parameter", float("nan"))
+    need(half >= 1, "no chopper half-period printed")
+    need(figures.get("chop_cal_toggles", 0) >= 1 and equal("chop_cal_half_min", half)
+         and equal("chop_cal_half_max", half),
+         f"CHOP not toggling every {half:.0f} cycles in calibration "
+         f"({figures.get('chop_cal_half_min')} to {figures.get('chop_cal_half_max')})")
+    if case.get("chop_run", 1):
+        need(figures.get("chop_run_toggles", 0) >= 2 and equal("chop_run_half_min", half)
+             and equal("chop_run_half_max", half),
+             f"CHOP not toggling every {half:.0f} cycles in operation "
+             f"({figures.get('chop_run_half_min')} to {figures.get('chop_run_half_max')})")
+    else:
+        need(figures.get("parked_edges", 0) >= 1 and figures.get("parked_high_edges") == 0.0,
+             f"CHOP not parked low with chop_run 0 ({figures.get('parked_high_edges')} edges high)")
+
+    # THE CASE'S OWN
     if "cal_err" in expect:
         need(figures.get("cal_err") == float(expect["cal_err"]),
              f"cal_err {figures.get('cal_err')}, expected {expect['cal_err']}")
@@ -347,6 +360,12 @@ def check_case(case, figures):
     elif "code" in expect:
         need(figures.get("code") == float(expect["code"]),
              f"code {figures.get('code')}, expected {expect['code']}")
+    if "code_truncated" in expect:
+        need(equal("code_truncated", expect["code_truncated"]),
+             f"search result before rounding {figures.get('code_truncated')}, "
+             f"expected {expect['code_truncated']}")
+    for name, value in expect.get("figures", {}).items():
+        need(equal(name, value), f"{name} {figures.get(name)}, expected {value}")
     if "sf_err_max_pct" in expect:
         try:
             error = scale_error_pct(figures)
@@ -354,6 +373,38 @@ def check_case(case, figures):
                  f"scale error {error:+.3f}% beyond {expect['sf_err_max_pct']}%")
         except BenchError as problem:
             failures.append(str(problem))
+    gate_limits = [key for key in ("gate_residual_max_mv", "gate_residual_min_mv",
+                                   "gate_total_max_mv") if key in expect]
+    if gate_limits:
+        try:
+            rows = gate_residuals(case, figures)
+            need(rows, "the case names no gates")
+        except BenchError as problem:
+            failures.append(str(problem))
+            rows = []
+        for percent, phase, gate_ms, residual, total in rows:
+            where = f"{percent:g}% FS, gate of {gate_ms:g} ms at {phase:g} chop period"
+            if "gate_residual_max_mv" in expect:
+                need(abs(residual) <= float(expect["gate_residual_max_mv"]),
+                     f"{where}: {residual:+.3f} mV beyond {expect['gate_residual_max_mv']} mV")
+            if "gate_residual_min_mv" in expect:
+                need(abs(residual) >= float(expect["gate_residual_min_mv"]),
+                     f"{where}: {residual:+.3f} mV within {expect['gate_residual_min_mv']} mV")
+            if "gate_total_max_mv" in expect:
+                need(abs(total) <= float(expect["gate_total_max_mv"]),
+                     f"{where}: {total:+.3f} mV with the mean offset, beyond "
+                     f"{expect['gate_total_max_mv']} mV")
+    if "chop_stop_max_cycles" in expect:
+        need(figures.get("chop_stop_cycles", 1e9) <= float(expect["chop_stop_max_cycles"]),
+             f"CHOP low {figures.get('chop_stop_cycles')} cycles after chop_run fell")
+    if expect.get("chop_resume_clean"):
+        resume = figures.get("chop_resume_cycles", -1)
+        need(half <= resume <= half + 3,
+             f"CHOP's first toggle {resume} cycles after chop_run rose, expected {half:.0f} "
+             f"to {half + 3:.0f}")
+        need(equal("chop_resume_half_min", half) and equal("chop_resume_half_max", half),
+             f"CHOP's half-periods after the restart {figures.get('chop_resume_half_min')} "
+             f"to {figures.get('chop_resume_half_max')}, expected {half:.0f}")
     return failures
 
 
@@ -362,9 +413,13 @@ def load_cases(path):
         cases = tomllib.load(handle).get("case", [])
     if not cases:
         raise BenchError(f"no [[case]] in {path}")
-    names = [case["name"] for case in cases]
-    if len(set(names)) != len(names):
-        raise BenchError("two cases share a name")
+    names = [case.get("name") for case in cases]
+    if None in names or len(set(names)) != len(names):
+        raise BenchError("a case has no name, or two cases share one")
+    for case in cases:
+        if not case.get("expect"):
+            raise BenchError(f"case {case['name']} expects nothing")
+        gate_plan(case)
     return cases
 
 
@@ -387,16 +442,32 @@ def bench_logic():
         for case, outcome in zip(cases, pool.map(one, cases)):
             results[case["name"]] = outcome
     failed = 0
+    chopped, parked = [], []
     for case in cases:
         failures, figures = results[case["name"]]
         state = "pass" if not failures else "FAIL"
-        code = figures.get("code", float("nan"))
-        print(f"logic: {case['name']:24s} {state}  code {code:.0f}  cal_err "
-              f"{figures.get('cal_err', float('nan')):.0f}")
+        print(f"logic: {case['name']:26s} {state}  code {figures.get('code', float('nan')):.0f}  "
+              f"cal_err {figures.get('cal_err', float('nan')):.0f}  cycles "
+              f"{figures.get('cycles', float('nan')):.0f}  final count "
+              f"{figures.get('final_count', float('nan')):.0f}")
+        try:
+            rows = gate_residuals(case, figures) if figures else []
+        except BenchError:
+            rows = []
+        for percent, phase, gate_ms, residual, total in rows:
+            print(f"logic:   {percent:5.1f}% FS, gate {gate_ms:.2f} ms at {phase:.2f} chop period: "
+                  f"{residual:+.4f} mV against the chop mean, {total:+.4f} mV with the mean offset")
+            (chopped if case.get("chop_run", 1) else parked).append(abs(total))
         for failure in failures:
             print(f"logic:   {failure}")
         failed += len(failures)
-    return {"failures": float(failed), "cases": float(len(cases))}
+    figures = {"failures": float(failed), "cases": float(len(cases))}
+    # the residual in operation (mean offset, gate residual and slip) and the cost of parking
+    if chopped:
+        figures["gate_worst_mv"] = max(chopped)
+    if parked:
+        figures["parked_worst_mv"] = max(parked)
+    return figures
 
 
 # SWEEP OF THE UNTRIMMED ERROR (make cal-sweep)
@@ -411,6 +482,9 @@ def bench_sweep(low=-20.0, high=20.0, step=0.02, workers=6):
     def one(untrimmed):
         figures, _ = run_bench(vvp, ["mode=cal", f"model_params={params}", "truncated",
                                      f"untrimmed_pct={untrimmed:.4f}"])
+        if not 0 <= figures.get("code_truncated", -1) <= 255:
+            raise BenchError(f"no search result before rounding at {untrimmed:+.2f}% "
+                             f"({figures.get('code_truncated')})")
         rounded = scale_error_pct(figures)
         truncated = scale_error_pct(figures, "_truncated")
         return untrimmed, figures["code"], figures["code_truncated"], figures["cal_err"], \
@@ -433,7 +507,7 @@ def bench_sweep(low=-20.0, high=20.0, step=0.02, workers=6):
             "points": float(len(rows)), "flagged": float(flagged)}
 
 
-BENCHES = {"cal": bench_cal, "agree": bench_agree, "linmodel": bench_linmodel,
+BENCHES = {"cal": bench_cal, "linmodel": bench_linmodel,
            "drift": bench_drift, "logic": bench_logic, "sweep": bench_sweep}
 
 

@@ -1,6 +1,9 @@
+import fcntl
+import hashlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -23,7 +26,24 @@ DECKS = {
                ("spice/oneshot.spice",), "packet.dat"),
 }
 NGSPICE_MINUTES = 30
+# Parameter sets of finished runs, by a digest of everything that the decks and their
+# measurement read; a bench at the same corner and sample reuses one instead of running again
+CACHE = os.path.join(ROOT, "build", "params_cache")
+KEYED_CODE = ("meas/params.py", "meas/dac.py", "meas/wave.py")
 LOG_FAILURE = re.compile(r"error|timestep too small|no such vector|not available", re.IGNORECASE)
+
+# NEWTON'S STARTS
+# The loop deck's first point is the operating point of the whole self-biased converter with the
+# integrator closed at DC. ngspice's homotopies (gmin and source stepping, the transient
+# fallback) reach it from the designed levels of the bias's two gate lines (the deck's .nodeset)
+# in most mismatch samples, and from ngspice's own start in the others: of the draws run so far,
+# one sample at tt and one at slow_cold failed the first start and converged from the second,
+# and one sample of an earlier draw at tt the other way round. A deck whose operating point
+# fails is run again from the next start. A start only begins Newton; the point solved is the
+# circuit's own, and the deck's checks (OTA bias on, INT in range) judge it.
+NODESET = re.compile(r"^\.nodeset\b.*$", re.MULTILINE)
+OP_FAILURE = "operating point could not be simulated"
+STARTS = {"loop": ("the designed levels", "ngspice's own start")}
 
 # TRIM DAC
 # 32.5 units of I_B / 76 at code 0; a bias that never started gives far less
@@ -31,7 +51,8 @@ BASE_RANGE_A = (2e-6, 8.5e-6)
 
 # STEPS OF THE LOOP DECK, as its sequence sets them
 STEP_OFFSET = (0, 90)  # chopper state 0 and 1
-STEP_LEAK = 10
+# leakage with each path selected, in chopper states 0 and 1
+STEP_LEAK = {"in": (10, 100), "cal": (160, 130)}
 STEP_INPUT_PATH = 30
 STEP_CAL_PATH = 60
 PATH_DRIVE_V = 1.5
@@ -50,6 +71,11 @@ IDLE_WINDOW = 1
 RAMP_WINDOW = 2
 SLOW_WINDOWS = (3, 4)  # slow INT ramp down, up
 FAST_WINDOW = 5
+RESTART_WINDOW = 6
+HALF_SCALE_SLOPE_V_PER_S = 0.5e6
+SLOPE_TOLERANCE = 0.1  # relative
+RESTART_GAPS_MIN = 1
+RESTART_GAP_MAX_S = 1e-6
 
 
 class ParamsError(Exception):
@@ -58,14 +84,23 @@ class ParamsError(Exception):
 
 # RUNNING THE DECKS
 
-def deck_text(name, header, netlist):
-    """Title, the corner's header, the listed cells, the levels above them, then the body."""
+def deck_text(name, header, netlist, start=0):
+    """Title, the corner's header, the listed cells, the levels above them, then the body; from
+    the second start on, without the body's .nodeset lines."""
     title, levels, _ = DECKS[name]
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {os.path.join(ROOT, level)}" for level in levels]
     lines.append(".option num_threads=1")
     with open(os.path.join(ROOT, "benches", "model", f"{name}.sp")) as handle:
-        lines.append(handle.read())
+        body = handle.read()
+    if start > 0:
+        if start >= len(STARTS.get(name, ())):
+            raise ParamsError(f"{name}: no start {start + 1}")
+        body, count = NODESET.subn(f"* Newton's start {start + 1}: {STARTS[name][start]}, "
+                                   "no .nodeset", body)
+        if count == 0:
+            raise ParamsError(f"{name}: no .nodeset line to leave out for start {start + 1}")
+    lines.append(body)
     return "\n".join(lines)
 
 
@@ -75,12 +110,44 @@ def log_failures(text):
 
 
 def run_deck(name, folder, header, netlist):
-    """Write and run one deck in folder; return (its data table, CPU seconds)."""
+    """Run one deck in folder from each of its Newton's starts in turn until its operating
+    point converges; return (its data table, CPU seconds of every run)."""
+    total = 0.0
+    starts = STARTS.get(name, ("ngspice's own start",))
+    for start in range(len(starts)):
+        try:
+            table, seconds = run_deck_once(name, folder, header, netlist, start)
+            if start > 0:
+                print(f"meas.params: {name}: operating point from {starts[start]}, after "
+                      f"{start} failed start(s)", file=sys.stderr)
+            return table, total + seconds
+        except OperatingPointError as error:
+            total += error.seconds
+            kept = os.path.join(folder, f"{name}_start{start + 1}.log")
+            os.replace(os.path.join(folder, f"{name}.log"), kept)
+            if start + 1 == len(starts):
+                raise ParamsError(f"{name}: no operating point from any of {len(starts)} "
+                                  f"start(s) (see {kept})") from error
+            print(f"meas.params: {name}: no operating point from {starts[start]} (log kept in "
+                  f"{kept}); trying {starts[start + 1]}", file=sys.stderr)
+    raise ParamsError(f"{name}: no start")
+
+
+class OperatingPointError(ParamsError):
+    """A deck whose operating point did not converge, with the CPU seconds it took."""
+
+    def __init__(self, message, seconds):
+        super().__init__(message)
+        self.seconds = seconds
+
+
+def run_deck_once(name, folder, header, netlist, start):
+    """Write and run one deck in folder from one start; return (its data table, CPU seconds)."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     data = os.path.join(folder, DECKS[name][2])
     with open(deck, "w") as handle:
-        handle.write(deck_text(name, header, netlist))
+        handle.write(deck_text(name, header, netlist, start))
     if os.path.exists(data):
         os.remove(data)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -95,7 +162,11 @@ def run_deck(name, folder, header, netlist):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     with open(log, errors="replace") as handle:
-        failures = log_failures(handle.read())
+        text = handle.read()
+    failures = log_failures(text)
+    if OP_FAILURE in text:
+        raise OperatingPointError(f"{name}: the operating point did not converge (see {log})",
+                                  seconds)
     if result.returncode != 0:
         raise ParamsError(f"{name}: ngspice exited with {result.returncode} (see {log})")
     if failures:
@@ -165,10 +236,16 @@ def loop_parameters(table):
         if not low < at_step(table, step, "int") < high:
             raise ParamsError(f"loop: integrator output out of its range in chopper state {state}")
         params[f"vos_ch{state}_v"] = at_step(table, step, "offset")
-    # the loop takes every current into SUM; the input pin's share is the path's own
-    params["i_leak_a"] = -(at_step(table, STEP_LEAK, "iin") + at_step(table, STEP_LEAK, "iloop"))
-    if not abs(at_step(table, STEP_LEAK, "vin")) < 0.01:
-        raise ParamsError("loop: VIN is not at the reference in the leakage step")
+    # The loop takes every current into SUM; the selected path's pin current, driven by the
+    # offset alone with its pin at the reference, is that path's own and not leakage.
+    for path, steps in STEP_LEAK.items():
+        pin, current = ("vin", "iin") if path == "in" else ("vcal", "ical")
+        for state, step in enumerate(steps):
+            if not abs(at_step(table, step, pin)) < 0.01:
+                raise ParamsError(f"loop: the selected pin is not at the reference in leakage "
+                                  f"step {step}")
+            params[f"i_leak_{path}_ch{state}_a"] = -(at_step(table, step, current)
+                                                     + at_step(table, step, "iloop"))
     for key, step, pin, other in (("r_in_ohm", STEP_INPUT_PATH, "vin", "vcal"),
                                   ("r_cal_ohm", STEP_CAL_PATH, "vcal", "vin")):
         if not abs(at_step(table, step, other)) < 0.01:
@@ -259,14 +336,17 @@ def window_span(table, number):
 
 
 def packets(table):
-    """Every packet after the supply is up: start, width, code, interval before it, charge."""
+    """Every packet after the supply is up and before the restarts: start, width, code,
+    interval before it, charge."""
     time = wave.column(table, "time")
     supply = wave.column(table, "supply")
     current = wave.column(table, "isum")
     up = supply_settled(time, supply)
     first, last = window_span(table, IDLE_WINDOW)
     idle = integral(time, current, first, last) / (last - first)
-    found = pulses(time, wave.column(table, "q"), supply, up)
+    restarts, _ = window_span(table, RESTART_WINDOW)
+    found = [pulse for pulse in pulses(time, wave.column(table, "q"), supply, up)
+             if pulse[0] < restarts]
     if not found:
         raise ParamsError("no packet")
     listed = []
@@ -293,6 +373,24 @@ def reference_packet(listed, code):
     if not chosen:
         raise ParamsError(f"no packet at code {code} {DT_REF_S * 1e6:g} us after another")
     return chosen[-1]
+
+
+def restart_gap(table):
+    """Mean time from the end of a packet to the start of the next, over the packets that
+    start in the restart window, where TRIG is held high."""
+    time = wave.column(table, "time")
+    supply = wave.column(table, "supply")
+    first, last = window_span(table, RESTART_WINDOW)
+    found = pulses(time, wave.column(table, "q"), supply, supply_settled(time, supply))
+    gaps = [after[0] - before[1] for before, after in zip(found, found[1:])
+            if first <= after[0] <= last]
+    if len(gaps) < RESTART_GAPS_MIN:
+        raise ParamsError(f"{len(gaps)} restarts while TRIG is held high, need "
+                          f"{RESTART_GAPS_MIN}")
+    if max(gaps) > RESTART_GAP_MAX_S:
+        raise ParamsError(f"a restart takes {max(gaps) * 1e6:.3g} us: the one-shot does not "
+                          "restart by itself")
+    return float(np.mean(gaps))
 
 
 def rate_table(listed):
@@ -390,6 +488,9 @@ def comparator_parameters(table):
     first, last = window_span(table, FAST_WINDOW)
     fall_delay, fall_slope = comparator_delay(time, level, trig, supply, fall, True, first, last)
     rise_delay, rise_slope = comparator_delay(time, level, trig, supply, rise, False, first, last)
+    if not abs(-fall_slope / HALF_SCALE_SLOPE_V_PER_S - 1.0) <= SLOPE_TOLERANCE:
+        raise ParamsError(f"comparator: the input falls at {-fall_slope / 1e6:.3g} V/us at its "
+                          f"threshold, need the half-scale {HALF_SCALE_SLOPE_V_PER_S / 1e6:g} V/us")
     return {"comp_fall_v": fall, "comp_rise_v": rise, "comp_delay_s": fall_delay,
             "comp_delay_rise_s": rise_delay, "comp_slope_v_per_s": fall_slope,
             "comp_rise_slope_v_per_s": rise_slope}
@@ -416,7 +517,7 @@ def packet_parameters(table, ramp):
     widths = {code: reference_packet(listed, code)["width"] for code in WIDTH_CODES}
     cv, delay, residual = fit_width(widths, ramp)
     return {
-        "cv_c": cv, "t_d_s": delay, "fit_residual_s": residual,
+        "cv_c": cv, "t_d_s": delay, "fit_residual_s": residual, "t_restart_s": restart_gap(table),
         **{f"w_code{code}_s": widths[code] for code in WIDTH_CODES},
         "i0_a": reference / widths[RATE_CODE], "q_ref_c": reference, "rates": rates,
         "c_int_f": integrator_capacitance(table, idle), "i_idle_a": idle,
@@ -433,13 +534,15 @@ def parameter_lines(loop, dac, packet, corner, seed):
     values = [
         ("r_in_ohm", loop["r_in_ohm"]), ("r_cal_ohm", loop["r_cal_ohm"]),
         ("vos_ch0_v", loop["vos_ch0_v"]), ("vos_ch1_v", loop["vos_ch1_v"]),
-        ("i_leak_a", loop["i_leak_a"]), ("i_dac_base_a", dac["base"]),
     ]
+    values += [(f"i_leak_{path}_ch{state}_a", loop[f"i_leak_{path}_ch{state}_a"])
+               for path in ("in", "cal") for state in (0, 1)]
+    values.append(("i_dac_base_a", dac["base"]))
     values += [(f"i_dac_seg{k}_a", value) for k, value in enumerate(dac["segments"], start=1)]
     values += [(f"i_dac_bit{j}_a", value) for j, value in enumerate(dac["bits"])]
     values += [(name, packet[name]) for name in
-               ("cv_c", "t_d_s", "w_code0_s", "w_code128_s", "w_code255_s", "fit_residual_s",
-                "i0_a")]
+               ("cv_c", "t_d_s", "t_restart_s", "w_code0_s", "w_code128_s", "w_code255_s",
+                "fit_residual_s", "i0_a")]
     lines += [f"{name} {value:.9e}" for name, value in values]
     lines.append(f"rate_points {len(packet['rates'])}")
     for k, (interval, relative) in enumerate(packet["rates"]):
@@ -455,7 +558,8 @@ def parameter_lines(loop, dac, packet, corner, seed):
 
 def half_scale_frequency(loop, packet, vin=1.0):
     """f at vin through the 1 kOhm source, mid code, chopper state 0, by the model's equations."""
-    current = (vin - loop["vos_ch0_v"]) / (loop["r_in_ohm"] + SOURCE_OHM) + loop["i_leak_a"]
+    current = ((vin - loop["vos_ch0_v"]) / (loop["r_in_ohm"] + SOURCE_OHM)
+               + loop["i_leak_in_ch0_a"])
     return current / packet["q_ref_c"]
 
 
@@ -467,9 +571,11 @@ def figures(loop, dac, packet, seconds):
         "r_in_kohm": loop["r_in_ohm"] / 1e3,
         "r_ratio_pct": 100.0 * abs(loop["r_cal_ohm"] / loop["r_in_ohm"] - 1.0),
         "vos_ch0_mv": loop["vos_ch0_v"] * 1e3, "vos_ch1_mv": loop["vos_ch1_v"] * 1e3,
-        "leak_na": loop["i_leak_a"] * 1e9,
+        **{f"leak_{path}_ch{state}_na": loop[f"i_leak_{path}_ch{state}_a"] * 1e9
+           for path in ("in", "cal") for state in (0, 1)},
         "dac_base_ua": dac["base"] * 1e6,
         "td_ns": packet["t_d_s"] * 1e9, "fit_residual_ns": packet["fit_residual_s"] * 1e9,
+        "restart_ns": packet["t_restart_s"] * 1e9,
         "w128_ns": packet["w_code128_s"] * 1e9, "i0_ua": packet["i0_a"] * 1e6,
         "q_ref_pc": packet["q_ref_c"] * 1e12,
         "q_rel_1p3mhz": rates.get(750, float("nan")), "q_rel_100khz": rates.get(10000, float("nan")),
@@ -501,12 +607,75 @@ def environment():
     return header, netlist, folder
 
 
+def run_key(header, netlist):
+    """Digest of the decks, the levels above the cells, the header, the cells, the measurement
+    code, the corner and the seed. SPICE comment lines are left out: the netlist's first line
+    names the bench that wrote it."""
+    digest = hashlib.sha256()
+
+    def add(path):
+        with open(path) as handle:
+            for line in handle:
+                if not line.lstrip().startswith("*"):
+                    digest.update(line.encode())
+        digest.update(b"\0")
+
+    for name, (title, levels, data) in DECKS.items():
+        digest.update(f"{name}\0{title}\0{data}\0".encode())
+        for level in levels:
+            add(os.path.join(ROOT, level))
+        add(os.path.join(ROOT, "benches", "model", f"{name}.sp"))
+    add(header)
+    add(netlist)
+    for module in KEYED_CODE:
+        add(os.path.join(ROOT, module))
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_SEED"):
+        digest.update(f"{name}={os.environ.get(name, '')}\0".encode())
+    return digest.hexdigest()[:24]
+
+
+def write_file(path, text):
+    partial = path + ".partial"
+    with open(partial, "w") as handle:
+        handle.write(text)
+    os.replace(partial, path)
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m meas.params OUTFILE", file=sys.stderr)
         return 2
     try:
         header, netlist, folder = environment()
+        store = os.path.join(CACHE, run_key(header, netlist))
+        os.makedirs(CACHE, exist_ok=True)
+        # one run computes a set while the others with the same key wait for it
+        with open(store + ".lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if os.path.isfile(store + ".params") and os.path.isfile(store + ".figures"):
+                shutil.copyfile(store + ".params", argv[1] + ".partial")
+                os.replace(argv[1] + ".partial", argv[1])
+                with open(store + ".figures") as handle:
+                    stored = handle.read()
+                print(f"meas.params: reused the set of an identical run ({store}); its decks "
+                      "were not run again here", file=sys.stderr)
+                # the CPU seconds were spent by the run that made the set
+                for line in stored.splitlines():
+                    if not line.startswith("cpu_"):
+                        print(line)
+                print("reused = 1")
+                return 0
+            return compute(argv[1], header, netlist, folder, store)
+    except OSError as error:
+        print(f"meas.params: {error}", file=sys.stderr)
+        return 1
+    except (ParamsError, wave.MeasureError) as error:
+        print(f"meas.params: {error}", file=sys.stderr)
+        return 1
+
+
+def compute(target, header, netlist, folder, store):
+    try:
         seconds = {}
         tables = {}
         for name in DECKS:
@@ -519,12 +688,13 @@ def main(argv):
     except (ParamsError, wave.MeasureError) as error:
         print(f"meas.params: {error}", file=sys.stderr)
         return 1
-    partial = argv[1] + ".partial"
-    with open(partial, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    os.replace(partial, argv[1])
-    for name, value in figures(loop, dac, packet, seconds).items():
-        print(f"{name} = {value:.6g}")
+    text = "\n".join(lines) + "\n"
+    printed = "".join(f"{name} = {value:.6g}\n"
+                      for name, value in figures(loop, dac, packet, seconds).items())
+    write_file(target, text)
+    print(printed, end="")
+    write_file(store + ".params", text)
+    write_file(store + ".figures", printed)
     return 0
 
 

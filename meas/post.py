@@ -38,20 +38,38 @@ def transfer(folder):
 
 
 def chop(folder):
-    # windows: 1 before CHOP rises, 2 after it; the edges of both and between them are counted
+    # windows: 1 before the single rise, 2 after it, 3 after the chopped stretch of toggles that
+    # follows window 2; the edges of two neighbouring windows and between them are counted
     table = wave.read_table(os.path.join(folder, "tran.dat"))
-    before, _ = wave.window_frequency(table, 1)
-    after, _ = wave.window_frequency(table, 2)
+    low, _ = wave.window_frequency(table, 1)
+    high, _ = wave.window_frequency(table, 2)
+    low_after, _ = wave.window_frequency(table, 3)
     time, level = wave.column(table, "time"), wave.column(table, "chop")
-    toggles = wave.rising_crossings(time, level, 0.5 * float(np.max(level)))
-    if len(toggles) != 1:
-        raise wave.MeasureError(f"{len(toggles)} rising CHOP edges, need 1")
-    first = float(time[wave.window_mask(table, 1)][0])
-    last = float(time[wave.window_mask(table, 2)][-1])
-    slip = wave.toggle_slip(time, wave.column(table, "fout"), float(toggles[0]), first, last,
-                            before, after)
-    return {"slip_cycles": abs(slip), "f_low_khz": before / 1e3, "f_high_khz": after / 1e3,
-            "offset_share_pct": 100.0 * (after / before - 1.0)}
+    threshold = 0.5 * float(np.max(level))
+    toggles = np.sort(np.concatenate((wave.rising_crossings(time, level, threshold),
+                                      wave.rising_crossings(time, -level, -threshold))))
+    fout = wave.column(table, "fout")
+
+    def span(first, last):
+        return (float(time[wave.window_mask(table, first)][0]),
+                float(time[wave.window_mask(table, last)][-1]))
+
+    rise_span, stretch_span = span(1, 2), span(2, 3)
+    rise = toggles[(toggles > rise_span[0]) & (toggles < float(time[wave.window_mask(table, 2)][0]))]
+    stretch = toggles[(toggles > float(time[wave.window_mask(table, 2)][-1]))
+                      & (toggles < stretch_span[1])]
+    if len(rise) != 1 or len(stretch) < 2 or len(stretch) % 2 == 0:
+        raise wave.MeasureError(f"{len(rise)} toggles before window 2 and {len(stretch)} after "
+                                "it; need one, then an odd number of two or more")
+    slip_rise = wave.toggle_slip(time, fout, float(rise[0]), *rise_span, low, high)
+    slip_stretch = wave.toggles_slip(time, fout, stretch, *stretch_span, high, low_after)
+    slip_mean = slip_stretch / len(stretch)
+    return {"slip_cycles": max(abs(slip_rise), abs(slip_mean)),
+            "slip_rise_cycles": slip_rise,
+            # the mean over toggles at spread phases: what adds up with the chopping rate
+            "slip_mean_cycles": slip_mean, "toggles": float(len(stretch)),
+            "f_low_khz": low / 1e3, "f_high_khz": high / 1e3,
+            "offset_share_pct": 100.0 * (high / low - 1.0)}
 
 
 def scale(folder):
@@ -115,15 +133,23 @@ def integ_loop(folder):
 
 
 def startup(folder):
+    # IBRC into the ramp comparator, and IRDAC into the trim DAC's reference, the branch that
+    # sets the scale; the row takes the later of the two
     table = wave.read_table(os.path.join(folder, "startup.dat"))
-    time, current = wave.column(table, "time"), wave.column(table, "ib")
+    time = wave.column(table, "time")
     low, high = BIAS_ALIVE_A
-    if not low <= current[-1] <= high:
-        # a bias that never started has no settling time: report the whole run
-        print(f"note: bias current {current[-1] * 1e6:.3g} uA at the end, it never started",
-              file=sys.stderr)
-        return {"settle_us": time[-1] * 1e6}
-    return {"settle_us": wave.settle_time(time, current) * 1e6}
+    figures = {}
+    for name, column in (("settle_ibrc_us", "ib"), ("settle_irdac_us", "irdac")):
+        current = wave.column(table, column)
+        if not low <= current[-1] <= high:
+            # a bias that never started has no settling time: report the whole run
+            print(f"note: {column} {current[-1] * 1e6:.3g} uA at the end, the bias never started",
+                  file=sys.stderr)
+            figures[name] = time[-1] * 1e6
+        else:
+            figures[name] = wave.settle_time(time, current) * 1e6
+    figures["settle_us"] = max(figures["settle_ibrc_us"], figures["settle_irdac_us"])
+    return figures
 
 
 # TRIM DAC BLOCK BENCH

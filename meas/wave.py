@@ -102,16 +102,27 @@ def toggle_slip(time, signal, toggle, first, last, f_before, f_after):
     The output's rising edges between the two instants are counted; the frequency is f_before
     up to `toggle` and f_after from it. A lost pulse reads -1, an extra one +1.
     """
-    if not first < toggle < last:
-        raise MeasureError("the toggle does not lie between the first and last instant")
+    return toggles_slip(time, signal, [toggle], first, last, f_before, f_after)
+
+
+def toggles_slip(time, signal, toggles, first, last, f_first, f_second):
+    """Like toggle_slip over several toggles: the state, and with it the frequency, alternates
+    at each toggle, starting at f_first. Returns the slip of all the toggles together."""
+    toggles = [float(toggle) for toggle in toggles]
+    if not toggles or any(not first < toggle < last for toggle in toggles):
+        raise MeasureError("a toggle does not lie between the first and last instant")
+    if any(later <= earlier for earlier, later in zip(toggles, toggles[1:])):
+        raise MeasureError("the toggles are not in time order")
     low, high = float(np.min(signal)), float(np.max(signal))
     if high - low <= 0:
         raise MeasureError("signal does not switch")
     edges = rising_crossings(time, signal, 0.5 * (low + high))
     edges = edges[(edges >= first) & (edges <= last)]
-    if len(edges) < 2 or not edges[0] < toggle < edges[-1]:
-        raise MeasureError("no output edge on one side of the toggle")
-    predicted = (toggle - edges[0]) * f_before + (edges[-1] - toggle) * f_after
+    if len(edges) < 2 or not edges[0] < toggles[0] or not toggles[-1] < edges[-1]:
+        raise MeasureError("no output edge on one side of the toggles")
+    bounds = [float(edges[0])] + toggles + [float(edges[-1])]
+    predicted = sum((stop - start) * (f_first if number % 2 == 0 else f_second)
+                    for number, (start, stop) in enumerate(zip(bounds, bounds[1:])))
     return float(len(edges) - 1 - predicted)
 
 

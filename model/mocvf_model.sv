@@ -19,12 +19,15 @@ module mocvf_model (
     real r_source_cal_ohm = 1.0e3; // driver of VCAL; an open pin is a very large value
     real vos_ch0_v = 0.0;          // integrator input offset, V(SUM) - V(VREF), CHOP low
     real vos_ch1_v = 0.0;          // CHOP high
-    real i_leak_a = 0.0;           // into the summing node from the macro's own devices
+    // into the summing node from the macro's own devices, by path selected and chopper state
+    real i_leak_in_a[0:1] = '{0.0, 0.0};
+    real i_leak_cal_a[0:1] = '{0.0, 0.0};
     real i_dac_base_a = 4.26e-6;
     real i_dac_seg_a[1:7];
     real i_dac_bit_a[0:4];
     real cv_c = 3.0e-12;           // C_os V_TH
     real t_d_s = 12.0e-9;          // one-shot delay beyond the ramp
+    real t_restart_s = 88.0e-9;    // end of a packet to the next while TRIG stays high
     real i0_a = 10.0e-6;           // packet sink current
     real c_int_f = 5.0e-12;
     real comp_delay_s = 20.0e-9;
@@ -46,6 +49,7 @@ module mocvf_model (
     logic trig_next;
     real trig_at;                  // pending comparator transition, or a negative time
     integer packets;
+    logic chop_state;              // the chopper state that v_int was last taken in
 
     event inputs_changed;
 
@@ -106,10 +110,19 @@ module mocvf_model (
         else if (same(name, "r_source_cal_ohm")) r_source_cal_ohm = value;
         else if (same(name, "vos_ch0_v")) vos_ch0_v = value;
         else if (same(name, "vos_ch1_v")) vos_ch1_v = value;
-        else if (same(name, "i_leak_a")) i_leak_a = value;
+        // one leakage for every state, for a hand-written file
+        else if (same(name, "i_leak_a")) begin
+            i_leak_in_a = '{value, value};
+            i_leak_cal_a = '{value, value};
+        end
+        else if (same(name, "i_leak_in_ch0_a")) i_leak_in_a[0] = value;
+        else if (same(name, "i_leak_in_ch1_a")) i_leak_in_a[1] = value;
+        else if (same(name, "i_leak_cal_ch0_a")) i_leak_cal_a[0] = value;
+        else if (same(name, "i_leak_cal_ch1_a")) i_leak_cal_a[1] = value;
         else if (same(name, "i_dac_base_a")) i_dac_base_a = value;
         else if (same(name, "cv_c")) cv_c = value;
         else if (same(name, "t_d_s")) t_d_s = value;
+        else if (same(name, "t_restart_s")) t_restart_s = value;
         else if (same(name, "i0_a")) i0_a = value;
         else if (same(name, "c_int_f")) c_int_f = value;
         else if (same(name, "comp_delay_s")) comp_delay_s = value;
@@ -161,14 +174,16 @@ module mocvf_model (
         offset = chopped ? vos_ch1_v : vos_ch0_v;
     endfunction
 
-    // I_in = (v - V_os(CHOP)) / (R + R_source) + I_leak; the idle resistor's inner end is open
+    // I_in = (v - V_os(CHOP)) / (R + R_source) + I_leak(path, CHOP); the idle resistor's inner
+    // end is open
     function automatic real input_current(input real v_in, input real v_cal, input logic cal,
                                           input logic chopped);
         if (cal)
-            input_current = (v_cal - offset(chopped)) / (r_cal_ohm + r_source_cal_ohm);
+            input_current = (v_cal - offset(chopped)) / (r_cal_ohm + r_source_cal_ohm)
+                            + i_leak_cal_a[chopped];
         else
-            input_current = (v_in - offset(chopped)) / (r_in_ohm + r_source_ohm);
-        input_current += i_leak_a;
+            input_current = (v_in - offset(chopped)) / (r_in_ohm + r_source_ohm)
+                            + i_leak_in_a[chopped];
     endfunction
 
     // Steady-state frequency for a code and input: f = I_in / (i0 w(code) g(1 / f)), solved by
@@ -261,6 +276,7 @@ module mocvf_model (
         trig_at = -1.0;
         packets = 0;
         fout = 1'b0;
+        chop_state = 1'b0;
         forever begin
             // NEXT EVENT
             next = crossing_time();
@@ -291,6 +307,13 @@ module mocvf_model (
             t = now_s();
             advance(t);
 
+            // The summing node follows the offset and C_int carries the output with it, so a
+            // chopper toggle steps the comparator's input by the change of offset.
+            if (chop !== chop_state) begin
+                if (powered) v_int += offset(chop) - offset(chop_state);
+                chop_state = chop;
+            end
+
             if (!powered) begin
                 v_int = 0.0;
                 trig = 1'b0;
@@ -305,8 +328,11 @@ module mocvf_model (
             // the event that was waited for, unless an input changed first
             if (timed_out) begin
                 case (kind)
+                    // the input reached its threshold; where a chopper step carried it
+                    // past, the charge beyond stays on C_int
                     CROSSING: begin
-                        v_int = trig ? high_threshold() : low_threshold();
+                        if (trig) v_int = v_int > high_threshold() ? v_int : high_threshold();
+                        else v_int = v_int < low_threshold() ? v_int : low_threshold();
                         trig_next = !trig;
                         trig_at = t + comp_delay_s;
                     end
@@ -315,11 +341,12 @@ module mocvf_model (
                         trig_at = -1.0;
                         if (trig && !packet && restart_at < 0.0) start_packet(t);
                     end
-                    // the latch sets again after its reset while the comparator still triggers
+                    // the latch sets again once C_os is discharged, while the comparator
+                    // still triggers
                     PACKET_END: begin
                         packet = 1'b0;
                         fout = 1'b0;
-                        if (trig) restart_at = t + t_d_s;
+                        if (trig) restart_at = t + t_restart_s;
                     end
                     RESTART: begin
                         restart_at = -1.0;
@@ -333,5 +360,20 @@ module mocvf_model (
     end
 
     always @(vin, vcal, powered, sel_cal, chop, trim) -> inputs_changed;
+
+    // UNKNOWN CONTROLS
+    // Before the first power-up the logic may still be in reset; from then on an X or Z on a
+    // control line has no value in the equation, so the run stops rather than guess one.
+    // Icarus reads $isunknown of a concatenation as 1, so each line is tested alone.
+    logic was_powered = 1'b0;
+    always @(powered, sel_cal, chop, trim) begin
+        if (powered === 1'b1) was_powered = 1'b1;
+        if (was_powered && ($isunknown(powered) || $isunknown(sel_cal) || $isunknown(chop)
+                            || $isunknown(trim))) begin
+            $display("model: unknown control input at %.3f ns: powered %b, sel_cal %b, chop %b, trim %b",
+                     $realtime, powered, sel_cal, chop, trim);
+            $fatal(1);
+        end
+    end
 
 endmodule

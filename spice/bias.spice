@@ -7,19 +7,26 @@ XRB2 RB1 RB2 VSS rppd w=1u l=77u $ 20 kOhm unit
 XRB3 RB2 RB3 VSS rppd w=1u l=77u $ 20 kOhm unit
 XRB4 RB3 VSS VSS rppd w=1u l=77u $ 20 kOhm unit: R_B 80 kOhm, I_B 10 uA
 * FOLLOWER
-XM0 PGATE DRIVE RTOP VSS sg13_hv_nmos w=20u l=1u ng=4 $ near weak inversion: low V_GS, amplifier headroom
+XM0 PGATE DRIVE RTOP VSS sg13_hv_nmos w=80u l=4u ng=8 $ long: its V_DS follows VDD, so little DIBL reaches RTOP
 * PMOS REFERENCE
 XMP0 PTAP PGATE VDD VDD sg13_hv_pmos w=80u l=10u ng=8 $ PMOS unit: gm/Id 6 and 800 um2, 0.1% current sigma; V_SDsat 0.28 V at fast_hot
 XMPC0 PGATE VCP PTAP VDD sg13_hv_pmos w=20u l=1u ng=4 $ cascode unit, matches the pushed output
 * LOOP AMPLIFIER
 XMT TAIL PGATE VDD VDD sg13_hv_pmos w=40u l=10u ng=4 $ half unit: 5 uA tail from the loop itself
-XM1 DIODE VREF TAIL VDD sg13_hv_pmos w=4u l=2u ng=1 $ narrow: high V_SG keeps XM2 saturated
-XM2 DRIVE FB TAIL VDD sg13_hv_pmos w=4u l=2u ng=1 $ matched to XM1
+XM1 DIODE VREF TAIL VDD sg13_hv_pmos w=4u l=2u ng=1 $ narrow: high V_SG keeps the pair saturated
+XM2 AOUT FB TAIL VDD sg13_hv_pmos w=4u l=2u ng=1 $ matched to XM1
 XM3 DIODE DIODE VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ mirror load
-XM4 DRIVE DIODE VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ matched to XM3
-XCD DRIVE VSS cap_cmim w=25.8u l=25.8u $ 1 pF dominant pole
+XM4 AOUT DIODE VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ matched to XM3
+XCD AOUT VSS cap_cmim w=25.8u l=25.8u $ 1 pF dominant pole
+* LEVEL SHIFT TO THE FOLLOWER
+* The pair's well is VDD, so its sources rise about 0.26 V per volt of VDD. With the pair's
+* drains at equal levels, AOUT near DIODE, that rise leaves the pair balanced; a PMOS follower
+* then lifts AOUT to the follower's gate level.
+XMLS DRIVE PGATE VDD VDD sg13_hv_pmos w=40u l=10u ng=4 $ half unit, 5 uA
+XMLF VSS AOUT DRIVE DRIVE sg13_hv_pmos w=4u l=2u ng=1 $ own well at DRIVE: V_SG near V_GS(XM0) + VREF - V_GS(XM3)
 * START-UP
 XMS1 KICK VSS VDD VDD sg13_hv_pmos w=0.4u l=80u ng=1 $ weak pull-up, 0.5 uA
+XCKICK VDD KICK cap_cmim w=6u l=6u $ 50 fF: KICK follows a supply ramp before XMS1 conducts (below |V_T| at -40 C, KICK floated)
 XMS2 KICK NGATE VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ live bias pulls KICK low
 XMS3 PGATE KICK VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 $ injector into the PMOS reference
 XMS4 VCP KICK VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 $ opens the PMOS cascodes at zero current
@@ -31,16 +38,20 @@ XMN NTAP NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit, wide-swing dio
 * PULLED OUTPUTS
 XMOA TAPA NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit
 XMOAC MIDA VCN TAPA VSS sg13_hv_nmos w=20u l=1u ng=4 $ cascode unit
-XMOAH IBOTA VPH MIDA VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH: splits V_DS, keeps avalanche low
+XMOAH TOPA VPH MIDA VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH
+XMOAT IBOTA PGATE TOPA VSS sg13_hv_nmos w=20u l=1u ng=4 $ top cascode at PGATE: about 1.1 V each across it and XMOAH, no impact ionisation at 3.6 V
 XMOB TAPB NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit
 XMOBC MIDB VCN TAPB VSS sg13_hv_nmos w=20u l=1u ng=4 $ cascode unit
-XMOBH IBINC VPH MIDB VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH: splits V_DS, keeps avalanche low
+XMOBH TOPB VPH MIDB VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH
+XMOBT IBINC PGATE TOPB VSS sg13_hv_nmos w=20u l=1u ng=4 $ top cascode at PGATE: about 1.1 V each across it and XMOBH, no impact ionisation at 3.6 V
 XMOC TAPC NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit
 XMOCC MIDC VCN TAPC VSS sg13_hv_nmos w=20u l=1u ng=4 $ cascode unit
-XMOCH IBRC VPH MIDC VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH: splits V_DS, keeps avalanche low
+XMOCH TOPC VPH MIDC VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH
+XMOCT IBRC PGATE TOPC VSS sg13_hv_nmos w=20u l=1u ng=4 $ top cascode at PGATE: about 1.1 V each across it and XMOCH, no impact ionisation at 3.6 V
 XMOD TAPD NGATE VSS VSS sg13_hv_nmos w=80u l=12u ng=8 $ NMOS unit
 XMODC MIDD VCN TAPD VSS sg13_hv_nmos w=20u l=1u ng=4 $ cascode unit
-XMODH IRDAC VPH MIDD VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH: splits V_DS, keeps avalanche low
+XMODH TOPD VPH MIDD VSS sg13_hv_nmos w=20u l=1u ng=4 $ upper cascode at VPH
+XMODT IRDAC PGATE TOPD VSS sg13_hv_nmos w=20u l=1u ng=4 $ top cascode at PGATE: about 1.1 V each across it and XMODH, no impact ionisation at 3.6 V
 * PUSHED OUTPUT
 XMPS PS PGATE VDD VDD sg13_hv_pmos w=80u l=10u ng=8 $ PMOS unit
 XMPSC IRSNK VCP PS VDD sg13_hv_pmos w=20u l=1u ng=4 $ cascode: sets i0
@@ -76,6 +87,7 @@ XCPH VPH VSS cap_cmim w=57.7u l=57.7u $ 5 pF: 100 fF drawn per edge moves VPH 30
 CWPGATE PGATE VSS 80f $ estimate, PMOS gate line along eight mirrors of up to 80 um
 CWNGATE NGATE VSS 80f $ estimate, NMOS gate line along seven mirrors of up to 80 um
 CWDRIVE DRIVE VSS 5f $ estimate
+CWAOUT AOUT VSS 5f $ estimate
 CWRTOP RTOP VSS 10f $ estimate, R_B strip
 .ends bias_open
 

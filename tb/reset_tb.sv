@@ -1,13 +1,17 @@
-// Reset test of the calibration logic in Icarus.
+// Reset test of the calibration logic in Icarus, from power-up through a whole calibration.
 `timescale 1ns / 1ps
 
 module reset_tb;
 
     localparam int OUTPUT_BITS = 12;
+    localparam int REGISTERS = 13;
+    localparam int CYCLES_MAX = 100000;   // a whole search takes 83,075 cycles at most
+    localparam real CLOCK_NS = 250.0;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       fout = 1'b0;
+    logic       chop_run = 1'b1;
     logic       sel_cal;
     logic       chop;
     logic [7:0] trim;
@@ -15,12 +19,18 @@ module reset_tb;
     logic       cal_err;
 
     logic [OUTPUT_BITS-1:0] seen_unknown = '0;
+    logic [31:0]            register_seen[REGISTERS];
     int                     samples = 0;
+    int                     edges_checked = 0;
+    int                     register_checks = 0;
+    int                     register_bits = 0;
+    bit                     checking = 1'b0;
 
     mocvf_cal dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .fout     (fout),
+        .chop_run (chop_run),
         .sel_cal  (sel_cal),
         .chop     (chop),
         .trim     (trim),
@@ -29,24 +39,80 @@ module reset_tb;
     );
 
     // STIMULUS
-    // 4 MHz clock; fout at an unrelated 731 kHz, so that it toggles through reset
-    always #125 clk = ~clk;
-    always #684 fout = ~fout;
+    // 4 MHz clock. FOUT runs from power-up, through every reset, at N = 1036 + 5 code pulses in
+    // 8192 cycles (1536 at code 100), so the search decides as it would on the converter; an
+    // unknown code gives 1536.
+    always #(CLOCK_NS / 2.0) clk = ~clk;
 
-    // SAMPLING
-    task automatic sample(input string label);
+    initial begin : source
+        integer pulses;
+        real half_ns;
+        forever begin
+            pulses = $isunknown(trim) ? 1536 : 1036 + 5 * trim;
+            half_ns = 0.5 * CLOCK_NS * 8192.0 / pulses;
+            #(half_ns) fout = 1'b1;
+            #(half_ns) fout = 1'b0;
+        end
+    end
+
+    // EVERY EDGE
+    // From the first release on, the outputs are read at each falling edge, after the rising
+    // edge's updates; an X or a Z on any bit counts.
+    task automatic check_outputs();
         logic [OUTPUT_BITS-1:0] outputs;
-        logic [OUTPUT_BITS-1:0] unknown;
         outputs = {sel_cal, chop, trim, cal_done, cal_err};
-        for (int i = 0; i < OUTPUT_BITS; i++) unknown[i] = $isunknown(outputs[i]);
-        seen_unknown |= unknown;
+        for (int i = 0; i < OUTPUT_BITS; i++) if ($isunknown(outputs[i])) seen_unknown[i] = 1'b1;
+    endtask
+
+    always @(negedge clk) begin
+        if (checking) begin
+            check_outputs();
+            edges_checked++;
+        end
+    end
+
+    task automatic sample(input string label);
+        check_outputs();
         samples++;
-        $display("reset_tb: %-28s at %0t: sel_cal %b chop %b trim %b cal_done %b cal_err %b",
+        $display("reset_tb: %-36s at %0t: sel_cal %b chop %b trim %b cal_done %b cal_err %b",
                  label, $realtime, sel_cal, chop, trim, cal_done, cal_err);
     endtask
 
-    initial begin
+    // SEARCH REGISTERS
+    task automatic check_register(input int index, input string name, input logic [31:0] value,
+                                  input int width, input string label);
+        logic [31:0] unknown;
+        unknown = '0;
+        for (int i = 0; i < width; i++) unknown[i] = $isunknown(value[i]);
+        register_seen[index] |= unknown;
+        if (register_checks == 0) register_bits += width;
+        if (unknown != '0)
+            $display("reset_tb: %s: %s has %0d unknown bits", label, name, $countones(unknown));
+    endtask
+
+    task automatic check_registers(input string label);
+        check_register(0, "phase", dut.phase, $bits(dut.phase), label);
+        check_register(1, "timer", dut.timer, $bits(dut.timer), label);
+        check_register(2, "probe", dut.probe, $bits(dut.probe), label);
+        check_register(3, "rounding", dut.rounding, $bits(dut.rounding), label);
+        check_register(4, "recount", dut.recount, $bits(dut.recount), label);
+        check_register(5, "kept_any", dut.kept_any, $bits(dut.kept_any), label);
+        check_register(6, "count", dut.count, $bits(dut.count), label);
+        check_register(7, "count_kept", dut.count_kept, $bits(dut.count_kept), label);
+        check_register(8, "chop_timer", dut.chop_timer, $bits(dut.chop_timer), label);
+        check_register(9, "chop_run_sync", dut.chop_run_sync, $bits(dut.chop_run_sync), label);
+        check_register(10, "fout_sync", dut.fout_sync, $bits(dut.fout_sync), label);
+        check_register(11, "fout_last", dut.fout_last, $bits(dut.fout_last), label);
+        check_register(12, "reset_sync", dut.reset_sync, $bits(dut.reset_sync), label);
+        register_checks++;
+        $display("reset_tb: search registers checked %s", label);
+    endtask
+
+    // SEQUENCE
+    initial begin : sequence_of_test
+        int cycles, register_unknown;
         $timeformat(-9, 1, " ns", 0);
+        for (int i = 0; i < REGISTERS; i++) register_seen[i] = '0;
 
         // asserted from power-up: the nonblocking write lands after every process waits on it
         rst_n <= 1'b0;
@@ -54,9 +120,11 @@ module reset_tb;
         #20 sample("in reset, before any edge");
         repeat (4) @(posedge clk);
         #1 sample("in reset, after 4 edges");
+        check_registers("in reset");
 
         // release between clock edges
         #1033 rst_n = 1'b1;
+        checking = 1'b1;
         @(posedge clk);
         #1 sample("first edge after release");
         repeat (2) @(posedge clk);
@@ -64,10 +132,49 @@ module reset_tb;
         repeat (100) @(posedge clk);
         #1 sample("103 edges after release");
         repeat (5000) @(posedge clk);
-        #1 sample("5103 edges, chopped window");
+        #1 sample("5103 edges, bit 7's window");
+        repeat (3668) @(posedge clk);
+        #1 sample("8771 edges, after the first decision");
 
-        $display("reset_tb: %0d sampling times, bits seen unknown %b", samples, seen_unknown);
+        // again mid-search, inside bit 4's window, between clock edges
+        repeat (21229) @(posedge clk);
+        #100 rst_n = 1'b0;
+        repeat (4) @(posedge clk);
+        #1 sample("in the second reset, after 4 edges");
+        check_registers("in the second reset");
+        #1033 rst_n = 1'b1;
+        @(posedge clk);
+        #1 sample("first edge after the second release");
+
+        // to cal_done, then operation with CHOP parked for a while
+        cycles = 1;
+        while (cal_done !== 1'b1 && cycles < CYCLES_MAX) begin
+            @(posedge clk);
+            cycles++;
+        end
+        #1;
+        if (cal_done === 1'b1) begin
+            sample("at cal_done");
+            $display("reset_tb: cal_done %0d cycles after the second release", cycles);
+        end else begin
+            sample("at the cycle limit");
+            $display("reset_tb: cal_done not reached within %0d cycles", CYCLES_MAX);
+        end
+        repeat (300) @(posedge clk);
+        #77 chop_run = 1'b0;
+        repeat (400) @(posedge clk);
+        #77 chop_run = 1'b1;
+        repeat (300) @(posedge clk);
+        #1 sample("1000 edges later, CHOP parked and back");
+
+        register_unknown = 0;
+        for (int i = 0; i < REGISTERS; i++) register_unknown += $countones(register_seen[i]);
+        $display("reset_tb: %0d sampling times, %0d clock edges checked, %0d register checks",
+                 samples, edges_checked, register_checks);
+        $display("reset_tb: output bits seen unknown %b, register bits seen unknown %0d of %0d",
+                 seen_unknown, register_unknown, register_bits);
         $display("unknown_outputs = %0d", $countones(seen_unknown));
+        $display("unknown_registers = %0d", register_unknown);
         $finish;
     end
 

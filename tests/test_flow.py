@@ -12,7 +12,7 @@ def write(path, text):
 
 
 def make_work(folder, routing=(35, 24, 0), markers=0, nets=0, pins=0, slacks=None,
-              check_setup=(), timing_extra=""):
+              check_setup=(), timing_extra="", annotation=(0, 0), unannotated=(), no_net=()):
     """A flow work folder with a route log, a DRC report and a timing log of flow/report.tcl."""
     log = [f"    Completing 90% with {routing[0]} violations."]
     log += [f"[INFO DRT-0199]   Number of violations = {count}." for count in routing]
@@ -25,7 +25,13 @@ def make_work(folder, routing=(35, 24, 0), markers=0, nets=0, pins=0, slacks=Non
     if slacks is None:
         slacks = {("slow", "setup"): 9.6405, ("slow", "hold"): 0.3694,
                   ("fast", "setup"): 9.8570, ("fast", "hold"): 0.1198}
-    timing = ["CHECK_SETUP BEGIN", *check_setup, "CHECK_SETUP END", "Startpoint: rst_n"]
+    timing = []
+    if annotation is not None:
+        timing += ["ANNOTATION BEGIN", f"Found {annotation[0]} unannotated drivers.",
+                   *[f" {name}" for name in unannotated],
+                   f"Found {annotation[1]} partially unannotated drivers.", "ANNOTATION END"]
+        timing += ["NO NET BEGIN", *no_net, "NO NET END"]
+    timing += ["CHECK_SETUP BEGIN", *check_setup, "CHECK_SETUP END", "Startpoint: rst_n"]
     timing += [f"SLACK {corner} {kind} {value:.4f}" for (corner, kind), value in slacks.items()]
     write(os.path.join(folder, "timing.log"), "\n".join(timing) + "\n" + timing_extra)
     return str(folder)
@@ -144,3 +150,41 @@ def test_failed_flow_fails(tmp_path, monkeypatch):
     script.write_text("exit 3\n")
     monkeypatch.setattr(flow, "SCRIPT", str(script))
     assert flow.main([str(tmp_path / "work")]) == 1
+
+
+def test_unannotated_drivers_fail(tmp_path):
+    # the one SPEF serves both corners: a driver it does not reach fails, either count
+    for counts, names in (((1, 0), ["count_reg_3/Q"]), ((0, 2), [])):
+        with pytest.raises(flow.FlowError, match="without parasitics"):
+            flow.figures(make_work(tmp_path / f"{counts[0]}{counts[1]}", annotation=counts,
+                                   unannotated=names))
+
+
+def test_dummy_load_on_no_net_passes_only_when_listed(tmp_path):
+    work = make_work(tmp_path / "listed", annotation=(1, 0), unannotated=["clkload0/Y"],
+                     no_net=["clkload0/Y"])
+    assert flow.figures(work)[0]["violations"] == 0
+    # a wired driver beside it still fails
+    work = make_work(tmp_path / "wired", annotation=(2, 0),
+                     unannotated=["clkload0/Y", "trim_reg_1/Q"], no_net=["clkload0/Y"])
+    with pytest.raises(flow.FlowError, match="trim_reg_1/Q"):
+        flow.figures(work)
+    # counted but not named, or no list of outputs on no net
+    with pytest.raises(flow.FlowError, match="named"):
+        flow.figures(make_work(tmp_path / "unnamed", annotation=(1, 0), no_net=["clkload0/Y"]))
+    work = make_work(tmp_path / "nolist", annotation=(1, 0), unannotated=["clkload0/Y"],
+                     no_net=["clkload0/Y"])
+    text = open(os.path.join(work, "timing.log")).read()
+    write(os.path.join(work, "timing.log"), text.replace("NO NET BEGIN\nclkload0/Y\nNO NET END\n", ""))
+    with pytest.raises(flow.FlowError, match="no net section"):
+        flow.figures(work)
+
+
+def test_missing_or_partial_annotation_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="annotation section"):
+        flow.figures(make_work(tmp_path / "none", annotation=None))
+    work = make_work(tmp_path / "partial")
+    text = open(os.path.join(work, "timing.log")).read()
+    write(os.path.join(work, "timing.log"), text.replace("Found 0 partially unannotated drivers.\n", ""))
+    with pytest.raises(flow.FlowError, match="not complete"):
+        flow.figures(work)

@@ -181,9 +181,50 @@ def test_settle_time_takes_the_last_exit():
 
 def test_dead_bias_reports_whole_run(tmp_path, capsys):
     time = np.linspace(0, 60e-6, 601)
-    write_table(tmp_path / "startup.dat", {"time": time, "ib": np.full_like(time, 1e-12)})
+    write_table(tmp_path / "startup.dat", {"time": time, "ib": np.full_like(time, 1e-12),
+                                           "irdac": np.full_like(time, 1e-12)})
     assert post.main(["post", "startup", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.strip() == "settle_us = 60"
+    assert "settle_us = 60\n" in capsys.readouterr().out
+
+
+def startup_table(path, tau_ib, tau_irdac):
+    """IBRC rises to 10 uA and IRDAC to 9.5 uA from 10 us, each with its own time constant."""
+    time = np.linspace(0, 40e-6, 8001)
+    rise = np.maximum(time - 10e-6, 0)
+    write_table(path / "startup.dat", {"time": time,
+                                       "ib": 10e-6 * (1 - np.exp(-rise / tau_ib)),
+                                       "irdac": 9.5e-6 * (1 - np.exp(-rise / tau_irdac))})
+
+
+def test_startup_takes_the_later_branch(tmp_path):
+    # IRDAC later than IBRC, then the reverse
+    startup_table(tmp_path, 1e-6, 3e-6)
+    figures = post.startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(10 + 3 * math.log(100), abs=0.02)
+    assert figures["settle_ibrc_us"] == pytest.approx(10 + math.log(100), abs=0.02)
+    startup_table(tmp_path, 2e-6, 0.5e-6)
+    figures = post.startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(10 + 2 * math.log(100), abs=0.02)
+    assert figures["settle_irdac_us"] == pytest.approx(10 + 0.5 * math.log(100), abs=0.02)
+
+
+def test_startup_dead_branch_reports_whole_run(tmp_path):
+    time = np.linspace(0, 40e-6, 401)
+    write_table(tmp_path / "startup.dat", {"time": time, "ib": np.full_like(time, 10e-6),
+                                           "irdac": np.full_like(time, -1e-12)})
+    assert post.startup(tmp_path)["settle_us"] == pytest.approx(40)
+
+
+def test_startup_missing_and_garbled(tmp_path):
+    with pytest.raises(wave.MeasureError):
+        post.startup(tmp_path)
+    time = np.linspace(0, 40e-6, 401)
+    write_table(tmp_path / "startup.dat", {"time": time, "ib": np.full_like(time, 10e-6)})
+    with pytest.raises(wave.MeasureError):
+        post.startup(tmp_path)
+    (tmp_path / "startup.dat").write_text("time ib irdac\n0 0 0\n1e-9 x 1e-5\n")
+    with pytest.raises(wave.MeasureError):
+        post.startup(tmp_path)
 
 
 # LOOP GAIN
@@ -380,33 +421,85 @@ def test_toggle_slip_bad_input():
         wave.toggle_slip(time, np.zeros_like(signal), 17e-6, 8e-6, 26e-6, 490e3, 492e3)
 
 
-def chop_table(path, lose=False):
-    time, signal, phase = chirp(490e3, 492e3, 17e-6, 26e-6)
-    if lose:
+CHOP_TOGGLES = [16.0e-6] + [24.5e-6 + 2.9e-6 * k for k in range(7)]
+
+
+def chopped_train(time, toggles, f_low, f_high, duty=0.3, edge=2e-9, swing=1.2):
+    """A pulse train at f_low, f_high after the first toggle, f_low after the second and so on,
+    its phase running on without a break; returns the signal and the phase."""
+    bounds = [0.0] + list(toggles)
+    phase = np.zeros_like(time)
+    accumulated = 0.0
+    for number, start in enumerate(bounds):
+        stop = bounds[number + 1] if number + 1 < len(bounds) else np.inf
+        f = f_high if number % 2 == 1 else f_low
+        inside = (time >= start) & (time < stop)
+        phase[inside] = accumulated + f * (time[inside] - start)
+        if np.isfinite(stop):
+            accumulated += f * (stop - start)
+    state = np.searchsorted(np.array(toggles), time, side="right") % 2
+    period = np.where(state == 1, 1 / f_high, 1 / f_low)
+    position = (phase + 0.3) % 1.0
+    signal = swing * np.minimum(np.clip(position * period / edge, 0, 1),
+                                np.clip((duty * period + edge - position * period) / edge, 0, 1))
+    return signal, phase
+
+
+def chop_table(path, lose_between=None, f_low=990e3, f_high=994e3, step=2e-9):
+    """The chopper bench's data as benches/chop.sp makes it; the first pulse that starts inside
+    `lose_between` (two times) is taken out."""
+    grid = np.arange(0, 49.9e-6, step)
+    time = grid + 0.3 * step * np.sin(np.arange(len(grid)))
+    signal, phase = chopped_train(time, CHOP_TOGGLES, f_low, f_high)
+    if lose_between is not None:
+        edges = wave.rising_crossings(time, signal, 0.6)
+        edge = edges[(edges > lose_between[0]) & (edges < lose_between[1])][0]
         cycle = np.floor(phase + 0.3)
-        signal = np.where(cycle == cycle[np.searchsorted(time, 17.5e-6)], 0.0, signal)
+        signal = np.where(cycle == cycle[np.searchsorted(time, edge + 1e-9)], 0.0, signal)
     win = np.zeros_like(time)
-    win[(time > 8e-6) & (time < 16.5e-6)] = 1
-    win[(time > 17.5e-6)] = 2
-    chop = np.clip((time - 17e-6) / 2e-9, 0, 1) * 1.2
-    write_table(path / "tran.dat", {"time": time, "fout": signal, "win": win, "chop": chop})
+    win[(time > 8e-6) & (time < 15.5e-6)] = 1
+    win[(time > 16.5e-6) & (time < 24e-6)] = 2
+    win[time > 42.4e-6] = 3
+    state = np.searchsorted(np.array(CHOP_TOGGLES), time, side="right") % 2
+    write_table(path / "tran.dat", {"time": time, "fout": signal, "win": win,
+                                    "chop": 1.2 * state.astype(float)})
 
 
 def test_chop_figures(tmp_path):
     chop_table(tmp_path)
     figures = post.chop(tmp_path)
     assert figures["slip_cycles"] == pytest.approx(0.0, abs=0.01)
-    assert figures["f_low_khz"] == pytest.approx(490.0, rel=1e-4)
-    assert figures["f_high_khz"] == pytest.approx(492.0, rel=1e-4)
-    assert figures["offset_share_pct"] == pytest.approx(100 * (492 / 490 - 1), rel=1e-2)
-    chop_table(tmp_path, lose=True)
-    assert post.chop(tmp_path)["slip_cycles"] == pytest.approx(1.0, abs=0.02)
+    assert figures["slip_mean_cycles"] == pytest.approx(0.0, abs=0.002)
+    assert figures["toggles"] == 7
+    assert figures["f_low_khz"] == pytest.approx(990.0, rel=1e-4)
+    assert figures["f_high_khz"] == pytest.approx(994.0, rel=1e-4)
+    assert figures["offset_share_pct"] == pytest.approx(100 * (994 / 990 - 1), abs=0.02)
 
 
-def test_chop_needs_its_toggle(tmp_path):
+def test_chop_lost_pulse_on_the_rise_and_in_the_stretch(tmp_path):
+    # a pulse lost next to the single rise is its slip alone; one lost in the stretch is
+    # shared by its seven toggles
+    chop_table(tmp_path, lose_between=(15.5e-6, 16.5e-6))
+    figures = post.chop(tmp_path)
+    assert figures["slip_rise_cycles"] == pytest.approx(-1.0, abs=0.02)
+    assert figures["slip_mean_cycles"] == pytest.approx(0.0, abs=0.002)
+    assert figures["slip_cycles"] == pytest.approx(1.0, abs=0.02)
+    chop_table(tmp_path, lose_between=(31.0e-6, 33.0e-6))
+    figures = post.chop(tmp_path)
+    assert figures["slip_rise_cycles"] == pytest.approx(0.0, abs=0.02)
+    assert figures["slip_mean_cycles"] == pytest.approx(-1.0 / 7, abs=0.003)
+    assert figures["slip_cycles"] == pytest.approx(1.0 / 7, abs=0.003)
+
+
+def test_chop_needs_its_toggles(tmp_path):
     chop_table(tmp_path)
     table = wave.read_table(tmp_path / "tran.dat")
     table["chop"] = np.zeros_like(table["time"])
+    write_table(tmp_path / "tran.dat", table)
+    with pytest.raises(wave.MeasureError):
+        post.chop(tmp_path)
+    # the single rise without the stretch after it
+    table["chop"] = 1.2 * np.clip((table["time"] - 16.0e-6) / 2e-9, 0, 1)
     write_table(tmp_path / "tran.dat", table)
     with pytest.raises(wave.MeasureError):
         post.chop(tmp_path)
@@ -414,6 +507,29 @@ def test_chop_needs_its_toggle(tmp_path):
     write_table(tmp_path / "tran.dat", table)
     with pytest.raises(wave.MeasureError):
         post.chop(tmp_path)
+
+
+def test_toggles_slip_states_not_swapped():
+    # starting in the 500 kHz state; given the frequencies the wrong way round, the prediction
+    # gains 20 kHz times the time spent in the first state less the time in the second, and the
+    # slip reads that much less
+    time = np.arange(0, 30e-6, 2e-9)
+    toggles = [5e-6, 9e-6, 17e-6]
+    signal, _ = chopped_train(time, toggles, 500e3, 520e3)
+    edges = wave.rising_crossings(time, signal, 0.6)
+    edges = edges[(edges >= 1e-6) & (edges <= 29e-6)]
+    bounds = [edges[0]] + toggles + [edges[-1]]
+    spans = np.diff(bounds)
+    first_state = spans[0::2].sum() - spans[1::2].sum()
+    right = wave.toggles_slip(time, signal, toggles, 1e-6, 29e-6, 500e3, 520e3)
+    wrong = wave.toggles_slip(time, signal, toggles, 1e-6, 29e-6, 520e3, 500e3)
+    assert right == pytest.approx(0.0, abs=0.01)
+    assert wrong == pytest.approx(-20e3 * first_state, abs=0.01)
+    assert abs(wrong) > 0.05
+    with pytest.raises(wave.MeasureError):
+        wave.toggles_slip(time, signal, [9e-6, 5e-6, 17e-6], 1e-6, 29e-6, 500e3, 520e3)
+    with pytest.raises(wave.MeasureError):
+        wave.toggles_slip(time, signal, [], 1e-6, 29e-6, 500e3, 520e3)
 
 
 # INTEGRATOR LOOP, BOTH CHOPPER STATES

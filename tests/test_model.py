@@ -77,13 +77,6 @@ def test_drift_picks_the_worse_end_in_either_order():
         model.drift_ppm_per_c({-40.0: 0.5, 125.0: 0.5})
 
 
-def test_agreement_sign_and_missing_figure():
-    assert model.agreement_pct(505e3, 500e3) == pytest.approx(1.0)
-    assert model.agreement_pct(495e3, 500e3) == pytest.approx(-1.0)
-    with pytest.raises(model.BenchError):
-        model.agreement_pct(0.0, 500e3)
-
-
 def test_header_at_changes_the_temperature_only(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib x mos_tt\n.temp 27\n.param vdd=3.3\n")
@@ -96,29 +89,161 @@ def test_header_at_changes_the_temperature_only(tmp_path):
 
 # LOGIC CASES
 
-GOOD = {"cal_done": 1.0, "cycles": 74819.0, "sel_cal_after": 0.0, "chop_after": 0.0,
-        "cal_err": 0.0, "code": 68.0, "nearest_code": 68.0, "f_low_hz": 100e3,
-        "f_high_hz": 1000.5e3, "sf_err_pct": 0.0}
+GOOD = {"cal_done": 1.0, "cycles": 83075.0, "sel_cal_after": 0.0, "cal_err": 0.0, "code": 68.0,
+        "nearest_code": 68.0, "code_truncated": 67.0, "f_low_hz": 100e3, "f_high_hz": 1000.5e3,
+        "sf_err_pct": 0.0, "chop_half_parameter": 256.0, "chop_cal_toggles": 323.0,
+        "chop_cal_half_min": 256.0, "chop_cal_half_max": 256.0, "chop_run_toggles": 34.0,
+        "chop_run_half_min": 256.0, "chop_run_half_max": 256.0, "parked_edges": 0.0,
+        "parked_high_edges": 0.0}
+
+
+def test_search_cycles_hold_every_window():
+    # 512 cycles, then 8 bits, the rounding window and the final code's window of 64 + 8192
+    assert model.SEARCH_CYCLES_MAX == 512 + 10 * (64 + 8192) + 8
 
 
 def test_check_case_passes_and_catches_each_slip():
     case = {"name": "n4", "place_code": 67.9,
             "expect": {"cal_err": 0, "code": "placed+1", "sf_err_max_pct": 0.5}}
     assert model.check_case(case, GOOD) == []
-    assert len(model.check_case(case, dict(GOOD, code=67.0))) == 1
-    assert len(model.check_case(case, dict(GOOD, cal_err=1.0))) == 1
-    assert len(model.check_case(case, dict(GOOD, f_high_hz=1010e3))) == 1
-    assert len(model.check_case(case, dict(GOOD, cycles=80000.0))) == 1
-    assert len(model.check_case(case, dict(GOOD, cal_done=0.0))) == 1
+    for slip in ({"code": 67.0}, {"cal_err": 1.0}, {"f_high_hz": 1010e3}, {"cal_done": 0.0},
+                 {"cycles": model.SEARCH_CYCLES_MAX + 1.0}, {"sel_cal_after": 1.0},
+                 {"chop_cal_half_min": 255.0}, {"chop_cal_half_max": 512.0},
+                 {"chop_cal_toggles": 0.0}, {"chop_run_half_max": 512.0},
+                 {"chop_run_half_min": 128.0}, {"chop_run_toggles": 0.0}):
+        assert len(model.check_case(case, dict(GOOD, **slip))) == 1, slip
+    # the half-period is the logic's own parameter, whatever its value
+    other = dict(GOOD, chop_half_parameter=128.0, chop_cal_half_min=128.0, chop_cal_half_max=128.0,
+                 chop_run_half_min=128.0, chop_run_half_max=128.0)
+    assert model.check_case(case, other) == []
+    assert len(model.check_case(case, dict(GOOD, chop_half_parameter=128.0))) == 2
+    assert model.check_case(case, dict(GOOD, cycles=float(model.SEARCH_CYCLES_MAX))) == []
     nearest = {"name": "n", "expect": {"code": "nearest"}}
     assert model.check_case(nearest, GOOD) == []
     assert len(model.check_case(nearest, dict(GOOD, nearest_code=69.0))) == 1
 
 
+def test_check_case_parked_chopper():
+    parked = {"name": "p", "chop_run": 0, "expect": {"cal_err": 0}}
+    figures = dict(GOOD, chop_run_toggles=0.0, chop_run_half_min=-1.0, chop_run_half_max=-1.0,
+                   parked_edges=70000.0, parked_high_edges=0.0)
+    assert model.check_case(parked, figures) == []
+    assert len(model.check_case(parked, dict(figures, parked_high_edges=3.0))) == 1
+    assert len(model.check_case(parked, dict(figures, parked_edges=0.0))) == 1
+    # a chopping case with the chopper parked fails
+    assert len(model.check_case({"name": "c", "expect": {"cal_err": 0}}, figures)) == 1
+
+
+def test_check_case_exact_expectations():
+    case = {"name": "e", "expect": {"code": 100, "code_truncated": 100,
+                                    "figures": {"source_misses": 0, "final_count": 1536}}}
+    figures = dict(GOOD, code=100.0, code_truncated=100.0, source_misses=0.0, final_count=1536.0)
+    assert model.check_case(case, figures) == []
+    assert len(model.check_case(case, dict(figures, code_truncated=99.0))) == 1
+    assert len(model.check_case(case, dict(figures, final_count=1537.0))) == 1
+    assert len(model.check_case(case, dict(figures, source_misses=1.0))) == 1
+    missing = dict(figures)
+    del missing["source_misses"]
+    assert len(model.check_case(case, missing)) == 1
+
+
+GATED = {"name": "g", "inputs_pct": [10, 100], "gates": [[0.0, 1.0], [0.3, 1.37]],
+         "expect": {"gate_residual_max_mv": 0.5}}
+
+
+def gate_figures(values, mean_offset=0.0):
+    figures = dict(GOOD, mean_offset_mv=mean_offset)
+    for (i, g), value in zip([(0, 0), (0, 1), (1, 0), (1, 1)], values):
+        figures[f"gate_{i}_{g}_mv"] = value
+        figures[f"gate_{i}_{g}_periods"] = 99.0
+    return figures
+
+
+def test_gate_residuals_known_answer():
+    rows = model.gate_residuals(GATED, gate_figures([0.1, -0.2, 0.3, -0.4], mean_offset=0.25))
+    assert rows == [(10.0, 0.0, 1.0, 0.1, 0.1 - 0.25), (10.0, 0.3, 1.37, -0.2, -0.2 - 0.25),
+                    (100.0, 0.0, 1.0, 0.3, 0.3 - 0.25), (100.0, 0.3, 1.37, -0.4, -0.4 - 0.25)]
+
+
+def test_gate_limits_in_both_signs():
+    assert model.check_case(GATED, gate_figures([0.49, -0.49, 0.1, -0.1])) == []
+    assert len(model.check_case(GATED, gate_figures([0.51, -0.49, 0.1, -0.1]))) == 1
+    assert len(model.check_case(GATED, gate_figures([0.1, -0.49, 0.1, -0.51]))) == 1
+    # parked: every gate must carry about the per-state offset
+    parked = dict(GATED, expect={"gate_residual_min_mv": 4.9, "gate_residual_max_mv": 5.9})
+    assert model.check_case(parked, gate_figures([-5.4, -5.4, -5.41, -5.39])) == []
+    assert len(model.check_case(parked, gate_figures([-5.4, -0.1, -5.4, -5.4]))) == 1
+    assert len(model.check_case(parked, gate_figures([-5.4, -5.4, -6.0, -5.4]))) == 1
+    # with the mean offset: 0.3 against the chop mean is 0.6 with a -0.3 mV mean offset
+    total = dict(GATED, expect={"gate_total_max_mv": 0.5})
+    assert model.check_case(total, gate_figures([0.3, 0.0, 0.0, 0.0])) == []
+    assert len(model.check_case(total, gate_figures([0.3, 0.0, 0.0, 0.0], mean_offset=-0.3))) == 1
+    assert len(model.check_case(total, gate_figures([-0.3, 0.0, 0.0, 0.0], mean_offset=0.3))) == 1
+
+
+def test_missing_or_empty_gate_fails():
+    figures = gate_figures([0.1, 0.1, 0.1, 0.1])
+    del figures["gate_1_1_mv"]
+    assert len(model.check_case(GATED, figures)) == 1
+    short = gate_figures([0.1, 0.1, 0.1, 0.1])
+    short["gate_0_1_periods"] = 1.0
+    assert len(model.check_case(GATED, short)) == 1
+    with pytest.raises(model.BenchError):
+        model.gate_residuals(dict(GATED, gates=[]), figures)
+
+
+def test_chop_run_change_checks():
+    case = {"name": "r", "expect": {"chop_stop_max_cycles": 3, "chop_resume_clean": True}}
+    figures = dict(GOOD, chop_stop_cycles=3.0, chop_resume_cycles=258.0,
+                   chop_resume_half_min=256.0, chop_resume_half_max=256.0)
+    assert model.check_case(case, figures) == []
+    for slip in ({"chop_stop_cycles": 4.0}, {"chop_resume_cycles": 255.0},
+                 {"chop_resume_cycles": 260.0}, {"chop_resume_half_min": 200.0},
+                 {"chop_resume_half_max": 300.0}):
+        assert len(model.check_case(case, dict(figures, **slip))) == 1, slip
+
+
+def test_case_plusargs(tmp_path):
+    case = {"name": "c", "mode": "chopped", "chop_run": 0, "params": {"vos_ch0_v": 0.0054},
+            "inputs_pct": [10, 50], "gates": [[0.3, 1.37]], "rerst_at_us": 7000.1,
+            "expect": {"cal_err": 0}}
+    args = model.case_plusargs(case, "m.params", str(tmp_path))
+    assert args[:3] == ["model_params=m.params", "mode=chopped", f"case_params={tmp_path}/c.params"]
+    assert args[3:] == ["rerst_at_us=7000.1", "chop_run=0", "inputs=2", "input_pct_0=10",
+                        "input_pct_1=50", "gates=1", "gate_phase_0=0.3", "gate_ms_0=1.37"]
+    assert (tmp_path / "c.params").read_text() == "vos_ch0_v 0.0054\n"
+    exact = {"name": "e", "mode": "exact", "count_base": 1530, "count_slope": 12, "count_code": 100}
+    assert model.case_plusargs(exact, "m", str(tmp_path))[2:] == [
+        "count_base=1530", "count_slope=12", "count_code=100"]
+    with pytest.raises(model.BenchError):
+        model.case_plusargs(dict(exact, count_slope=12.5), "m", str(tmp_path))
+    with pytest.raises(model.BenchError):
+        model.case_plusargs(dict(case, gates=[]), "m", str(tmp_path))
+    with pytest.raises(model.BenchError):
+        model.case_plusargs(dict(case, gates=[[0.3]]), "m", str(tmp_path))
+
+
 def test_logic_cases_file_reads():
     cases = model.load_cases(os.path.join(CASES, "logic_cases.toml"))
     names = [case["name"] for case in cases]
-    assert "offset_follows_chop_plus" in names and "vcal_open" in names
+    for name in ("offset_follows_chop_plus", "vcal_open", "late_start_700us", "dropout_in_bit7",
+                 "bit7_misses_46us", "reset_mid_search", "exact_1536_keeps",
+                 "exact_tie_bit0_cleared", "chopped_gates", "parked_gates"):
+        assert name in names
+
+
+def test_logic_cases_file_faults(tmp_path):
+    path = tmp_path / "cases.toml"
+    path.write_text('[[case]]\nname = "a"\nexpect = { cal_err = 0 }\n'
+                    '[[case]]\nname = "a"\nexpect = { cal_err = 1 }\n')
+    with pytest.raises(model.BenchError, match="share"):
+        model.load_cases(str(path))
+    path.write_text('[[case]]\nname = "a"\n')
+    with pytest.raises(model.BenchError, match="expects nothing"):
+        model.load_cases(str(path))
+    path.write_text("")
+    with pytest.raises(model.BenchError):
+        model.load_cases(str(path))
 
 
 # THE MODEL IN ICARUS
@@ -127,13 +252,19 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None,
                                   reason="Icarus is not installed")
 
 
-def equation_hz(values, vin, code):
-    """f = I_in / (i0 (C_os V_TH / I_ramp + t_d)), written out again for the test."""
-    current = (vin - values["vos_ch0_v"]) / (values["r_in_ohm"] + 1e3) + values["i_leak_a"]
+def equation_ramp(values, code):
+    """I_ramp through the segment decode, written out again for the test."""
     ramp = values["i_dac_base_a"]
     ramp += sum(values[f"i_dac_seg{k}_a"] for k in range(1, (code >> 5) + 1))
     ramp += sum(values[f"i_dac_bit{k}_a"] for k in range(5) if code >> k & 1)
-    return current / (values["i0_a"] * (values["cv_c"] / ramp + values["t_d_s"]))
+    return ramp
+
+
+def equation_hz(values, vin, code):
+    """f = I_in / (i0 (C_os V_TH / I_ramp + t_d)), written out again for the test."""
+    current = (vin - values["vos_ch0_v"]) / (values["r_in_ohm"] + 1e3) + values["i_leak_a"]
+    return current / (values["i0_a"] * (values["cv_c"] / equation_ramp(values, code)
+                                        + values["t_d_s"]))
 
 
 @needs_icarus
@@ -144,6 +275,11 @@ def test_model_frequency_matches_the_equation(tmp_path):
     expected = equation_hz(values, 1.0, 128)
     assert figures["f_half_hz"] == pytest.approx(expected, rel=1e-5)
     assert figures["f_half_equation_hz"] == pytest.approx(expected, rel=1e-6)
+    # the agreement bench's points: codes 0 and 255 at 75% FS, the transfer's inputs at code 128
+    for code, millivolts in ((128, 1500), (0, 1500), (255, 1500), (128, 2000), (128, 1000),
+                             (128, 500), (128, 200)):
+        assert figures[f"f_code{code}_mv{millivolts}_hz"] == pytest.approx(
+            equation_hz(values, millivolts * 1e-3, code), rel=1e-5)
 
 
 @needs_icarus
@@ -155,3 +291,46 @@ def test_model_fails_on_a_missing_or_garbled_parameter_file(tmp_path):
     garbled.write_text("r_in_ohm 400e3\nr_inn_ohm 400e3\n")
     with pytest.raises(model.BenchError):
         model.run_bench(vvp, ["mode=agree", f"model_params={garbled}"])
+
+
+@needs_icarus
+def test_model_stops_on_an_unknown_control_once_powered(tmp_path):
+    vvp = model.compile_bench(str(tmp_path))
+    # an unknown code before power-up is the logic in reset, and runs
+    figures, _ = model.run_bench(vvp, ["mode=unknown_control", f"model_params={NOMINAL}"])
+    assert figures["f_half_hz"] > 0
+    for line in ("trim", "powered"):
+        with pytest.raises(model.BenchError, match="unknown control input"):
+            model.run_bench(vvp, ["mode=unknown_control", f"model_params={NOMINAL}",
+                                  f"unknown={line}"])
+
+
+@needs_icarus
+def test_exact_source_counts_and_decides(tmp_path):
+    vvp = model.compile_bench(str(tmp_path))
+    # 1536 exactly at code 100: the search keeps the bit; a tie at 100 and 101 keeps 100
+    for base, slope, code in ((1536, 5, 100), (1530, 12, 100)):
+        figures, _ = model.run_bench(vvp, ["mode=exact", f"model_params={NOMINAL}",
+                                           f"count_base={base}", f"count_slope={slope}",
+                                           "count_code=100"])
+        assert (figures["code"], figures["code_truncated"], figures["cal_err"]) == (code, 100, 0)
+        assert figures["final_count"] == base and figures["source_misses"] == 0
+        assert figures["chop_cal_half_min"] == figures["chop_half_parameter"]
+    # a count function beyond the source's range stops the bench
+    with pytest.raises(model.BenchError):
+        model.run_bench(vvp, ["mode=exact", f"model_params={NOMINAL}", "count_base=3000"])
+
+
+@needs_icarus
+def test_model_restarts_after_its_measured_gap(tmp_path):
+    vvp = model.compile_bench(str(tmp_path))
+    values = model.read_parameters(NOMINAL)
+    width = values["cv_c"] / equation_ramp(values, 128) + values["t_d_s"]
+    # a gap well apart from t_d, in both orders against it, so that neither can stand in
+    for gap in (3 * values["t_d_s"], 0.5 * values["t_d_s"]):
+        params = tmp_path / "restart.params"
+        params.write_text(open(NOMINAL).read() + f"t_restart_s {gap:.6e}\n")
+        figures, _ = model.run_bench(vvp, ["mode=overrange", f"model_params={params}"])
+        assert figures["restart_s"] == pytest.approx(gap)
+        assert figures["width_s"] == pytest.approx(width, rel=1e-9)
+        assert figures["f_over_hz"] == pytest.approx(1.0 / (width + gap), rel=1e-6)

@@ -1,4 +1,5 @@
 import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -48,28 +49,47 @@ def width(code):
     return CV / ramp_current(code) + TD
 
 
-INT_TIMES = [0, 3e-6, 3.5e-6, 18.5e-6, 33.5e-6, 34e-6, 35e-6, 36.75e-6, 37.05e-6, 38.8e-6, 1.0]
-INT_LEVELS = [0.3, 0.3, 0.015, -0.015, 0.015, 0.3, 0.3, -0.05, -0.05, 0.3, 0.3]
+INT_TIMES = [0, 3e-6, 3.5e-6, 18.5e-6, 33.5e-6, 34e-6, 35e-6, 35.8e-6, 36.1e-6, 36.9e-6, 1.0]
+INT_LEVELS = [0.3, 0.3, 0.015, -0.015, 0.015, 0.3, 0.3, -0.1, -0.1, 0.3, 0.3]
+FAST_SLOPE = 0.5e6
+# TRIG held high after the last packet (code 255): the one-shot restarts RESTART after it
+RESTART = 87.7e-9
+STOP = 62.3e-6
 
 
 def int_level(time):
-    """INT less VREF: a 2 mV/us ramp from 15 mV to -15 mV and back, then a 0.2 V/us one."""
+    """INT less VREF: a 2 mV/us ramp from 15 mV to -15 mV and back, then a 0.5 V/us one."""
     return np.interp(time, INT_TIMES, INT_LEVELS)
 
 
-def packet_data(starts=STARTS, codes=CODES, charges=None, fall=FALL, rise=RISE, stop=61.4e-6):
+def restart_pulses(gap=RESTART, count=1):
+    """(start, end) of the packets at code 255 that follow the last one, each `gap` after the
+    one before."""
+    found, end = [], STARTS[-1] + width(CODES[-1])
+    for _ in range(count):
+        found.append((end + gap, end + gap + width(255)))
+        end = found[-1][1]
+    return found
+
+
+def packet_data(starts=STARTS, codes=CODES, charges=None, fall=FALL, rise=RISE, stop=STOP,
+                restarts=None):
     """A packet.dat as the deck writes it, with known widths, charges and comparator edges.
 
     On the slow ramp TRIG switches where the input crosses fall and rise; on the fast ramp
-    DELAY_FALL and DELAY_RISE later.
+    DELAY_FALL and DELAY_RISE later. The restart window holds `restarts` (by default the
+    packet of restart_pulses when the run reaches STOP, else none).
     """
+    if restarts is None:
+        restarts = restart_pulses() if stop >= STOP else []
     slow_fall = 3.5e-6 + (0.015 - fall) / 2e3
     slow_rise = 18.5e-6 + (rise + 0.015) / 2e3
-    fast_fall = 35e-6 + (0.3 - fall) / 0.2e6
-    fast_rise = 37.05e-6 + (rise + 0.05) / 0.2e6
+    fast_fall = 35e-6 + (0.3 - fall) / FAST_SLOPE
+    fast_rise = 36.1e-6 + (rise + 0.1) / FAST_SLOPE
     ends = [start + width(code) for start, code in zip(starts, codes)]
     events = list(starts) + ends + INT_TIMES[1:-1] + [
         slow_fall, slow_rise, fast_fall, fast_rise, fast_fall + DELAY_FALL, fast_rise + DELAY_RISE, 2e-6]
+    events += [instant for pulse in restarts for instant in pulse]
     time = grid(events, stop)
     supply = VDD * np.clip(time / 2e-6, 0, 1)
     q = np.zeros_like(time)
@@ -79,13 +99,19 @@ def packet_data(starts=STARTS, codes=CODES, charges=None, fall=FALL, rise=RISE, 
         q += VDD * shape
         scale = 1.0 if charges is None else charges[number] / (I0 * (end - start))
         isum -= I0 * scale * shape
+    for start, end in restarts:
+        shape = trapezoid(time, start, end)
+        q += VDD * shape
+        isum -= I0 * shape
     # INT ramps through C_int into the held SUM
     isum += C_INT * np.gradient(int_level(time), time)
     trig = VDD * (trapezoid(time, slow_fall, slow_rise)
                   + trapezoid(time, fast_fall + DELAY_FALL, fast_rise + DELAY_RISE))
     win = np.zeros_like(time)
-    for number, first, last in ((3, 3.6e-6, 18.4e-6), (4, 18.6e-6, 33.4e-6), (2, 35.1e-6, 36.2e-6),
-                                (5, 36.25e-6, 38.9e-6), (1, 39.5e-6, 43.5e-6)):
+    restart_window = 60.9e-6 if restarts else stop - 0.4e-6
+    for number, first, last in ((3, 3.6e-6, 18.4e-6), (4, 18.6e-6, 33.4e-6), (2, 35.04e-6, 35.44e-6),
+                                (5, 35.46e-6, 37.1e-6), (1, 39.5e-6, 43.5e-6),
+                                (6, restart_window, stop)):
         win[(time >= first) & (time <= last)] = number
     table = {"time": time, "q": q, "isum": isum, "int": 0.8 + int_level(time),
              "vref": np.full_like(time, 0.8), "trig": trig, "supply": supply, "win": win}
@@ -106,27 +132,37 @@ RAMP = np.array([ramp_current(code) for code in range(256)])
 
 R_IN, R_CAL = 398.9e3, 399.1e3
 VOS = (1.6e-3, -1.5e-3)
-LEAK = 3e-10
+# leakage into SUM by path selected and chopper state, and the steps that read it
+LEAK = {("in", 0): 3e-10, ("in", 1): 3.3e-10, ("cal", 0): 2.1e-10, ("cal", 1): 2.6e-10}
+LEAK_STEPS = {("in", 0): 10, ("in", 1): 100, ("cal", 1): 130, ("cal", 0): 160}
 
 
-def loop_data(swap_paths=False, points=None):
+def loop_data(swap_paths=False, points=None, leak=LEAK):
     """A loop.dat as the deck writes it, with known offsets, paths and leakage."""
-    steps = np.arange(0, 91, dtype=float)
+    steps = np.arange(0, 161, dtype=float)
     offset = np.full_like(steps, VOS[0])
-    offset[90] = VOS[1]
+    offset[90:150] = VOS[1]
     vin = np.full_like(steps, 1.0)
     vcal = np.full_like(steps, 1.5)
     iin = vin / (R_IN + 1e3)
     ical = np.zeros_like(steps)
-    # leakage step: VIN at the reference, the loop takes the input's offset current and the leak
-    vin[10], iin[10] = -VOS[0], -VOS[0] / R_IN
+    into = np.zeros_like(steps)
+    # leakage steps: the selected pin at the reference, the loop takes its path's offset
+    # current and the leakage
+    for (path, state), step in LEAK_STEPS.items():
+        into[step] = leak[(path, state)]
+        if path == "in":
+            vin[step], iin[step] = -offset[step], -offset[step] / R_IN
+        else:
+            vin[step], iin[step] = 0.0, 0.0
+            vcal[step], ical[step] = -offset[step], -offset[step] / R_CAL
     vin[30], vcal[30] = 1.5 * R_IN / (R_IN + 1e3), 0.0
     iin[30] = 1.5 / (R_IN + 1e3)
     vin[60], vcal[60] = 0.0, 1.5 * R_CAL / (R_CAL + 1e3)
     iin[60], ical[60] = 0.0, 1.5 / (R_CAL + 1e3)
     if swap_paths:
         iin[30], ical[60] = vin[30] / R_CAL, vcal[60] / R_IN
-    iloop = -(iin + LEAK)
+    iloop = -(iin + ical + into)
     table = {"step": steps, "offset": offset, "supply": np.full_like(steps, VDD),
              "otabias": np.full_like(steps, 0.89), "int": np.full_like(steps, 1.3),
              "vin": vin, "vcal": vcal, "iin": iin, "ical": ical, "iloop": iloop,
@@ -175,6 +211,13 @@ def test_comparator_parameters_known_answers():
     assert values["comp_delay_rise_s"] == pytest.approx(DELAY_RISE, abs=0.1e-9)
 
 
+def test_comparator_delay_off_the_half_scale_slope_fails(monkeypatch):
+    # the same deck read at another slope: 0.2 V/us, where the delay is longer
+    monkeypatch.setattr(params, "HALF_SCALE_SLOPE_V_PER_S", 0.2e6)
+    with pytest.raises(params.ParamsError):
+        params.comparator_parameters(packet_data())
+
+
 def test_comparator_thresholds_swapped_fail():
     with pytest.raises(params.ParamsError):
         params.comparator_parameters(packet_data(fall=RISE, rise=FALL))
@@ -188,7 +231,25 @@ def test_loop_parameters_known_answers():
     assert values["vos_ch1_v"] == pytest.approx(VOS[1])
     assert values["r_in_ohm"] == pytest.approx(R_IN, rel=1e-9)
     assert values["r_cal_ohm"] == pytest.approx(R_CAL, rel=1e-9)
-    assert values["i_leak_a"] == pytest.approx(LEAK, rel=1e-6)
+    for (path, state), leak in LEAK.items():
+        assert values[f"i_leak_{path}_ch{state}_a"] == pytest.approx(leak, rel=1e-6)
+
+
+def test_leakage_by_state_in_both_orders():
+    # unequal leakages keep their path and chopper state whichever is larger
+    swapped = {("in", 0): LEAK[("cal", 1)], ("in", 1): LEAK[("cal", 0)],
+               ("cal", 0): LEAK[("in", 1)], ("cal", 1): LEAK[("in", 0)]}
+    for leak in (LEAK, swapped):
+        values = params.loop_parameters(loop_data(leak=leak))
+        for (path, state), expected in leak.items():
+            assert values[f"i_leak_{path}_ch{state}_a"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_leakage_step_with_its_pin_driven_fails():
+    table = loop_data()
+    table["vcal"][130] = 1.5
+    with pytest.raises(params.ParamsError):
+        params.loop_parameters(table)
 
 
 def test_loop_parameters_paths_in_both_orders():
@@ -367,26 +428,53 @@ def test_fit_width_garbled_fails():
         params.fit_width({0: width(0), 128: -width(128), 255: width(255)}, RAMP)
 
 
+# RESTARTS
+
+def test_restart_gap_known_answer():
+    assert params.restart_gap(packet_data()) == pytest.approx(RESTART, rel=1e-6)
+    longer = packet_data(stop=63e-6, restarts=restart_pulses(gap=2.5 * RESTART, count=2))
+    assert params.restart_gap(longer) == pytest.approx(2.5 * RESTART, rel=1e-6)
+
+
+def test_restarts_leave_the_packet_list_alone():
+    # back-to-back packets closer than the charge windows are not charge packets
+    listed, _ = params.packets(packet_data())
+    assert [item["code"] for item in listed] == CODES
+
+
+def test_no_restart_fails():
+    table = packet_data()
+    table["q"] = np.where(table["time"] > 60.9e-6 + 0.1e-6, 0.0, table["q"])
+    with pytest.raises(params.ParamsError):
+        params.restart_gap(table)
+
+
+def test_one_shot_that_waits_for_a_new_trigger_fails():
+    with pytest.raises(params.ParamsError):
+        params.restart_gap(packet_data(stop=64e-6, restarts=restart_pulses(gap=1.2e-6)))
+
+
 # COMPARATOR DELAY AND INTEGRATOR CAPACITANCE
 
 def test_comparator_delay_both_directions():
     table = packet_data()
     time, supply = table["time"], table["supply"]
     level = table["int"] - table["vref"]
-    delay, slope = params.comparator_delay(time, level, table["trig"], supply, FALL, True, 36.25e-6, 38.9e-6)
+    delay, slope = params.comparator_delay(time, level, table["trig"], supply, FALL, True, 35.46e-6, 37.1e-6)
     assert delay == pytest.approx(DELAY_FALL, abs=0.1e-9)
-    assert slope == pytest.approx(-0.2e6, rel=1e-3)
-    delay, slope = params.comparator_delay(time, level, table["trig"], supply, RISE, False, 36.25e-6, 38.9e-6)
+    assert slope == pytest.approx(-FAST_SLOPE, rel=1e-3)
+    delay, slope = params.comparator_delay(time, level, table["trig"], supply, RISE, False, 35.46e-6, 37.1e-6)
     assert delay == pytest.approx(DELAY_RISE, abs=0.1e-9)
-    assert slope == pytest.approx(0.2e6, rel=1e-3)
+    assert slope == pytest.approx(FAST_SLOPE, rel=1e-3)
 
 
 def test_comparator_delay_wrong_threshold_moves_it():
     table = packet_data()
     level = table["int"] - table["vref"]
     delay, _ = params.comparator_delay(table["time"], level, table["trig"], table["supply"],
-                                       FALL + 2e-3, True, 36.25e-6, 38.9e-6)
-    assert delay == pytest.approx(DELAY_FALL + 10e-9, abs=0.1e-9)
+                                       FALL + 2e-3, True, 35.46e-6, 37.1e-6)
+    # 2 mV at 0.5 V/us is 4 ns
+    assert delay == pytest.approx(DELAY_FALL + 4e-9, abs=0.1e-9)
 
 
 def test_comparator_delay_needs_one_edge():
@@ -394,15 +482,15 @@ def test_comparator_delay_needs_one_edge():
     level = table["int"] - table["vref"]
     flat = np.zeros_like(table["time"])
     with pytest.raises(params.ParamsError):
-        params.comparator_delay(table["time"], level, flat, table["supply"], FALL, True, 36.25e-6, 38.9e-6)
+        params.comparator_delay(table["time"], level, flat, table["supply"], FALL, True, 35.46e-6, 37.1e-6)
 
 
 def test_comparator_edge_before_threshold_fails():
     table = packet_data()
     level = table["int"] - table["vref"]
     with pytest.raises(params.ParamsError):
-        params.comparator_delay(table["time"], level, table["trig"], table["supply"], -0.04, True,
-                                36.25e-6, 38.9e-6)
+        params.comparator_delay(table["time"], level, table["trig"], table["supply"], -0.08, True,
+                                35.46e-6, 37.1e-6)
 
 
 def test_integrator_capacitance_known_answer():
@@ -451,6 +539,21 @@ def test_dac_currents_dead_bias_fails(tmp_path):
         params.dac_currents(table)
 
 
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_dac_superposition_check_at_half_an_lsb(tmp_path, sign):
+    segments, bits = ideal()
+    built = current(255, segments, bits)
+    one = (built - BASE) / 255
+    for error, fails in ((0.4, False), (-0.4, False), (0.6, True), (-0.6, True)):
+        dac_table(tmp_path, segments, bits, sign=sign, code255=built + error * one)
+        table = wave.read_table(tmp_path / "dac.dat")
+        if fails:
+            with pytest.raises(wave.MeasureError):
+                params.dac_currents(table)
+        else:
+            params.dac_currents(table)
+
+
 def test_dac_currents_not_adding_fail(tmp_path):
     segments, bits = ideal()
     dac_table(tmp_path, segments, bits, code255=2 * current(255, segments, bits))
@@ -463,7 +566,7 @@ def test_dac_currents_not_adding_fail(tmp_path):
 def parameter_set():
     dac = {"base": BASE, "segments": list(ideal()[0]), "bits": list(ideal()[1])}
     loop = {"r_in_ohm": R_IN, "r_cal_ohm": R_CAL, "vos_ch0_v": VOS[0], "vos_ch1_v": VOS[1],
-            "i_leak_a": LEAK}
+            **{f"i_leak_{path}_ch{state}_a": leak for (path, state), leak in LEAK.items()}}
     packet = params.packet_parameters(packet_data(), RAMP)
     return loop, dac, packet
 
@@ -475,9 +578,14 @@ def test_parameter_lines_names_and_values():
     assert all(len(pair) == 2 for pair in pairs)
     names = [name for name, _ in pairs]
     values = {name: float(value) for name, value in pairs}
-    assert names[:6] == ["r_in_ohm", "r_cal_ohm", "vos_ch0_v", "vos_ch1_v", "i_leak_a", "i_dac_base_a"]
-    assert names[6:13] == [f"i_dac_seg{k}_a" for k in range(1, 8)]
-    assert names[13:18] == [f"i_dac_bit{j}_a" for j in range(5)]
+    assert names[:4] == ["r_in_ohm", "r_cal_ohm", "vos_ch0_v", "vos_ch1_v"]
+    assert names[4:8] == ["i_leak_in_ch0_a", "i_leak_in_ch1_a", "i_leak_cal_ch0_a", "i_leak_cal_ch1_a"]
+    assert names[8] == "i_dac_base_a"
+    assert names[9:16] == [f"i_dac_seg{k}_a" for k in range(1, 8)]
+    assert names[16:21] == [f"i_dac_bit{j}_a" for j in range(5)]
+    assert names[21:24] == ["cv_c", "t_d_s", "t_restart_s"]
+    assert values["t_restart_s"] == pytest.approx(RESTART, rel=1e-6)
+    assert values["i_leak_cal_ch1_a"] == pytest.approx(LEAK[("cal", 1)], rel=1e-6)
     assert values["rate_points"] == 4
     assert names[-6:] == ["q_ref_c", "comp_delay_s", "comp_hyst_v", "comp_vth_v", "c_int_f", "vref_v"]
     assert values["comp_hyst_v"] == pytest.approx(RISE - FALL, abs=0.5e-3)
@@ -488,7 +596,7 @@ def test_parameter_lines_names_and_values():
 
 def test_half_scale_frequency_known_answer():
     loop, _, packet = parameter_set()
-    expected = ((1.0 - VOS[0]) / (R_IN + 1e3) + LEAK) / packet["q_ref_c"]
+    expected = ((1.0 - VOS[0]) / (R_IN + 1e3) + LEAK[("in", 0)]) / packet["q_ref_c"]
     assert params.half_scale_frequency(loop, packet) == pytest.approx(expected, rel=1e-12)
 
 
@@ -509,6 +617,66 @@ def test_deck_text_holds_header_netlist_and_body():
     assert "Xcore" in text and text.rstrip().endswith(".end")
 
 
+def test_deck_text_second_start_leaves_out_the_nodeset():
+    first = params.deck_text("loop", "/run/header.spice", "/run/cells.spice")
+    second = params.deck_text("loop", "/run/header.spice", "/run/cells.spice", start=1)
+    assert any(line.startswith(".nodeset") for line in first.splitlines())
+    assert not any(line.startswith(".nodeset") for line in second.splitlines())
+    assert "Newton's start 2" in second
+    # the packet deck has no .nodeset to leave out: a second start of it cannot be written
+    with pytest.raises(params.ParamsError):
+        params.deck_text("packet", "/run/header.spice", "/run/cells.spice", start=1)
+
+
+OP_FAILED_LOG = ("Warning: source stepping failed\n"
+                 "Error: The operating point could not be simulated successfully.\n")
+
+
+def fake_ngspice(monkeypatch, outcomes, decks):
+    """Stand in for ngspice: each call writes the next log of `outcomes` (None: a good run
+    that writes loop.dat) and records the deck it was given."""
+    calls = iter(outcomes)
+
+    def run(command, cwd, stdout, **kwargs):
+        with open(command[-1]) as handle:
+            decks.append(handle.read())
+        outcome = next(calls)
+        if outcome is None:
+            stdout.write("Note: no trouble\n")
+            write_table(os.path.join(cwd, "loop.dat"), {"step": [0.0, 1.0], "offset": [1e-3, 2e-3]})
+            return subprocess.CompletedProcess(command, 0)
+        stdout.write(outcome)
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(params.subprocess, "run", run)
+
+
+def test_run_deck_tries_the_next_start_after_a_failed_operating_point(tmp_path, monkeypatch):
+    decks = []
+    fake_ngspice(monkeypatch, [OP_FAILED_LOG, None], decks)
+    table, _ = params.run_deck("loop", str(tmp_path), "/run/header.spice", "/run/cells.spice")
+    assert len(decks) == 2
+    assert ".nodeset" in decks[0] and "\n.nodeset" not in decks[1]
+    assert wave.column(table, "offset")[1] == pytest.approx(2e-3)
+    assert (tmp_path / "loop_start1.log").exists()
+
+
+def test_run_deck_fails_when_every_start_fails(tmp_path, monkeypatch):
+    decks = []
+    fake_ngspice(monkeypatch, [OP_FAILED_LOG, OP_FAILED_LOG], decks)
+    with pytest.raises(params.ParamsError, match="no operating point"):
+        params.run_deck("loop", str(tmp_path), "/run/header.spice", "/run/cells.spice")
+    assert len(decks) == 2
+
+
+def test_run_deck_other_failure_is_not_retried(tmp_path, monkeypatch):
+    decks = []
+    fake_ngspice(monkeypatch, ["Error: no such vector v(seq)\n", None], decks)
+    with pytest.raises(params.ParamsError):
+        params.run_deck("loop", str(tmp_path), "/run/header.spice", "/run/cells.spice")
+    assert len(decks) == 1
+
+
 def test_environment_missing_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
@@ -524,3 +692,71 @@ def test_missing_data_file_fails(tmp_path):
     write_table(tmp_path / "packet.dat", {"time": [0.0, 1e-9, 2e-9], "q": [0.0, 1.0, 0.0]})
     with pytest.raises(wave.MeasureError):
         params.packets(wave.read_table(tmp_path / "packet.dat"))
+
+
+# REUSE OF AN IDENTICAL RUN'S SET
+
+def cache_files(tmp_path, monkeypatch, netlist_text="X1 a b c cell\n", seed="3"):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    return str(header), str(netlist)
+
+
+def test_run_key_follows_the_cells_and_seed_not_comments(tmp_path, monkeypatch):
+    header, netlist = cache_files(tmp_path, monkeypatch, "* The cells of bench cal\nX1 a b c cell\n")
+    first = params.run_key(header, netlist)
+    cache_files(tmp_path, monkeypatch, "* The cells of bench agree\nX1 a b c cell\n")
+    assert params.run_key(header, netlist) == first
+    cache_files(tmp_path, monkeypatch, "* The cells of bench agree\nX1 a b d cell\n")
+    assert params.run_key(header, netlist) != first
+    cache_files(tmp_path, monkeypatch, "* The cells of bench cal\nX1 a b c cell\n", seed="4")
+    assert params.run_key(header, netlist) != first
+
+
+def test_main_reuses_a_stored_set_without_running(tmp_path, monkeypatch, capsys):
+    header, netlist = cache_files(tmp_path, monkeypatch)
+    monkeypatch.setattr(params, "CACHE", str(tmp_path / "cache"))
+    os.makedirs(tmp_path / "cache")
+    store = os.path.join(str(tmp_path / "cache"), params.run_key(header, netlist))
+    with open(store + ".params", "w") as handle:
+        handle.write("r_in_ohm 400000\n")
+    with open(store + ".figures", "w") as handle:
+        handle.write("r_in_kohm = 400\ncpu_loop_s = 50\ncpu_s = 150\n")
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("a deck ran although its set was stored")
+
+    monkeypatch.setattr(params, "run_deck", no_run)
+    target = tmp_path / "model.params"
+    assert params.main(["params", str(target)]) == 0
+    assert target.read_text() == "r_in_ohm 400000\n"
+    out = capsys.readouterr().out
+    assert "r_in_kohm = 400" in out and "reused = 1" in out and "cpu_" not in out
+
+
+def test_main_with_a_partial_store_runs_the_decks(tmp_path, monkeypatch):
+    header, netlist = cache_files(tmp_path, monkeypatch)
+    monkeypatch.setattr(params, "CACHE", str(tmp_path / "cache"))
+    os.makedirs(tmp_path / "cache")
+    store = os.path.join(str(tmp_path / "cache"), params.run_key(header, netlist))
+    with open(store + ".params", "w") as handle:
+        handle.write("r_in_ohm 400000\n")
+    ran = []
+
+    def failing_run(name, *args):
+        ran.append(name)
+        raise params.ParamsError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(params, "run_deck", failing_run)
+    assert params.main(["params", str(tmp_path / "model.params")]) == 1
+    assert ran == ["dac"]
+    assert not (tmp_path / "model.params").exists()

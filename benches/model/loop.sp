@@ -57,19 +57,32 @@ CWTRIG ctrig 0 15f $ estimate, comparator to one-shot
 * SEQUENCE, ONE DC POINT A STEP, EACH SOLVED FROM THE ONE BEFORE
 * Each pwl ends on a point at step 1000, because a B source's pwl extrapolates its last segment.
 * step 0: VIN 1.0 V and VCAL 1.5 V above the reference, input path, chopper state 0: the offset
-* step 10: VIN at the reference, VCAL 1.5 V above it, as in operation: the leakage
+* step 10: VIN at the reference, VCAL 1.5 V above it, input path, as in operation: the leakage
 * step 30: VIN 1.5 V above the reference, VCAL at it: the input path
 * step 60: calibration path selected, VCAL 1.5 V above the reference, VIN at it
 * step 90: as step 0 in chopper state 1: its offset
+* step 100: as step 10 in chopper state 1
+* step 130: calibration path selected, VCAL and VIN at the reference, chopper state 1: the
+* leakage in calibration, with VIN where the logic bench holds it
+* step 160: as step 130 in chopper state 0
+* The converter chops in operation and in calibration alike, so the model takes the leakage of
+* each path in both states.
 * Switching a path or the chopper takes Newton more than the default 50 iterations of a DC
 * sweep point.
 .option itl2=500
+* Newton's first guess for the bias's two mirror gates at their designed levels (tt): the bias
+* is self-biased, and with the trim DAC's decode and stacks in the one-shot, some mismatch
+* samples find no operating point from ngspice's own start (gmin and source stepping and the
+* transient fallback all fail), and others none from this guess. meas/params.py runs the deck
+* from this guess first and, where its operating point fails, again without this line (its
+* "Newton's starts"). A nodeset only starts Newton: the point solved is the circuit's own.
+.nodeset v(xbias.xloop.pgate)={vdd-0.96} v(xbias.xloop.ngate)=0.74
 VSEQ seq 0 0
-BVIN vis vrs V = pwl(v(seq), 0,1.0, 10,0, 20,0, 30,1.5, 40,0, 70,0, 80,1.0, 1000,1.0)
-BVCAL vcs vrs V = pwl(v(seq), 0,1.5, 10,1.5, 20,0, 50,0, 60,1.5, 1000,1.5)
-BSEL sels 0 V = v(vdd) * pwl(v(seq), 0,0, 40,0, 50,1, 60,1, 70,0, 1000,0)
+BVIN vis vrs V = pwl(v(seq), 0,1.0, 10,0, 20,0, 30,1.5, 40,0, 70,0, 80,1.0, 90,1.0, 100,0, 1000,0)
+BVCAL vcs vrs V = pwl(v(seq), 0,1.5, 10,1.5, 20,0, 50,0, 60,1.5, 100,1.5, 115,0, 1000,0)
+BSEL sels 0 V = v(vdd) * pwl(v(seq), 0,0, 40,0, 50,1, 60,1, 70,0, 115,0, 125,1, 1000,1)
 BSELB selbs 0 V = v(vdd) - v(sels)
-BCH chs 0 V = v(vdd) * pwl(v(seq), 0,0, 80,0, 90,1, 1000,1)
+BCH chs 0 V = v(vdd) * pwl(v(seq), 0,0, 80,0, 90,1, 135,1, 150,0, 1000,0)
 BCHB chbs 0 V = v(vdd) - v(chs)
 RCH chs ch 1k
 RCHB chbs chb 1k
@@ -87,7 +100,7 @@ VFB fb sum 0
 .control
 set wr_singlescale
 set wr_vecnames
-dc vseq 0 90 1
+dc vseq 0 160 1
 let step = v(seq)
 let offset = v(sum) - v(vref)
 let supply = v(vdd)

@@ -47,11 +47,14 @@ RCHB vdd chb 1k
 
 * INTEGRATOR OUTPUT OVERRIDDEN
 * INT is held 0.3 V above the reference through 10 Ohm (rising with the supply), against the
-* OTA, whose loop is open while SUM is held. For the input comparator it then ramps at 2 mV/us
-* from 15 mV above the reference to 15 mV below and back (3.5 to 33.5 us), and from 35 us at
-* 0.2 V/us, the integrator's slope at half scale, to 50 mV below the reference and back.
-VINTS ints vrs pwl(0 0 2u 0.3 3u 0.3 3.5u 0.015 18.5u -0.015 33.5u 0.015 34u 0.3
-+ 35u 0.3 36.75u -0.05 37.05u -0.05 38.8u 0.3)
+* OTA, whose loop is open while SUM is held. For the input comparator it then ramps at 4 mV/us
+* from 30 mV above the reference to 30 mV below and back (3.5 to 33.5 us; a mismatch
+* sample's comparator offset of -8 mV with the OTA's pull on INT left 15 mV too narrow), and from 35 us at
+* 0.5 V/us, the integrator's slope at half scale (2.5 uA into 5 pF), to 100 mV below the
+* reference and back: the comparator's delay is taken on that slope, and the ramp goes on past
+* the threshold as INT does until its packet starts.
+VINTS ints vrs pwl(0 0 2u 0.3 3u 0.3 3.5u 0.03 18.5u -0.03 33.5u 0.03 34u 0.3
++ 35u 0.3 35.8u -0.1 36.1u -0.1 36.9u 0.3)
 RINT ints int 10
 
 * CODES: 128, 0 from 57.45 us, 255 from 59.7 us; 2 ns edges through 1 kOhm
@@ -91,21 +94,25 @@ RTB0 tb0s tb0 1k
 * TRIG: 50 ns pulses with 2 ns edges through 1 kOhm
 * The first comes 42 us after the supply ramp, with no packet before it (the long idle
 * interval); then intervals of 10, 2 and 0.75 us at code 128, and 2 us at codes 0 and 255.
+* The last is held high until 61.6 us, as an over-range input holds it, so the one-shot
+* restarts by itself after its packet. The held TRIG does not move that packet: its width
+* reads 2 ps from the width after a 50 ns pulse, at tt.
 VTRIGS trigs 0 pwl(0 0
 + 44u 0 44.002u {vdd} 44.050u {vdd} 44.052u 0
 + 54u 0 54.002u {vdd} 54.050u {vdd} 54.052u 0
 + 56u 0 56.002u {vdd} 56.050u {vdd} 56.052u 0
 + 56.75u 0 56.752u {vdd} 56.800u {vdd} 56.802u 0
 + 58.75u 0 58.752u {vdd} 58.800u {vdd} 58.802u 0
-+ 60.75u 0 60.752u {vdd} 60.800u {vdd} 60.802u 0)
++ 60.75u 0 60.752u {vdd} 61.6u {vdd} 61.602u 0)
 RTRIG trigs trig 1k
 
 * MEASUREMENT WINDOWS
 * 1 the idle current, 2 the fast INT ramp above the reference, 3 and 4 the slow ramp down and
-* up, 5 the rest of the fast ramp, where the comparator switches
+* up, 5 the rest of the fast ramp, where the comparator switches, 6 the restarts after the
+* last packet
 VWIN win 0 pwl(0 0 3.6u 0 3.601u 3 18.4u 3 18.401u 0 18.6u 0 18.601u 4 33.4u 4 33.401u 0
-+ 35.1u 0 35.101u 2 36.2u 2 36.201u 0 36.25u 0 36.251u 5 38.9u 5 38.901u 0
-+ 39.5u 0 39.501u 1 43.5u 1 43.501u 0)
++ 35.04u 0 35.041u 2 35.44u 2 35.441u 0 35.46u 0 35.461u 5 37.1u 5 37.101u 0
++ 39.5u 0 39.501u 1 43.5u 1 43.501u 0 60.9u 0 60.901u 6 62.3u 6)
 RWIN win 0 1meg
 
 .save v(q) i(vsum) v(int) v(vref) v(ctrig) v(vdd) v(win)
@@ -113,7 +120,9 @@ RWIN win 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-tran 200n 61.4u
+* Steps of at most 100 ns: with 145 ns steps Newton failed at 4.07 us, while the trim DAC's
+* bit-0 stack settled behind the bias's cascode line (timestep too small, tt)
+tran 200n 62.3u 0 100n
 let q = v(q)
 let isum = i(vsum)
 let int = v(int)

@@ -8,21 +8,29 @@ active integrator takes the input current vin/R into its summing node, and each 
 output falls to VREF the one-shot fires and a packet sink pulls a fixed charge i0 t_os back
 out, so f = vin / (R i0 t_os). An 8-bit trim of the one-shot's ramp current sets the scale
 factor; a calibration state machine (`rtl/mocvf_cal.sv`) trims it at every start-up against
-the 4 MHz chip clock, with the integrator's chopper (pin CHOP) inverted in the middle of every
-counted window so that the OTA's offset cancels, and a rounding step after the binary search.
+the 4 MHz chip clock, with a rounding step after the binary search and a final recount. The
+same logic keeps the integrator's chopper (pin CHOP) running every 128 clock cycles, in
+calibration and in conversion, so that the OTA's offset cancels in every count and in any
+receiver gate of 1 ms or more.
 The datasheet (*mocvf datasheet*, doc/datasheet.md) gives its pins, operating conditions, the
 figures of every row at every corner, its curves and the noise estimate.
 
 ## Calibration logic and model
 
-After reset the logic selects VCAL (1.5 V above VREF) and waits 512 cycles. For bits 7 to 0 it
-sets the bit, waits 64 cycles and counts FOUT's pulses (two-flop synchroniser, edge detector)
-over 8192 cycles with CHOP inverted at the middle, and clears the bit if the count exceeds 1536.
-The rounding step compares the counts at c and c + 1 (reusing bit 0's window where bit 0 was
-cleared) and keeps the nearer. Then it holds the trim, reselects VIN and raises cal_done,
-after 66,562 or 74,818 cycles. cal_err rises and stays on a result at code 0 or 255 or on any
-window under 768 counts. The logic passes the kit's stock OpenROAD flow with sg13g2_stdcell
-(`flow/`, `make flow`) and a reset test in Icarus (`make reset`).
+After reset the logic selects VCAL (1.5 V above VREF) and waits 512 cycles. From the release of
+reset it inverts CHOP every 128 cycles (32 us), in calibration and in operation alike, so every
+counted window of 8192 cycles holds 32 whole chopper periods and the OTA's offset cancels in it
+whatever the window's phase. For bits 7 to 0 the logic sets the bit, waits 64 cycles, counts
+FOUT's pulses (two-flop synchroniser, edge detector) over 8192 cycles and clears the bit if the
+count exceeds 1536. The rounding step compares the counts at c and c + 1 (reusing bit 0's window
+where bit 0 was cleared) and keeps the nearer. The final code is then counted once more in a
+fresh window, which catches a converter that ran for only part of an earlier window. Then the
+logic holds the trim, reselects VIN and raises cal_done, after 74,819 or 83,075 cycles. cal_err
+rises and stays on a result at code 0 or 255, on any window under 768 counts, or when the final
+code's own count misses 1536 by more than 8. The input chop_run (tied to 1 in normal use) parks
+CHOP low in operation when it is 0; calibration always chops. The logic passes the kit's stock
+OpenROAD flow with sg13g2_stdcell (`flow/`, `make flow`) and a reset test in Icarus
+(`make reset`) that runs to cal_done with a reset asserted in the middle of the search.
 
 `model/mocvf_model.sv` is a real-number, event-driven model that reads like the converter's
 equation: I_in = (vin - V_os(CHOP)) / (R + R_source) + I_leak, packets of
@@ -133,7 +141,7 @@ prints. The crossings of the operating range, run once outside CI, are in
 
 ## Planted faults
 
-Four planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a copy:
+Five planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a copy:
 
 - `startup_open` (circuit, `signoff/mocvf.toml`): the bias start-up injector's drain is left
   unconnected. The startup row catches it at every corner, where the bias never starts
@@ -142,12 +150,20 @@ Four planted faults are kept in `tests/faults/`, each a patch that `signoff run`
   over the first R_cal unit joins its pads, so R_cal has 19 units; rebuilt with `make layout`,
   it moves the model's R_cal and must fail the row cal_error (in the CI run of dc20bf9: 5.00 to
   5.08% at the three corners, against 0.5%).
+- `dac_unit_open` (circuit, `signoff/mocvf.toml`): the fourth unit source of trim DAC segment
+  4 has its drain on a net of its own, so the segment carries 3 units instead of 4 and the
+  current falls by about 7 LSB from code 127 to 128; it moves the DAC currents that the model
+  reads, and must fail the row dac_step (FAULT_DAC_FIGURE).
 - `cal_decision_inverted` (logic, `signoff/mocvf.toml`): the search clears a bit when its count
   is at or below 1536; the logic bench must fail (in the CI run of dc20bf9: 32 failed checks in
   13 cases).
 - `core_dummy_gate` (layout, `signoff/core.toml`): the left dummy of the sink mirror has its gate
   on the mirror gate line instead of VSS, rebuilt with `make layout`. LVS catches it: an extra
   NMOS on IRSNK.
+
+The reset test has a planted case of its own in `tests/cases/`, applied by
+`tests/test_reset.py` to a copy of the logic: the search register probe left out of the reset,
+which the test must report as a failure.
 
 ## CI time
 
@@ -198,7 +214,9 @@ stopped the scale bench with a timestep too small.
 ## Running it
 
 The main job runs the whole converter at tt with five inputs (10 to 100% of full scale through
-1 kOhm, mid code) on the extracted core and prints f against vin:
+1 kOhm, mid code) on the extracted core and prints f against vin. It first draws the core
+from its script (`make layout`, a few seconds), since every converter bench reads the core's
+layout:
 
     make main
 
@@ -217,8 +235,10 @@ with a Python that has matplotlib (`requirements-plots.txt`; CI makes no plot).
 The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with the
 IHP SG13G2 kit under `$PDK_ROOT`, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, and a Python
 with KLayout's module in `$PYTHON_EXE`.
-Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`
-the verdict of `signoff/mocvf.toml` is SIGNOFF OPEN. `.ci/run` installs make, patch and the
+Only a run whose last line is SIGNOFF PASS is signed off. The items of `signoff/pending` stand
+under keys with no colon: signoff prints them and judges none, so CI ends with SIGNOFF PASS for
+both configurations while every row is met. A row under a NAME:CHECK key that failed and stood
+on the list would end the run with SIGNOFF OPEN instead. `.ci/run` installs make, patch and the
 Python packages of `requirements.txt`, checks for the tools of the machine image, then runs
 `make test`.
 

@@ -24,7 +24,7 @@ whole converter does not exist yet.
 | VIN | input | VREF to VREF + 2.0 V | signal input into R_in = 400 kOhm at the summing node, 5 uA at full scale |
 | VCAL | input | VREF + 1.5 V | calibration input into R_cal = 400 kOhm, the same resistor units as R_in; its error enters the calibrated scale factor one for one |
 | SEL_CAL | input | VDDD logic | 1 connects R_cal and disconnects R_in; both are switched at the summing-node end |
-| CHOP | input | VDDD logic | the integrator OTA's chopper state; the calibration logic inverts it at the middle of every counted window |
+| CHOP | input | VDDD logic | the integrator OTA's chopper state; the calibration logic inverts it every 128 clock cycles (32 us) from reset, in calibration and in conversion |
 | TRIM[7:0] | input | VDDD logic | scale trim, the one-shot's ramp current: code 0 the lowest frequency, 255 the highest, 128 mid code, about 0.26% of mid code a step (spans in the rows trim_span_down and trim_span_up); bits 7 to 5 are decoded into seven thermometer segments inside the macro |
 | FOUT | output | VDDD logic | one pulse a packet, high for the one-shot time t_os (about 0.5 us at mid code); load 50 fF and one standard-cell input |
 
@@ -58,28 +58,42 @@ summing node. Charge balance gives
     f = I_in / (i0 t_os) = (vin / VREF) (kr(code) / k0) / (R C_os)
 
 to first order, where I_ramp = kr(code) I_B: neither R_B nor VDD appears, and the untrimmed
-scale rests on R C_os (rppd times cap_cmim), mirror ratios and the one-shot delay t_d. The
-model (`model/mocvf_model.sv`) adds the integrator offset in each chopper state, summing-node
-leakage, the packet's change with the time since the last packet, and the input comparator's
-delay and hysteresis.
+scale rests on R C_os (rppd times cap_cmim), mirror ratios and the one-shot delay t_d.
+
+The model (`model/mocvf_model.sv`) runs this equation packet by packet. It carries, each from
+the block benches of `meas/params.py` at the same corner and temperature: both paths'
+resistance from pin to summing node, the integrator offset in each chopper state (and its step
+on C_int at a chopper toggle), the summing-node leakage by path and chopper state, the trim
+DAC's 13 currents through its decode, C_os V_TH, the one-shot delay t_d and its restart time,
+the packet charge against the time since the last packet, C_int, and the input comparator's
+threshold, hysteresis and delay. It leaves out: the OTA's finite gain and settling inside a
+packet, rppd's voltage coefficient (each path's resistance is taken at one input), the
+one-shot's and the bias's change with VDD, noise and jitter, and the output level shifter's
+delays. Its linearity therefore holds largely by its construction; the agreement bench
+(`meas/agree.py`) checks it against one transient of the whole converter on transistors at
+codes 0 and 255 and at the transfer bench's five inputs, at every corner (rows agreement,
+agree_codes and agree_transfer).
 
 ## Calibration
 
 The calibration logic (`rtl/mocvf_cal.sv`, on the 4 MHz clock, FOUT through a two-flop
-synchroniser) runs after every reset:
+synchroniser) runs after every reset. From the release of reset it inverts CHOP every 128
+cycles, so every counted window of 8192 cycles holds 32 whole chopper periods, and it
 
 1. selects VCAL (SEL_CAL = 1) and waits 512 cycles;
 2. for bits 7 to 0: sets the bit, waits 64 cycles, counts FOUT's rising edges over 8192 cycles
-   with CHOP inverted at the middle, and clears the bit if the count exceeds 1536
-   (750 kHz at VCAL, the 0.5 MHz/V target);
+   and clears the bit if the count exceeds 1536 (750 kHz at VCAL, the 0.5 MHz/V target);
 3. counts at code c + 1 (reusing bit 0's window where bit 0 was cleared) and keeps whichever of
-   c and c + 1 counts nearer 1536;
-4. holds TRIM, reselects VIN and raises cal_done.
+   c and c + 1 counts nearer 1536 (a tie keeps c);
+4. sets the final code, waits 64 cycles and counts it once more in a fresh window;
+5. holds TRIM, reselects VIN and raises cal_done.
 
-It ends after 66,562 or 74,818 cycles (16.6 or 18.7 ms at 4 MHz), counted in the RTL from the
-release of reset. cal_err rises and stays on a result at code 0 or 255 or on any window under
-768 counts (the converter not running, VCAL open). The offset of either chopper state cancels
-in the split count, so the calibrated slope sees only the mean offset over 1.5 V.
+It ends after 74,819 or 83,075 cycles (18.7 or 20.8 ms at 4 MHz), counted in the RTL from the
+release of reset. cal_err rises and stays on a result at code 0 or 255, on any window under 768
+counts (the converter not running, VCAL open), or when the final code's own count misses 1536
+by more than 8 (0.5%), which catches a converter that started late or dropped out during part
+of a window. The offset of either chopper state cancels in every count, so the calibrated
+slope sees only the mean offset over 1.5 V.
 
 Over an untrimmed error from -20% to +20% in 0.02% steps (model, `make cal-sweep` at tt and
 fast_hot, run on 2026-12-24 from the sources of commit dc20bf9), the scale error after
@@ -92,9 +106,10 @@ doc/records.md; the curve below).
 | clk | input | 4 MHz chip clock |
 | rst_n | input | asynchronous active-low reset, released inside through two flops |
 | fout | input | the macro's FOUT, asynchronous |
+| chop_run | input | tied to 1 in normal use; 0 parks CHOP low after cal_done (asynchronous, through two flops) |
 | sel_cal, chop, trim[7:0] | outputs | to the macro's SEL_CAL, CHOP and TRIM[7:0] |
 | cal_done | output | 1 once the trim is held and VIN is selected |
-| cal_err | output | 1 on a result at code 0 or 255 or a window under 768 counts |
+| cal_err | output | 1 on a result at code 0 or 255, a window under 768 counts, or a final count more than 8 from 1536 |
 
 Through the kit's stock OpenROAD flow with sg13g2_stdcell (`make flow`), the logic synthesises
 to 9,148 um2 of cells (Yosys) and ends at 9,957 um2 after the clock tree and timing repair, at
@@ -243,6 +258,7 @@ These stand in `signoff/pending`, which CI prints:
   against transistors (0.395 to 0.610 MHz/V, extracted core, `make crossings` run once outside
   CI, *Crossings of the operating range*); the trim reaches 0.5 MHz/V at each.
 - unpowered_op: with VCAL live while VDD and VREF are 0 V, some inner nodes are held only by
-  leakage, and a transient's operating point there is numerically undefined at -40 C.
+  leakage, and a transient's operating point there is numerically undefined at -40 C; the
+  benches bring VCAL up with the reference, and the circuit is not mended.
 - kit_rule_scripts: the project writes no script of its own for the kit's LU.b and wide-metal
   spacing rules; the kit's decks that signoff runs hold them.

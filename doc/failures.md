@@ -279,3 +279,111 @@ worked at tt but stopped at slow_cold one step past the falling switch ("timeste
 trouble at VREF); gmin and source stepping failed too. The comparator's positive feedback
 leaves no nearby solution, so each point must jump branches. The thresholds now come from a
 2 mV/us transient ramp in the packet deck, about 1 mV outside the static values at tt.
+
+## Chopper toggles inside a packet slip charge
+The first chopper bench toggled CHOP once, 17 us into a half-scale run, and read 0.0056 cycles
+of slip at fast_hot against 0.0004 at tt and slow_cold (extracted core). The fast_hot toggle
+fell 0.3 us after FOUT rose, inside the one-shot's packet, while the integrator output slews at
+about 1 V/us and the OTA carries its largest dynamic error; at the other corners it fell between
+packets. A copy of the fast_hot deck with the rise moved between packets and the fall moved
+into one read 0.0004 and 0.0081 cycles, so a toggle inside a packet loses its charge in the same
+direction whichever way CHOP moves. Toggles on a fixed grid land inside a packet for the
+packet's share of the period (a quarter at half scale, half at full scale), so this part adds
+up with the chopping rate. The bench now toggles seven times at spread phases of the output
+cycle and reports their mean (0.0013 cycles at tt, 0.0015 at fast_hot, at half scale), and the
+chopper's half-period of 128 clock cycles was chosen with that mean, not with one toggle.
+
+## A clock-tree dummy load without parasitics
+With the chopper's half-period at 128 cycles the flow's clock tree gained a dummy load cell
+(clkload0), and the new check that the one SPEF reaches every driver failed on it: its output
+is on no net, so there is nothing to annotate. The timing report now lists every output on no
+net, and the check lets an unannotated driver pass only when that list names it; any wired
+driver without parasitics still fails the flow bench.
+
+## The model threw away the charge of a chopper step
+With chopping added, the model steps the integrator output by the change of offset at each
+CHOP toggle. Where that step carried the output past the comparator's threshold, the next
+event was a crossing at once, and the crossing set the output to the threshold, so the charge
+beyond it was lost; found by reading the event loop while writing the chopped logic cases. A
+crossing now moves the output to the threshold only from the near side and keeps any charge
+beyond it.
+
+## The one-shot's period followed the supply once the real bias fed it
+With IREF and IB taken from the bias block's IRDAC and IBRC instead of ideal 10 uA sources,
+the one-shot bench read 0.639 ns/V at fast_hot and 0.248 ns/V at slow_cold against the row's
+0.25 ns/V (dev run of the one-shot bench, schematic). The bias's outputs rose with VDD: the loop
+amplifier's PMOS pair sits in a well at VDD, so its sources and its output moved about 0.26 V
+per volt of supply, and the short follower's drain-induced barrier lowering passed VDD on to
+R_B. The loop amplifier's output now reaches the follower through a PMOS level-shift follower,
+the follower is 80/4 um instead of 20/1 um, and each pulled output has a top cascode at PGATE,
+which also splits the 3.6 V across two cascodes. The one-shot bench reads at most 0.052 ns/V
+(slow_cold), and the converter's supply sensitivity at tt fell from 0.054 to 0.012 %/V (psens
+bench, extracted core).
+
+## The integrator loop bench lost its operating point under the real DAC load
+The first bench that loaded IRDAC with the whole trim DAC, its switches and series stacks
+included, found no operating point in two of the ten mismatch samples at tt (gmin and source
+stepping failed, then the transient fallback); with the former bias one sample converged to an
+integrator output below its range. The stacks' inner nodes carry a fraction of a unit's current
+and float at DC. That bench reads only operating points and the OTA's loop, so it now loads
+IRDAC with the DAC's reference device and the gates of its 80 unit sources, the same 3,120 um2
+of gate, and all ten samples converge (0.032 mV at most, tt). The start-up bench (a transient) and
+the bias-loop bench, which have no mismatch samples, keep the whole DAC.
+
+## The packet deck stopped while the DAC's smallest bit settled
+With the present bias, the model's packet deck stopped at 4.07 us at tt with "timestep too
+small", taking steps of 145 ns through a quiet stretch while the inner node of the trim DAC's
+bit-0 stack (nine units in series, 15 nA) followed the cascode line VCP up after the supply
+ramp. The deck's steps are now at most 100 ns; its CPU time rose from 75 to about 110 s at tt.
+
+## A live VCAL before the supply, and a floating start-up node
+After the converter benches' step limit went to 20 ns, slow_cold mismatch sample 3 of the
+scale bench stopped again, at 0.56 us during the supply ramp ("timestep too small", trouble at
+node vref); reproduced on the former bias with `signoff sim` of samples 1 to 3 at slow_cold.
+Two causes were found. First, every converter bench held VCAL 1.5 V above a reference still
+at 0 V, so its operating point at t = 0 came only from ngspice's transient fallback (the cause
+of "Unpowered operating point with VCAL live"; signoff's note on five benches). The benches'
+calibration drive now comes up with the reference over the same 2 us, as the sensor chip's own
+drive does, and every operating point at t = 0 converges at once. With that alone, `make
+crossings` on the present bias still stopped slow_cold sample 2 at 0.565 us, at VDD 0.85 V.
+Saving every node showed the second cause: the bias start-up node KICK fell from +0.03 to
+-0.26 V while VDD rose from 0.72 to 0.85 V, because at -40 C its pull-up XMS1 (gate at VSS)
+is below its threshold there and its pull-down is off, so KICK had no conductance at all and
+drifted until a junction began to conduct. A 50 fF cap_cmim from VDD to KICK now carries KICK
+up with a supply ramp, the classic start-up kick (XMS3 and XMS4 then pull the reference
+gates, and KICK falls to 12 mV once the bias is live); the failing sample then runs through
+(the same deck, 12 us). The start-up row stayed at 8.99 us at slow_cold and moved from 7.90
+to 7.87 us at tt (dev runs of the start-up bench, schematic). The unpowered case with VCAL live
+is still not mended in the circuit and stays listed (`unpowered_op`).
+
+## The model's loop deck found no operating point in one sample
+With the present bias, the parameter deck that takes offsets, paths and leakage found no
+operating point at its first sweep point in mismatch sample 9 at tt (gmin and source stepping
+and the transient fallback failed; trouble at node vdd). A nodeset of nine bias nodes at their
+tt levels solved sample 9 but lost samples 4, 5 and 6; a nodeset of the two mirror gates PGATE
+and NGATE alone converged in the nominal run and all ten samples. A nodeset only gives Newton
+its first guess, so the point solved is the circuit's own.
+
+Once the start-up node got its capacitor, the mismatch draws moved (ngspice draws devices in
+the order of the instances), and the same two-node guess lost sample 4 at tt and sample 3 at
+slow_cold (dev run of the cal bench at tt, slow_cold and fast_hot with ten samples each), while
+both converged from ngspice's own start. A ramp of every source from 0 V inside the DC sweep
+did not help: its second point, at 41 mV of supply, failed already. So `meas/params.py` now
+runs the loop deck from each of two Newton's starts in turn, the two-node guess first and
+ngspice's own start where the first fails, keeps the failed run's log beside it, and fails
+the bench when both fail; the deck's checks (OTA bias on, INT in range) judge the point
+either start finds. Both samples converged on the second start (dev runs of the parameter
+decks alone).
+
+## The comparator's slow ramp too narrow for a mismatch sample
+In the same run, three mismatch samples stopped in the packet deck's slow ramp for the input
+comparator's thresholds: one sample's falling threshold lay 7.8 mV below the reference, and
+with the OTA pulling on the overridden INT the ramp that was to reach 15 mV above the
+reference turned at 4.9 mV, short of the rising threshold. The ramp now spans 30 mV each side
+at 4 mV/us in the same 30 us.
+
+## A trim window too short for the slowest crossing
+In `make crossings` with the present bias, the trim bench at ss_wcs_hot_low stopped in its
+measurement: its 5 us window at code 128 held only two rising edges of a 594 kHz output, one
+whole period against the two that the measurement needs. The window is now 6.5 us, and the
+code-0 window 8 us, three periods or more at the lowest frequencies of the crossings.

@@ -5,6 +5,14 @@ These records run outside CI as make targets. Each one first runs the model's bl
 calibration logic and the real-number model in Icarus. Both runs were made on 2026-12-24 from
 the sources of commit dc20bf9 (8 cores); the figures are the model's.
 
+The model carries the terms listed in the *mocvf datasheet*, Function: path resistances,
+offsets and leakage by chopper state, the trim DAC's 13 currents, C_os V_TH, t_d, the restart
+time, the packet charge against the time since the last packet, C_int and the input
+comparator. It leaves out the OTA's finite gain and settling, rppd's voltage coefficient, the
+one-shot's and the bias's supply dependence, noise and jitter, and the output shifter's delays,
+so the records below show the calibration logic and the model's own arithmetic, not the
+circuit's nonlinearity; the agreement bench compares the two in CI.
+
 ## Calibration over the untrimmed error (`make cal-sweep SWEEP_CORNERS=tt,fast_hot`)
 
 The untrimmed scale was placed from -20% to +20% of 0.5 MHz/V in 0.02% steps (2001 points) by
