@@ -78,8 +78,8 @@ jitter estimate (`make noise`, from .noise runs without KLU) is printed by that 
 - The OTA is statically chopped: CHOP swaps the input pair's gates, moves the load's diode
   connection to the other mirror device and takes the second stage from the other drain, so
   the pair's and the mirror's mismatch both change sign while the gain keeps its sign. A count
-  split between the two states sees the mean offset (0.024 mV worst of ten samples, against
-  up to 5.4 mV in either state alone, extracted core, CI run of dc20bf9).
+  split between the two states sees the mean offset (0.026 mV worst of ten samples, against
+  up to 3.4 mV in either state alone, extracted core, CI run of 6c39b6a).
 - The trim DAC's top three bits are seven thermometer segments of 4 units, decoded by hv gates
   inside the block, and its measurement reads 13 currents (base, segments, bits) and builds
   every code through the decode.
@@ -111,28 +111,30 @@ Every row of the specification and of the project, with its figure at each corne
 and its margin, stands in the datasheet's table (*mocvf datasheet*, doc/datasheet.md, section
 Electrical characteristics), which `make datasheet` writes from the figures of one sign-off run
 of both configurations, `signoff run signoff/mocvf.toml` and `signoff run signoff/core.toml`.
-The table names its run: the CI run of dc20bf9 (`.ci/run` on a clean clone, 8 cores, empty
-HOME, 2026-12-24), which ended with SIGNOFF PASS for both configurations. "Extracted core" there means a bench on the whole
+The table names its run: the CI run of 6c39b6a (`.ci/run` on a clean clone, 8 cores, empty
+HOME, 2026-12-25), which ended with SIGNOFF PASS for both configurations. "Extracted core" there means a bench on the whole
 converter or the core with the core's extracted netlist (capacitance only) and every other
 block as a schematic with junction areas and estimated wire loads; "schematic" a block bench
 that holds no part of the core; "model" the real-number model in Icarus with parameters from
 block benches run at the same corner (the core extracted). Corners: tt (3.3 V, 27 C),
 slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 125 C).
 
-In that run every row was met but the stretch row drift (303 ppm/C against 100, model). The
-rows with the least room, each at its worst corner or sample:
+In that run every row was met but the stretch row drift (302 ppm/C against 100, model, the
+code held after calibration). The rows with the least room, each at its worst corner or sample:
 
 | row | limit | worst | netlist |
 |---|---|---|---|
+| dac_step_mismatch | at most 0.5 LSB | 0.449 LSB (tt sample 5) | schematic |
 | resistor_match_mismatch | at most 0.09% | 0.0708% (tt sample 8) | schematic |
-| convert, scale_untrimmed | 400 to 600 kHz; 0.4 to 0.6 MHz/V | 579.8 kHz, 0.5798 MHz/V (fast_hot); 414.6 kHz, 0.4146 MHz/V (slow_cold) | extracted core |
-| scale_sigma | at most 0.008 | 0.00639 | extracted core |
-| trim_span_up | at least 30% | 32.10% (fast_hot) | extracted core |
+| convert, scale_untrimmed | 400 to 600 kHz; 0.4 to 0.6 MHz/V | 579.4 kHz, 0.5794 MHz/V (fast_hot); 414.6 kHz, 0.4146 MHz/V (slow_cold) | extracted core |
+| oneshot_delay | at most 15 ns | 13.28 ns (slow_cold) | schematic |
+| scale_sigma | at most 0.008 | 0.00520 | extracted core |
+| trim_span_up | at least 30% | 32.09% (fast_hot) | extracted core |
 | integrator_pm | at least 55 deg | 61.6 deg (fast_hot) | extracted core |
-| oneshot_delay | at most 15 ns | 12.43 ns (slow_cold) | schematic |
-| cal_error | +-0.5% | 0.110% (tt) | model |
+| agree_codes | +-0.1% | 0.0296% (slow_cold) | model against extracted core |
+| cal_error | +-0.5% | 0.087% (tt) | model |
 
-The transfer at tt (extracted core) reads 97.89, 244.72, 489.43, 734.14 and 978.82 kHz at 0.2,
+The transfer at tt (extracted core) reads 97.86, 244.65, 489.29, 733.93 and 978.54 kHz at 0.2,
 0.5, 1.0, 1.5 and 2.0 V.
 
 Rows that are missed or not built yet stand in `signoff/pending` with their reason, which CI
@@ -144,19 +146,21 @@ prints. The crossings of the operating range, run once outside CI, are in
 Five planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a copy:
 
 - `startup_open` (circuit, `signoff/mocvf.toml`): the bias start-up injector's drain is left
-  unconnected. The startup row catches it at every corner, where the bias never starts
-  (settle_us 40, the whole run, at tt, slow_cold and fast_hot).
+  unconnected. The startup row catches it: in the CI run of 6c39b6a the bias never started at
+  tt and slow_cold (settle_us 40, the whole run), and at fast_hot it came up by itself, through
+  leakage and the start-up capacitor, after 27.6 us.
 - `rcal_unit_shorted` (circuit through the layout, `signoff/mocvf.toml`): a Metal3 strap left
   over the first R_cal unit joins its pads, so R_cal has 19 units; rebuilt with `make layout`,
-  it moves the model's R_cal and must fail the row cal_error (in the CI run of dc20bf9: 5.00 to
-  5.08% at the three corners, against 0.5%).
+  it moves the model's R_cal and must fail the row cal_error (in the CI run of 6c39b6a: 4.88 to
+  5.09% at the three corners, against 0.5%).
 - `dac_unit_open` (circuit, `signoff/mocvf.toml`): the fourth unit source of trim DAC segment
   4 has its drain on a net of its own, so the segment carries 3 units instead of 4 and the
   current falls by about 7 LSB from code 127 to 128; it moves the DAC currents that the model
-  reads, and must fail the row dac_step (FAULT_DAC_FIGURE).
+  reads, and must fail the row dac_step (in the CI run of 6c39b6a: 8.20 to 8.24 LSB at the
+  three corners, against 0.5).
 - `cal_decision_inverted` (logic, `signoff/mocvf.toml`): the search clears a bit when its count
-  is at or below 1536; the logic bench must fail (in the CI run of dc20bf9: 32 failed checks in
-  13 cases).
+  is at or below 1536; the logic bench must fail (in the CI run of 6c39b6a: 47 failed checks in
+  22 of 26 cases).
 - `core_dummy_gate` (layout, `signoff/core.toml`): the left dummy of the sink mirror has its gate
   on the mirror gate line instead of VSS, rebuilt with `make layout`. LVS catches it: an extra
   NMOS on IRSNK.
@@ -167,46 +171,44 @@ which the test must report as a failure.
 
 ## CI time
 
-The CI run of dc20bf9 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-24) ended with
-SIGNOFF PASS for both configurations in 1639 s of wall time, inside the 30-minute aim, and its
-bench runs took 10140 CPU seconds (2.82 CPU-hours) of ngspice, Icarus and the flow, as
+The CI run of 6c39b6a (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-25) ended with
+SIGNOFF PASS for both configurations in 1709 s of wall time, inside the 30-minute aim, and its
+bench runs took 10061 CPU seconds (2.79 CPU-hours) of ngspice, Icarus and the flow, as
 `.ci/run` prints them from each run's log:
 
 | bench | runs | CPU s |
 |---|---|---|
-| scale | 13 | 1630 |
-| transfer | 3 | 1616 |
-| cal | 13 | 1483 |
-| trim | 3 | 971 |
-| agree | 3 | 765 |
-| oneshot | 3 | 648 |
-| chop | 3 | 614 |
-| half | 3 | 410 |
-| linmodel | 3 | 361 |
-| drift | 1 | 350 |
-| dac | 13 | 263 |
-| psens | 1 | 219 |
-| flow | 1 | 198 |
-| integ_loop | 13 | 163 |
-| logic | 1 | 159 |
-| power | 1 | 157 |
-| core_loop (core.toml) | 3 | 76 |
-| startup | 3 | 57 |
-| bias_loop, rratio, reset | 14 | 0 (AC, DC and Icarus, under a second each) |
+| scale | 13 | 1548 |
+| cal | 13 | 1475 |
+| transfer | 3 | 1461 |
+| agree | 3 | 1211 |
+| chop | 3 | 1126 |
+| trim | 3 | 825 |
+| oneshot | 3 | 757 |
+| half | 3 | 375 |
+| drift | 1 | 232 |
+| dac | 13 | 228 |
+| psens | 1 | 189 |
+| startup | 3 | 181 |
+| flow | 1 | 175 |
+| power | 1 | 138 |
+| logic | 1 | 59 |
+| integ_loop | 13 | 52 |
+| core_loop (core.toml) | 3 | 16 |
+| bias_loop, reset, linmodel, rratio | 27 | 13 (AC, DC and Icarus; linmodel reads its corner's parameter sets from the cache) |
 
-The run before it, of 6ad20d4, took 2215 s and 3.38 CPU-hours. Between the two, the converter
-benches' step limit went from 5 to 20 ns and the one-shot bench's from 0.2 to 1 ns; the edges'
-steps come from the truncation-error control either way. Before the change each deck of the
-6ad20d4 run at tt was run again in plain ngspice with only its `.tran` line changed: the
-converter benches' frequencies agreed to five or six digits, and the one-shot's t_d read
-0.03 ns longer. Between the two CI runs, at every corner and sample, the largest changes were
-nonlinearity +0.0002% FS (tt), oneshot_delay +0.05 ns (slow_cold), oneshot_tos_per_volt
--0.0012 ns/V (fast_hot) and agreement +0.0003 points (slow_cold), each under 1% of its limit;
-every other figure moved by less than 0.6% of itself.
+The run of dc20bf9 before it took 1639 s and 2.82 CPU-hours. Between the two, the agreement
+bench gained the trim bench's codes and the transfer's inputs, the chopper bench's seven
+toggles at spread phases, and the one-shot bench its real bias; the model benches now share
+their block benches' parameter sets through a cache (build/params_cache) keyed by the corner's
+header, the netlist and the measurement code, so that linmodel and logic read the sets that cal
+and drift made at the same corner.
 
-The model benches (cal, agree, linmodel, drift, logic) each run their own block benches at their
-corner and sample, about 110 CPU seconds a set in 23 sets; the packet-path deck takes most of
-it, in the time steps around its six packets. The sign-off options select the KLU solver: with
+The model benches (cal, agree, linmodel, drift, logic) each need the block benches' parameters
+at their corner and sample, about 110 CPU seconds a set; the packet-path deck takes most of it,
+in the time steps around its six packets. The first bench to need a set runs it and the others
+with the same header, netlist and measurement code read it from the cache and wait on its lock
+while it runs. The sign-off options select the KLU solver: with
 the extracted core and the larger DAC, the SPARSE solver's LU factorisation took about 80% of
 each run (*Design failures*, doc/failures.md). They also carry `trtol=1`, because the default
 stopped the scale bench with a timestep too small.

@@ -2,9 +2,11 @@
 
 The three sign-off corners pair slow devices with slow passives and fast with fast. We also ran
 the crossings that the specification's ranges allow, once, outside CI, with `make crossings` on
-2026-12-25 (8 cores), on the sources committed as SOURCES_HASH (the bias with its level-shifted
-drive and start-up capacitor, the one-shot bench fed from the bias, the integrator and bias
-benches with the trim DAC's real load; this record was written after the run). Every figure
+2026-12-25 (8 cores), on the working tree that became commit 6c39b6a (the bias with its
+level-shifted drive and start-up capacitor, the one-shot bench fed from the bias, the
+integrator and bias benches with the trim DAC's real load). The run came before that commit's
+last changes, to the model's parameter deck (Newton's second start) and to documents; no
+crossings bench reads either. This record was written after the run. Every figure
 here comes from that run: the converter benches (scale, trim) and integ_loop with the core
 extracted and the other blocks as schematics, the block benches on their schematics. The
 configuration is `benches/crossings.toml`, which adds four corners to `signoff/mocvf.toml`:
