@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit signoff pending crossings layout layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
+.PHONY: all main bench test unit signoff pending crossings product-mismatch layout layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
 
 all: test
 
@@ -61,6 +61,23 @@ crossings: layout
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings/corners 2>&1 | tee build/crossings/corners.txt
 	-signoff sim benches/crossings.toml scale --corner slow_cold,fast_hot --samples 10 \
 	    --out build/crossings/samples 2>&1 | tee build/crossings/samples.txt
+
+# f TIMES FOUT'S HIGH TIME IN THE MISMATCH SAMPLES, ONCE OUTSIDE CI
+# The product bench (meas/product.py) in signoff's ten fixed-seed mismatch samples at tt, each
+# at -40, 27 and 125 C, one run at a time with one ngspice thread (about 12 CPU minutes a sample).
+# A configuration written here adds a samples row on the bench's figure to signoff/mocvf.toml,
+# as benches/crossings.toml adds corners; the record goes to doc/product_mismatch.md.
+PRODUCT_MISMATCH := build/product_mismatch
+product-mismatch: layout
+	rm -rf $(PRODUCT_MISMATCH) && mkdir -p $(PRODUCT_MISMATCH)
+	printf '%s\n' 'include = "signoff/mocvf.toml"' '' '[[spec]]' 'name = "product_drift_mismatch"' \
+	    'figure = "product.drift_ppm_per_c"' 'max = 10' 'unit = "ppm/C"' 'samples = 10' 'corners = ["tt"]' \
+	    'reason = "the fixed-seed mismatch run is at the typical corner"' \
+	    'about = "+- drift of f times FOUT'"'"'s high time against 27 C in every one of 10 fixed-seed mismatch samples; core extracted"' \
+	    > $(PRODUCT_MISMATCH)/product_mismatch.toml
+	signoff sim $(PRODUCT_MISMATCH)/product_mismatch.toml product --corner tt --samples 10 -j 1 \
+	    --out $(PRODUCT_MISMATCH)/sim 2>&1 | tee $(PRODUCT_MISMATCH)/sim.txt
+	$(PYTHON) -m meas.product record doc/product_mismatch.md $(PRODUCT_MISMATCH)/sim
 
 # CALIBRATION LOGIC
 flow:

@@ -142,9 +142,9 @@ Round 4: the built design
 
 The fourth round read the built circuits, benches, logic and model as they stood with every
 row of the specification met (P1 to P10), and the plan's changes for chopped conversion and
-the final recount (T6, T7). Its findings on temperature tracking (T1 to T5, T8 to T14) and on
-the frequency-to-voltage converter's plan (F1 to F5) belong to that later work and enter this
-table with it. No requirement was eased.
+the final recount (T6, T7). Its findings on temperature tracking (T1 to T5, T8 to T14) stand in
+the table after this one; those on the frequency-to-voltage converter's plan (F1 to F5) enter
+this document with that work. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +255,99 @@ table with it. No requirement was eased.
        serves both timing corners.
      - CI: unit tests ``tests/test_meas.py``, ``tests/test_params.py``, ``tests/test_model.py``;
        the model's block benches in every model bench; bench ``flow``.
+
+Round 4: temperature tracking
+-----------------------------
+
+The scale drifts by -256 and -302 ppm/C with the code held after a 27 C calibration (scale
+bench on the extracted core at tt, and the model's drift bench). A compensated packet resistor
+was planned first (T1 to T5) and rejected; the plan then took the tracking of FOUT's high time
+against the chip clock in operation (T8), whose review found T9 to T14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 35 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1. Taking rppd's temperature coefficient out of the scale takes out the sign-off
+       corners' room: the corners pair wcs with -40 C and bcs with 125 C, so the window left
+       for the typical shrinks from 7.2% to 3.9% at -100 ppm/C and 2.3% at zero drift.
+     - serious
+     - The compensated resistor was dropped (T8); the drift is taken out in operation by
+       tracking, which leaves the untrimmed scale and its corners as they are.
+     - CI: rows convert and scale_untrimmed at every corner, scale_untrimmed_mismatch.
+   * - T2. A composite with rhigh in the ramp reference widens R_B's corner spread from 1.222
+       to 1.264, so the untrimmed corner ratio becomes about 1.52 against the row's 1.5.
+     - serious
+     - No composite resistor is built (T8).
+     - As T1.
+   * - T3. A compensated packet reference brings in a second loop amplifier, and f then carries
+       (VREF + Vos_P) / (VREF + Vos_B): 0.74% of scale per sigma with today's 4.2 mV amplifier.
+     - serious
+     - No second loop is built (T8); the one bias amplifier's offset under tracking is T13.
+     - As T13.
+   * - T4. The trim window does not hold three sigma of mismatch at a small or positive
+       residual drift (+-1.15% left at zero against 1.92%).
+     - serious
+     - No residual is designed into the scale (T8); the untrimmed window stays at 7.2%.
+     - CI: scale_sigma, scale_untrimmed_mismatch.
+   * - T5. rsil and rppd track only in the corner files; the kit's statistics draw them
+       independently (4.7% and 3.3% sigma).
+     - serious for silicon
+     - No rsil share is built (T8): R_B and R_in stay of one material.
+     - None needed.
+   * - T8. The drift sits in the one-shot's width, which FOUT shows: charge balance gives
+       f t_os = vin R_B / (k0 VREF R_in), so f times FOUT's high time is flat while f moves.
+     - the change of plan
+     - The logic sums FOUT's high time over windows of 2^17 pulses in operation and steps the
+       trim toward the sum of a reference window taken on VCAL at the calibrated code; input
+       track_run (tied to 1) turns it off. The stretch row drift is judged with tracking on;
+       the row drift_held prints the held code's drift.
+     - CI: bench ``product`` (f times FOUT's high time at -40, 27 and 125 C on the extracted
+       core, row product_drift); bench ``drift`` with tracking on (rows drift, drift_held).
+   * - T9. At a frequency that is a simple fraction of the 4 MHz clock the sampling phases
+       repeat, and a window's sum scatters by -0.5% to +1.5% even with the estimated jitter.
+     - serious
+     - A 15-bit LFSR draws one of five codes around the mean (c - 2 to c + 2, weights 2, 4,
+       4, 4, 2 of 16) every 4 pulses, in the reference window too; its mean also gives the
+       quarter-code step. The model carries seeded period jitter from the noise estimate.
+     - CI: bench ``logic``, cases track_fraction_500k and track_fraction_800k in windows of
+       2^17 pulses, each window's sum against FOUT's true high time.
+   * - T10. A reference taken from the first window in operation may come at another
+       temperature, or during an over-range input whose merged pulses make it 18% high.
+     - serious
+     - The reference window is counted on VCAL at the calibrated code before VIN is
+       reselected; a merged pulse or a stop there raises cal_err.
+     - CI: every logic-bench case prints the reference window's sum against the true high
+       time; case vcal_open.
+   * - T11. A fixed dead band makes the trim toggle where the code step is wide (0.21% at code
+       208, up to 0.42% with a DAC step error).
+     - serious
+     - The loop measures the change of its sum at each whole-code step and takes a quarter of
+       it as its dead band and its quarter-code step size (clamped to 0.024 to 0.195% of the
+       reference); it steps a whole code beyond five quarter steps of error.
+     - CI: bench ``logic``, ramp cases at 10, 50 and 100% FS, hot and cold.
+   * - T12. A gross-error guard against the reference disables tracking after a pause: the
+       held code moves the high time by -1.7% to +3.1% over the range.
+     - serious
+     - Each window is judged against the last accepted one (0.98%); a window with no edge for
+       1 ms restarts and takes a new baseline, as do four discards in a row and tracking
+       turned back on; a window holding a pulse high for 4 clock cycles (merged pulses, over
+       range) is discarded.
+     - CI: bench ``logic``, cases track_input_near_zero, track_over_range, track_input_step.
+   * - T13. Under tracking, k0's mirror mismatch and the bias amplifier's offset move the scale
+       with temperature (about 34 and 21 ppm/C at three sigma).
+     - serious for the 20 ppm/C goal
+     - Measured on the ten mismatch samples of the product bench at -40 and 125 C (*f times
+       FOUT's high time in the mismatch samples*).
+     - Outside CI: ``make product-mismatch``.
+   * - T14. FOUT's high time carries the output shifter's skew, which depends on VDDD and the
+       corner; each nanosecond is 0.2% of scale under tracking.
+     - minor
+     - The model's FOUT carries the shifter's skew from the packet deck at each corner
+       (0.48 to 1.23 ns); the product bench runs VDDD at 1.08 and 1.32 V.
+     - CI: bench ``product`` at 27 C against VDD and VDDD.
+

@@ -5,6 +5,9 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/mocvf_cal.sv
 export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+# The 4 MHz clock leaves over 9 ns of setup slack to the speed script; the area script maps the
+# tracking loop's adders and comparators into fewer cells.
+export ABC_AREA = 1
 
 # FLOORPLAN
 export CORE_UTILIZATION = 35

@@ -26,12 +26,12 @@ set_output_delay -max [expr {0.2 * $clock_period}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# fout comes from the converter, chop_run from a tie or a register of the chip and rst_n from
-# the chip's reset, all taken as unrelated to clk. Each reaches only the first flop of its own
-# synchroniser (fout and chop_run their D pins, rst_n the clear pins of the reset
+# fout comes from the converter, chop_run and track_run from ties or registers of the chip and
+# rst_n from the chip's reset, all taken as unrelated to clk. Each reaches only the first flop of
+# its own synchroniser (fout, chop_run and track_run their D pins, rst_n the clear pins of the reset
 # synchroniser), so they get no hold check. A 10 ns bound in place of the period keeps each
 # wire short, so that nearly the whole period is left for the first flop to settle.
-set asynchronous_inputs [get_ports {fout chop_run rst_n}]
+set asynchronous_inputs [get_ports {fout chop_run track_run rst_n}]
 set_input_delay 0.0 -clock clk $asynchronous_inputs
 set_max_delay 10.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs

@@ -31,8 +31,21 @@ FULL_SCALE_V = 2.0
 CAL_TEMP_C = 27.0
 # 512 + 8 (64 + 8192) cycles of the bits, 64 + 8192 of the rounding window and 64 + 8192 of
 # the final code's own window, and a few of synchroniser
-SEARCH_CYCLES_MAX = 83072 + 8
-VVP_TIMEOUT_S = 600
+SEARCH_CYCLES = 83072 + 8
+# then 64 cycles of settling and the reference window: 2^TRACK_LOG2 + 1 pulses on VCAL, near
+# 750 kHz at the calibrated code; 5% slower is allowed
+TRACK_LOG2 = 17
+REF_FREQUENCY_MIN_HZ = 0.95 * 750e3
+CLOCK_HZ = 4e6
+
+
+def cycles_max(track_log2=TRACK_LOG2):
+    """Clock cycles from the reset's release to cal_done at most."""
+    return SEARCH_CYCLES + 64 + math.ceil(((1 << track_log2) + 1) * CLOCK_HZ / REF_FREQUENCY_MIN_HZ)
+
+
+SEARCH_CYCLES_MAX = cycles_max()
+VVP_TIMEOUT_S = 900
 
 
 class BenchError(Exception):
@@ -41,15 +54,19 @@ class BenchError(Exception):
 
 # ICARUS
 
-def compile_bench(folder):
-    """The bench, logic and model as one vvp file in folder."""
-    target = os.path.join(folder, "mocvf_tb.vvp")
+def compile_bench(folder, track_log2=TRACK_LOG2):
+    """The bench, logic and model as one vvp file in folder, with the logic's tracking window
+    of 2^track_log2 pulses (the product's own unless a case shortens it)."""
+    if not isinstance(track_log2, int) or not 8 <= track_log2 <= 20:
+        raise BenchError(f"tracking window 2^{track_log2} is outside 2^8 to 2^20")
+    suffix = "" if track_log2 == TRACK_LOG2 else f"_k{track_log2}"
+    target = os.path.join(folder, f"mocvf_tb{suffix}.vvp")
     sources = [os.path.join(ROOT, name) for name in SOURCES]
     for source in sources:
         if not os.path.isfile(source):
             raise BenchError(f"missing source {source}")
-    result = subprocess.run(["iverilog", "-g2012", "-o", target] + sources,
-                            capture_output=True, text=True)
+    result = subprocess.run(["iverilog", "-g2012", f"-Pmocvf_tb.TRACK_LOG2={track_log2}", "-o",
+                             target] + sources, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(target):
         raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
     return target
@@ -229,25 +246,62 @@ def bench_linmodel(points=64, csv=None):
     return {"nl_pct_fs": nonlinearity, "points": float(points)}
 
 
+# The drift bench: calibrated at 27 C, then the temperature ramped to each end of the range
+# while the logic tracks at full scale, and held there. Windows of 2^15 pulses (33 ms at full
+# scale, a quarter of the product's) fit the ramp into a few minutes of Icarus; their sum is
+# then twice as noisy as the product's.
+DRIFT_TRACK_LOG2 = 15
+DRIFT_RAMPS = {"cold": (-40.0, 12), "hot": (125.0, 20)}  # end, windows of ramp
+DRIFT_SETTLE_WINDOWS = 3
+DRIFT_HOLD_WINDOWS = 12
+DRIFT_MEAN_WINDOWS = 8
+
+
+def drift_figures(points, count, temp):
+    """The tracked drift in ppm/C from the points of one ramp run: the mean scale error over the
+    last `count` windows, which must all lie at the ramp's end temperature.
+
+    points are (window, temperature, scale error in %); the run holds a few more windows than
+    it averages, since the ramp's last step may land a window late."""
+    held = [error for _, at, error in points[-count:] if at == temp] if count > 0 else []
+    if len(held) != count or count < 1:
+        raise BenchError(f"{len(held)} of the last {count} windows at {temp:g} C")
+    return 1e4 * (sum(held) / count) / (temp - CAL_TEMP_C)
+
+
 def bench_drift():
     folder = work_folder()
-    header = os.environ["SIGNOFF_HEADER"]
-    temps = {"cold": -40.0, "hot": 125.0}
-    params = {"cal": block_parameters(os.path.join(folder, "blocks_27"))}
-    for name, temp in temps.items():
-        copy = header_at(header, temp, os.path.join(folder, f"blocks_{name}"))
-        params[name] = block_parameters(os.path.join(folder, f"blocks_{name}"), copy, temp)
-    vvp = compile_bench(folder)
-    figures, _ = run_bench(vvp, ["mode=drift", f"model_params={params['cal']}",
-                                 f"cold_params={params['cold']}", f"hot_params={params['hot']}"],
-                           os.path.join(folder, "drift.log"))
-    scales = {CAL_TEMP_C: figures["scale_mhz_per_v"], temps["cold"]: figures["scale_cold_mhz_per_v"],
-              temps["hot"]: figures["scale_hot_mhz_per_v"]}
-    for temp, scale in sorted(scales.items()):
-        print(f"drift: {temp:6.1f} C  {scale:.6f} MHz/V")
-    return {"ppm_per_c": abs(drift_ppm_per_c(scales)),
-            "cold_ppm_per_c": 1e6 * (scales[-40.0] / scales[CAL_TEMP_C] - 1) / (-40.0 - CAL_TEMP_C),
-            "hot_ppm_per_c": 1e6 * (scales[125.0] / scales[CAL_TEMP_C] - 1) / (125.0 - CAL_TEMP_C)}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        nominal = pool.submit(block_parameters, os.path.join(folder, "blocks_27"))
+        sets = temperature_sets(folder, list(DRIFT_RAMPS))
+        params = nominal.result()
+    vvp = compile_bench(folder, DRIFT_TRACK_LOG2)
+
+    def one(name):
+        temp, ramp = DRIFT_RAMPS[name]
+        args = ["mode=track", f"model_params={params}", f"{name}_params={sets[name]}",
+                "track_pct=100", f"ramp_to_c={temp:g}", f"settle_windows={DRIFT_SETTLE_WINDOWS}",
+                f"ramp_windows={ramp}", f"hold_windows={DRIFT_HOLD_WINDOWS}"]
+        return run_bench(vvp, args, os.path.join(folder, f"drift_{name}.log"))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(DRIFT_RAMPS, pool.map(one, DRIFT_RAMPS)))
+    result = {}
+    for name, (figures, points) in runs.items():
+        temp = DRIFT_RAMPS[name][0]
+        if figures.get("cal_err") != 0.0 or figures.get("cal_err_end") != 0.0:
+            raise BenchError(f"cal_err raised in the {name} run")
+        tracked = drift_figures(points, DRIFT_MEAN_WINDOWS, temp)
+        held = 1e4 * figures["track_err_held_pct"] / (temp - CAL_TEMP_C)
+        print(f"drift: {temp:6.1f} C  tracking {tracked:+8.2f} ppm/C (mean of the last "
+              f"{DRIFT_MEAN_WINDOWS} windows), code held {held:+8.2f} ppm/C; windows of "
+              f"2^{DRIFT_TRACK_LOG2} pulses at full scale")
+        result[f"{name}_ppm_per_c"] = tracked
+        result[f"held_{name}_ppm_per_c"] = held
+    result["ppm_per_c"] = max(abs(result["cold_ppm_per_c"]), abs(result["hot_ppm_per_c"]))
+    result["held_ppm_per_c"] = max(abs(result["held_cold_ppm_per_c"]),
+                                   abs(result["held_hot_ppm_per_c"]))
+    return result
 
 
 # LOGIC BENCH
@@ -263,10 +317,10 @@ def case_plusargs(case, params, folder):
                 handle.write(f"{name} {float(value):.12g}\n")
         args.append(f"case_params={path}")
     for key in ("place_code", "untrimmed_pct", "analog_start_us", "reset_us", "dropout_at_us",
-                "dropout_us", "rerst_at_us", "rerst_us"):
+                "dropout_us", "rerst_at_us", "rerst_us") + TRACK_FLOATS:
         if key in case:
             args.append(f"{key}={float(case[key]):g}")
-    for key in ("chop_run", "count_base", "count_slope", "count_code"):
+    for key in ("chop_run", "count_base", "count_slope", "count_code") + TRACK_INTEGERS:
         if key in case:
             value = case[key]
             if isinstance(value, bool) or not isinstance(value, int):
@@ -280,6 +334,40 @@ def case_plusargs(case, params, folder):
         for k, (phase, gate_ms) in enumerate(gates):
             args += [f"gate_phase_{k}={phase:g}", f"gate_ms_{k}={gate_ms:g}"]
     return args
+
+
+# the tracking mode's stimulus: its input (in % FS, or as a frequency), a temperature ramp
+# over a number of windows' time, an input step or a pause near zero in a window
+TRACK_FLOATS = ("track_pct", "track_hz", "ramp_to_c", "step_to_pct", "zero_us")
+TRACK_INTEGERS = ("settle_windows", "ramp_windows", "hold_windows", "track_run")
+
+
+# A case of the search or the chopper ends its checks at cal_done or reads gates in operation,
+# so unless it names its own it runs the logic with a tracking window of 2^13 pulses, whose
+# reference window takes 11 ms in place of 175 ms; the nominal case and the tracking cases
+# at simple fractions of the clock run the product's 2^17.
+SEARCH_CASE_TRACK_LOG2 = 13
+
+
+def case_track_log2(case):
+    """The tracking window of a case: what it names, else the product's 2^17 pulses for a
+    tracking case and 2^13 for the others."""
+    default = TRACK_LOG2 if case.get("mode") == "track" else SEARCH_CASE_TRACK_LOG2
+    value = case.get("track_log2", default)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise BenchError(f"case {case['name']}: track_log2 must be an integer")
+    return value
+
+
+def case_temperatures(case):
+    """The block-bench sets that a case's temperature ramp needs: 'cold', 'hot' or none."""
+    if "ramp_to_c" not in case:
+        return []
+    target = float(case["ramp_to_c"])
+    if not -40.0 <= target <= 125.0 or target == CAL_TEMP_C:
+        raise BenchError(f"case {case['name']}: ramp_to_c {target:g} is not within -40 to 125 C "
+                         f"away from {CAL_TEMP_C:g} C")
+    return ["cold"] if target < CAL_TEMP_C else ["hot"]
 
 
 def gate_plan(case):
@@ -329,7 +417,7 @@ def check_case(case, figures):
 
     # EVERY CASE
     need(figures.get("cal_done") == 1.0, "cal_done never rose")
-    need(figures.get("cycles", 1e9) <= SEARCH_CYCLES_MAX,
+    need(figures.get("cycles", 1e9) <= cycles_max(case_track_log2(case)),
          f"the search took {figures.get('cycles', float('nan')):.0f} cycles")
     need(figures.get("sel_cal_after") == 0.0, "VIN not reselected")
     half = figures.get("chop_half_parameter", float("nan"))
@@ -394,6 +482,40 @@ def check_case(case, figures):
                 need(abs(total) <= float(expect["gate_total_max_mv"]),
                      f"{where}: {total:+.3f} mV with the mean offset, beyond "
                      f"{expect['gate_total_max_mv']} mV")
+    # TRACKING
+    limits = {"track_err_worst_max_pct": ("track_err_worst_pct", "worst scale error in operation"),
+              "track_err_end_max_pct": ("track_err_end_pct", "scale error at the end"),
+              "window_err_max_pct": ("window_err_worst_pct", "worst window sum against the true "
+                                     "high time"),
+              "ref_err_max_pct": ("ref_sum_err_pct", "reference window against the true high "
+                                  "time")}
+    for key, (name, text) in limits.items():
+        if key in expect:
+            value = figures.get(name)
+            need(value is not None and abs(value) <= float(expect[key]),
+                 f"{text} {value} %, beyond {expect[key]} %")
+    if "track_err_held_min_pct" in expect:
+        value = figures.get("track_err_held_pct")
+        need(value is not None and abs(value) >= float(expect["track_err_held_min_pct"]),
+             f"the held code's scale error {value} %, within {expect['track_err_held_min_pct']} %")
+    for key, name in (("track_restarts_min", "track_restarts"),
+                      ("track_discarded_min", "track_discarded"),
+                      ("track_accepted_min", "track_accepted")):
+        if key in expect:
+            need(figures.get(name, -1) >= float(expect[key]),
+                 f"{name} {figures.get(name)}, expected at least {expect[key]}")
+    for key, name in (("track_discarded_max", "track_discarded"),
+                      ("track_steps_max", "track_steps")):
+        if key in expect:
+            need(figures.get(name, 1e9) <= float(expect[key]),
+                 f"{name} {figures.get(name)}, expected at most {expect[key]}")
+    if "code_moved" in expect:
+        need(equal("track_code_moved", int(bool(expect["code_moved"]))),
+             f"quarter code moved {figures.get('track_code_moved')}, expected "
+             f"{int(bool(expect['code_moved']))}")
+    if "cal_err_end" in expect:
+        need(equal("cal_err_end", expect["cal_err_end"]),
+             f"cal_err at the end {figures.get('cal_err_end')}, expected {expect['cal_err_end']}")
     if "chop_stop_max_cycles" in expect:
         need(figures.get("chop_stop_cycles", 1e9) <= float(expect["chop_stop_max_cycles"]),
              f"CHOP low {figures.get('chop_stop_cycles')} cycles after chop_run fell")
@@ -420,29 +542,51 @@ def load_cases(path):
         if not case.get("expect"):
             raise BenchError(f"case {case['name']} expects nothing")
         gate_plan(case)
+        case_track_log2(case)
+        case_temperatures(case)
     return cases
 
 
-def bench_logic():
+def temperature_sets(folder, names):
+    """Block-bench parameter files at -40 and 125 C, through copies of the corner's header."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if names and not header:
+        raise BenchError("SIGNOFF_HEADER is not set")
+    def one(name):
+        temp = {"cold": -40.0, "hot": 125.0}[name]
+        copy = header_at(header, temp, os.path.join(folder, f"blocks_{name}"))
+        return block_parameters(os.path.join(folder, f"blocks_{name}"), copy, temp)
+
+    # each set runs its decks one after another, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=max(1, len(names))) as pool:
+        return dict(zip(names, pool.map(one, names)))
+
+
+def bench_logic(workers=4):
     folder = work_folder()
-    params = block_parameters(os.path.join(folder, "blocks"))
-    vvp = compile_bench(folder)
     cases = load_cases(os.path.join(ROOT, LOGIC_CASES))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        nominal = pool.submit(block_parameters, os.path.join(folder, "blocks"))
+        sets = temperature_sets(folder, sorted({t for c in cases for t in case_temperatures(c)}))
+        params = nominal.result()
+    vvps = {k: compile_bench(folder, k) for k in sorted({case_track_log2(c) for c in cases})}
     results = {}
 
     def one(case):
         try:
-            figures, _ = run_bench(vvp, case_plusargs(case, params, folder),
+            args = case_plusargs(case, params, folder)
+            args += [f"{name}_params={sets[name]}" for name in case_temperatures(case)]
+            figures, _ = run_bench(vvps[case_track_log2(case)], args,
                                    os.path.join(folder, f"{case['name']}.log"))
             return check_case(case, figures), figures
         except (BenchError, subprocess.TimeoutExpired) as problem:
             return [f"did not run: {problem}"], {}
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         for case, outcome in zip(cases, pool.map(one, cases)):
             results[case["name"]] = outcome
     failed = 0
-    chopped, parked = [], []
+    chopped, parked, windows, references = [], [], [], []
     for case in cases:
         failures, figures = results[case["name"]]
         state = "pass" if not failures else "FAIL"
@@ -458,6 +602,21 @@ def bench_logic():
             print(f"logic:   {percent:5.1f}% FS, gate {gate_ms:.2f} ms at {phase:.2f} chop period: "
                   f"{residual:+.4f} mV against the chop mean, {total:+.4f} mV with the mean offset")
             (chopped if case.get("chop_run", 1) else parked).append(abs(total))
+        if "track_windows" in figures:
+            print(f"logic:   tracking, windows of 2^{case_track_log2(case)} pulses: "
+                  f"{figures['track_windows']:.0f} windows ({figures.get('track_accepted', 0):.0f} "
+                  f"accepted, {figures.get('track_discarded', 0):.0f} discarded, "
+                  f"{figures.get('track_restarts', 0):.0f} restarts, "
+                  f"{figures.get('track_steps', 0):.0f} steps); scale worst "
+                  f"{figures.get('track_err_worst_pct', float('nan')):+.4f}%, at the end "
+                  f"{figures.get('track_err_end_pct', float('nan')):+.4f}%, held code "
+                  f"{figures.get('track_err_held_pct', float('nan')):+.4f}%; window sum worst "
+                  f"{figures.get('window_err_worst_pct', float('nan')):.4f}%, reference window "
+                  f"{figures.get('ref_sum_err_pct', float('nan')):+.4f}%")
+            if case_track_log2(case) == TRACK_LOG2 and "window_err_worst_pct" in figures:
+                windows.append(figures["window_err_worst_pct"])
+        if "ref_sum_err_pct" in figures:
+            references.append(abs(figures["ref_sum_err_pct"]))
         for failure in failures:
             print(f"logic:   {failure}")
         failed += len(failures)
@@ -467,6 +626,11 @@ def bench_logic():
         figures["gate_worst_mv"] = max(chopped)
     if parked:
         figures["parked_worst_mv"] = max(parked)
+    # the product's window (2^17 pulses) against the true high time, in operation and on VCAL
+    if windows:
+        figures["window_err_worst_pct"] = max(windows)
+    if references:
+        figures["ref_err_worst_pct"] = max(references)
     return figures
 
 

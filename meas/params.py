@@ -1,5 +1,6 @@
 import fcntl
 import hashlib
+import math
 import os
 import re
 import resource
@@ -10,6 +11,7 @@ import sys
 import numpy as np
 
 from meas import dac as trimdac
+from meas import noise
 from meas import wave
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -29,7 +31,8 @@ NGSPICE_MINUTES = 30
 # Parameter sets of finished runs, by a digest of everything that the decks and their
 # measurement read; a bench at the same corner and sample reuses one instead of running again
 CACHE = os.path.join(ROOT, "build", "params_cache")
-KEYED_CODE = ("meas/params.py", "meas/dac.py", "meas/wave.py")
+KEYED_CODE = ("meas/params.py", "meas/dac.py", "meas/wave.py", "meas/noise.py",
+              "meas/cputime.py")
 LOG_FAILURE = re.compile(r"error|timestep too small|no such vector|not available", re.IGNORECASE)
 
 # NEWTON'S STARTS
@@ -76,6 +79,24 @@ HALF_SCALE_SLOPE_V_PER_S = 0.5e6
 SLOPE_TOLERANCE = 0.1  # relative
 RESTART_GAPS_MIN = 1
 RESTART_GAP_MAX_S = 1e-6
+# FOUT, the output shifter's output on VDDD, follows Q a few ns later (edges under 5 ns)
+FOUT_DELAY_MAX_S = 20e-9
+
+# PERIOD JITTER
+# The noise estimate of `make noise` (meas.noise: the lone rppd unit's check, then the
+# integrator's noise in place at three inputs and the input comparator's), run at the bench's
+# own corner and temperature through its header without KLU, which breaks .noise. The noise
+# deck holds the core's schematic with its estimated wiring, as `make noise` runs it. It is
+# the nominal circuit's estimate: a mismatch sample's header is read with the corner's nominal
+# model sections, because the deck's copy of the input comparator, held at its balance point
+# with both inputs on VREF, latches on a sample's offset (tt sample 1 of the CI run of 6c39b6a:
+# 547 mV between its first stage's outputs, where the deck allows 1 mV).
+# meas.noise reads its CPU time through meas.cputime, so both are keyed below.
+NOISE_FOLDER = "noise"
+NOISE_DECKS = ("benches/noise/rppd.sp", "benches/noise.sp")
+NOISE_HEADER = "corner.inc"
+KLU_OPTION = re.compile(r"(?<![\w=])klu(?![\w=])", re.IGNORECASE)
+MISMATCH_SECTION = re.compile(r"^(\s*\.lib\s+\S+\s+\w+)_mismatch(\s*)$", re.IGNORECASE)
 
 
 class ParamsError(Exception):
@@ -393,6 +414,50 @@ def restart_gap(table):
     return float(np.mean(gaps))
 
 
+def fout_delays(time, fout, supply_out, found, limit=FOUT_DELAY_MAX_S):
+    """(rise delay, fall delay) of FOUT after each Q pulse (start, end) of `found`.
+
+    FOUT is taken at half VDDD (supply_out), Q's edges at half VDD as `pulses` gives them.
+    FOUT must rise once within `limit` after Q rises, stay high until Q falls and fall once
+    within `limit` after it.
+    """
+    time, fout, supply_out = (np.asarray(values, float) for values in (time, fout, supply_out))
+    if not float(np.max(supply_out)) > 0:
+        raise ParamsError("the output supply VDDD never comes up")
+    level = fout - 0.5 * supply_out
+    rises = crossings(time, level, 0.0, True)
+    falls = crossings(time, level, 0.0, False)
+    delays = []
+    for start, end in found:
+        up = rises[(rises > start) & (rises < start + limit)]
+        if len(up) != 1:
+            raise ParamsError(f"FOUT rises {len(up)} times in the {limit * 1e9:g} ns after Q rises "
+                              f"at {start * 1e6:.4f} us, need once")
+        down = falls[(falls > up[0]) & (falls < end + limit)]
+        if len(down) != 1 or not down[0] > end:
+            raise ParamsError(f"FOUT does not fall once in the {limit * 1e9:g} ns after Q falls at "
+                              f"{end * 1e6:.4f} us")
+        delays.append((float(up[0] - start), float(down[0] - end)))
+    if not delays:
+        raise ParamsError("no Q pulse to take FOUT's delays from")
+    return delays
+
+
+def fout_parameters(table, listed):
+    """The output shifter's delays and skew over the reference packets at the width codes:
+    FOUT is high for Q's width plus fout_skew_s, the fall delay less the rise delay."""
+    chosen = [reference_packet(listed, code) for code in WIDTH_CODES]
+    delays = fout_delays(wave.column(table, "time"), wave.column(table, "fout"),
+                         wave.column(table, "supply_out"),
+                         [(item["start"], item["start"] + item["width"]) for item in chosen])
+    rise = np.array([delay[0] for delay in delays])
+    fall = np.array([delay[1] for delay in delays])
+    skew = fall - rise
+    return {"fout_skew_s": float(np.mean(skew)), "fout_rise_delay_s": float(np.mean(rise)),
+            "fout_fall_delay_s": float(np.mean(fall)),
+            "fout_skew_spread_s": float(np.max(skew) - np.min(skew))}
+
+
 def rate_table(listed):
     """(interval, Q / Q(dt_ref)) at RATE_CODE, interval ascending; the idle packet included."""
     reference = reference_packet(listed, RATE_CODE)["charge"]
@@ -521,16 +586,112 @@ def packet_parameters(table, ramp):
         **{f"w_code{code}_s": widths[code] for code in WIDTH_CODES},
         "i0_a": reference / widths[RATE_CODE], "q_ref_c": reference, "rates": rates,
         "c_int_f": integrator_capacitance(table, idle), "i_idle_a": idle,
-        **comparator_parameters(table),
+        **comparator_parameters(table), **fout_parameters(table, listed),
     }
+
+
+# PERIOD JITTER
+
+def noise_header(text):
+    """The corner's header without the KLU option, on its .option lines and their '+'
+    continuations, and with the nominal model section in place of a mismatch one (NAME for
+    NAME_mismatch); every other line as it is."""
+    lines, in_option = [], False
+    for line in text.splitlines():
+        if re.match(r"^\s*\.options?\b", line, re.IGNORECASE):
+            in_option = True
+        elif not line.lstrip().startswith("+"):
+            in_option = False
+        if in_option:
+            line = KLU_OPTION.sub("", line)
+        line = MISMATCH_SECTION.sub(r"\1\2", line)
+        lines.append(line)
+    for line in lines:
+        if KLU_OPTION.search(line) and not line.lstrip().startswith("*"):
+            raise ParamsError(f"the header selects KLU outside an .option line: {line.strip()}")
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck_files(name):
+    """Files of the project that a noise deck includes (its corner header aside)."""
+    with open(os.path.join(ROOT, name)) as handle:
+        text = handle.read()
+    found = re.findall(r"^\.include\s+(\S+)\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+    if NOISE_HEADER not in found:
+        raise ParamsError(f"{name} does not include its corner header {NOISE_HEADER}")
+    return [path for path in found if path != NOISE_HEADER]
+
+
+def run_noise(folder, header):
+    """The noise decks in folder/noise at this corner; (meas.noise's figures, CPU seconds)."""
+    place = os.path.join(folder, NOISE_FOLDER)
+    os.makedirs(place, exist_ok=True)
+    for old in os.listdir(place):
+        if old.endswith((".raw", ".log")):
+            os.remove(os.path.join(place, old))
+    with open(header) as handle:
+        write_file(os.path.join(place, NOISE_HEADER), noise_header(handle.read()))
+    # the decks include the cells as spice/NAME.spice, as `make noise` runs them
+    link = os.path.join(place, "spice")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(os.path.join(ROOT, "spice"), link)
+    seconds = 0.0
+    for name in NOISE_DECKS:
+        noise_deck_files(name)
+        deck = os.path.join(place, os.path.basename(name))
+        shutil.copyfile(os.path.join(ROOT, name), deck)
+        log = deck[:-len(".sp")] + ".log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            with open(log, "w") as output:
+                result = subprocess.run(["ngspice", "-b", deck], cwd=place, stdout=output,
+                                        stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
+        except FileNotFoundError as error:
+            raise ParamsError(f"noise: cannot run ngspice ({error.strerror})") from error
+        except subprocess.TimeoutExpired as error:
+            raise ParamsError(f"noise: ngspice ran longer than {NGSPICE_MINUTES} minutes") from error
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        with open(log, errors="replace") as handle:
+            failures = log_failures(handle.read())
+        if result.returncode != 0:
+            raise ParamsError(f"noise: ngspice exited with {result.returncode} (see {log})")
+        if failures:
+            raise ParamsError(f"noise: {failures[0]} (see {log})")
+    try:
+        figures = noise.corner_figures(place)
+    except noise.NoiseError as error:
+        raise ParamsError(f"noise: {error}") from error
+    return figures, seconds
+
+
+def period_jitter_rel(rows):
+    """The model's relative period jitter: the smallest of the estimate's inputs.
+
+    The model holds one relative figure for every input (a Gaussian share of each packet's
+    charge). The jitter matters to the model where it spreads the phase of FOUT against the
+    clock, in the high-time sum near simple fractions of 4 MHz (500 kHz to 1 MHz, the upper
+    inputs); the least jitter spreads it least, so the smallest figure is the harder case.
+    """
+    figures = [row.get("period_jitter_ppm") for row in rows]
+    if not figures or any(not isinstance(value, (int, float)) or not math.isfinite(value)
+                          or not value > 0 for value in figures):
+        raise ParamsError(f"noise: period jitter figures {figures}, need one positive figure "
+                          "an input")
+    return 1e-6 * min(figures)
 
 
 # PARAMETER FILE
 
-def parameter_lines(loop, dac, packet, corner, seed):
-    """The parameter file's lines, in the order and with the names that the model reads."""
+def parameter_lines(loop, dac, packet, corner, seed, jitter=None):
+    """The parameter file's lines, in the order and with the names that the model reads;
+    without a jitter figure, no period_jitter_rel line (the model then has no jitter)."""
     lines = [f"# mocvf model parameters, corner {corner}, mismatch seed {seed or 'none'}",
              "# from block simulations: core extracted, other blocks schematic"]
+    if jitter is not None:
+        lines.append("# period_jitter_rel from the noise estimate of make noise at this corner and "
+                     "temperature, nominal circuit: core schematic with estimated wiring")
     values = [
         ("r_in_ohm", loop["r_in_ohm"]), ("r_cal_ohm", loop["r_cal_ohm"]),
         ("vos_ch0_v", loop["vos_ch0_v"]), ("vos_ch1_v", loop["vos_ch1_v"]),
@@ -542,7 +703,8 @@ def parameter_lines(loop, dac, packet, corner, seed):
     values += [(f"i_dac_bit{j}_a", value) for j, value in enumerate(dac["bits"])]
     values += [(name, packet[name]) for name in
                ("cv_c", "t_d_s", "t_restart_s", "w_code0_s", "w_code128_s", "w_code255_s",
-                "fit_residual_s", "i0_a")]
+                "fit_residual_s", "i0_a", "fout_skew_s", "fout_rise_delay_s",
+                "fout_fall_delay_s")]
     lines += [f"{name} {value:.9e}" for name, value in values]
     lines.append(f"rate_points {len(packet['rates'])}")
     for k, (interval, relative) in enumerate(packet["rates"]):
@@ -552,6 +714,8 @@ def parameter_lines(loop, dac, packet, corner, seed):
               ("comp_hyst_v", packet["comp_rise_v"] - packet["comp_fall_v"]),
               ("comp_vth_v", 0.5 * (packet["comp_rise_v"] + packet["comp_fall_v"])),
               ("c_int_f", packet["c_int_f"]), ("vref_v", VREF_V)]
+    if jitter is not None:
+        values.append(("period_jitter_rel", jitter))
     lines += [f"{name} {value:.9e}" for name, value in values]
     return lines
 
@@ -563,7 +727,7 @@ def half_scale_frequency(loop, packet, vin=1.0):
     return current / packet["q_ref_c"]
 
 
-def figures(loop, dac, packet, seconds):
+def figures(loop, dac, packet, seconds, jitter=None):
     """A few figures for the run's log, as `name = number`."""
     rates = dict((round(interval * 1e9), relative) for interval, relative in packet["rates"])
     longest = max(rates)
@@ -586,7 +750,18 @@ def figures(loop, dac, packet, seconds):
         "comp_delay_rise_ns": packet["comp_delay_rise_s"] * 1e9,
         "cint_pf": packet["c_int_f"] * 1e12,
         "f_half_khz": half_scale_frequency(loop, packet) / 1e3,
+        "fout_skew_ns": packet["fout_skew_s"] * 1e9,
+        "fout_rise_ns": packet["fout_rise_delay_s"] * 1e9,
+        "fout_fall_ns": packet["fout_fall_delay_s"] * 1e9,
+        "fout_skew_spread_ns": packet["fout_skew_spread_s"] * 1e9,
+        "fout_high128_ns": (packet["w_code128_s"] + packet["fout_skew_s"]) * 1e9,
     }
+    if jitter is not None:
+        result["jitter_ppm"] = jitter["rel"] * 1e6
+        for row in jitter["rows"]:
+            label = f"{row['vin_v']:.1f}".replace(".", "p")
+            result[f"jitter_v{label}_ppm"] = row["period_jitter_ppm"]
+            result[f"jitter_v{label}_ps"] = row["period_jitter_ps"]
     for name, value in seconds.items():
         result[f"cpu_{name}_s"] = value
     result["cpu_s"] = sum(seconds.values())
@@ -625,6 +800,11 @@ def run_key(header, netlist):
         for level in levels:
             add(os.path.join(ROOT, level))
         add(os.path.join(ROOT, "benches", "model", f"{name}.sp"))
+    for name in NOISE_DECKS:
+        digest.update(f"{name}\0".encode())
+        add(os.path.join(ROOT, name))
+        for path in noise_deck_files(name):
+            add(os.path.join(ROOT, path))
     add(header)
     add(netlist)
     for module in KEYED_CODE:
@@ -683,14 +863,16 @@ def compute(target, header, netlist, folder, store):
         dac, ramp = dac_currents(tables["dac"])
         loop = loop_parameters(tables["loop"])
         packet = packet_parameters(tables["packet"], ramp)
+        estimate, seconds["noise"] = run_noise(folder, header)
+        jitter = {"rel": period_jitter_rel(estimate["rows"]), "rows": estimate["rows"]}
         lines = parameter_lines(loop, dac, packet, os.environ.get("SIGNOFF_CORNER", "?"),
-                                os.environ.get("SIGNOFF_SEED", ""))
+                                os.environ.get("SIGNOFF_SEED", ""), jitter["rel"])
     except (ParamsError, wave.MeasureError) as error:
         print(f"meas.params: {error}", file=sys.stderr)
         return 1
     text = "\n".join(lines) + "\n"
     printed = "".join(f"{name} = {value:.6g}\n"
-                      for name, value in figures(loop, dac, packet, seconds).items())
+                      for name, value in figures(loop, dac, packet, seconds, jitter).items())
     write_file(target, text)
     print(printed, end="")
     write_file(store + ".params", text)

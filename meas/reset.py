@@ -18,7 +18,7 @@ BITS = re.compile(r"^reset_tb: output bits seen unknown ([01]+), register bits s
 DONE = re.compile(r"^reset_tb: cal_done (\d+) cycles after the second release$")
 NOT_DONE = re.compile(r"^reset_tb: cal_done not reached within (\d+) cycles$")
 OUTPUT_BITS = 12
-SAMPLING_TIMES = 11
+SAMPLING_TIMES = 12
 REGISTER_CHECKS = 2
 # about 30,000 edges before the reset mid-search, then at least a whole search of 74,818
 EDGES_MIN = 100000

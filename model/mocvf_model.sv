@@ -12,7 +12,8 @@ module mocvf_model (
 );
 
     // PARAMETERS, SI UNITS
-    // Every value below is replaced by load_params from a file that the block benches wrote.
+    // Every value below is replaced by load_params from a file that the block benches wrote,
+    // or by set_temperature between the files that load_params_at stored.
     real r_in_ohm = 400.0e3;       // input path, pin to summing node, switch included
     real r_cal_ohm = 400.0e3;      // calibration path, likewise
     real r_source_ohm = 1.0e3;     // driver of VIN, the rated source
@@ -36,6 +37,14 @@ module mocvf_model (
     integer rate_points = 0;       // packet charge against the time since the last packet
     real rate_dt_s[0:15];
     real rate_q_rel[0:15];
+    // FOUT = lsd(Q): it rises d_r after Q rises and falls d_f after Q falls. The model puts
+    // FOUT's rise at the packet's start, so FOUT is high for the packet's width plus
+    // d_f - d_r, the shifter's skew.
+    real fout_skew_s = 0.0;
+    // relative rms error of each period, independent from period to period: a Gaussian
+    // charge of period_jitter_rel times the packet's own, added to C_int at each packet and
+    // kept there, so the output's phase walks at random as the converter's does. 0: no jitter.
+    real period_jitter_rel = 0.0;
 
     // STATE
     real v_int;                    // integrator output above VREF at t_state
@@ -50,12 +59,26 @@ module mocvf_model (
     real trig_at;                  // pending comparator transition, or a negative time
     integer packets;
     logic chop_state;              // the chopper state that v_int was last taken in
+    real fout_fall_at;             // pending fall of FOUT, or a negative time
+    integer jitter_seed = 1;       // plusarg jitter_seed=N; a fixed seed by default
+    real temperature_c = 27.0;     // of the last set_temperature, 27 C before any
+
+    // PARAMETER SETS BY TEMPERATURE (load_params_at, set_temperature)
+    localparam integer SETS_MAX = 3;
+    localparam integer SET_NAMES_MAX = 128;
+    integer sets = 0;              // stored sets, in ascending temperature
+    real set_temp_c[0:SETS_MAX - 1];
+    integer set_size[0:SETS_MAX - 1];
+    // entry k of set j at j * SET_NAMES_MAX + k
+    string set_name[0:SETS_MAX * SET_NAMES_MAX - 1];
+    real set_value[0:SETS_MAX * SET_NAMES_MAX - 1];
 
     event inputs_changed;
 
     initial begin
         for (int k = 1; k <= 7; k++) i_dac_seg_a[k] = 0.85e-6;
         for (int k = 0; k <= 4; k++) i_dac_bit_a[k] = 26.6e-9 * (1 << k);
+        void'($value$plusargs("jitter_seed=%d", jitter_seed));
         if ($test$plusargs("model_params")) begin : from_plusarg
             string name;
             void'($value$plusargs("model_params=%s", name));
@@ -66,8 +89,43 @@ module mocvf_model (
     // PARAMETER FILE
     // One "name value" pair a line, '#' starts a comment. An unknown name or a missing file
     // stops the simulation, so that a stale or partial set is never used quietly.
+    // load_params sets the parameters that the file names, at once; the others keep their
+    // values, and no interpolation follows.
     task automatic load_params(input string file_name);
-        integer fd, fields, index;
+        read_params(file_name, -1);
+        -> inputs_changed;
+    endtask
+
+    // load_params_at stores the whole set of a file for a temperature, up to SETS_MAX
+    // temperatures (a set at a temperature already stored replaces it), and leaves the
+    // parameters as they are; set_temperature then sets them from the stored sets.
+    task automatic load_params_at(input string file_name, input real temp_c);
+        integer slot;
+        slot = -1;
+        for (int j = 0; j < sets; j++) if (set_temp_c[j] == temp_c) slot = j;
+        if (slot < 0) begin
+            if (sets == SETS_MAX) begin
+                $display("model: %0d parameter sets stored already, none at %g C for %s",
+                         SETS_MAX, temp_c, file_name);
+                $fatal(1);
+            end
+            // keep the sets in ascending temperature
+            slot = sets;
+            while (slot > 0 && set_temp_c[slot - 1] > temp_c) begin
+                copy_set(slot - 1, slot);
+                slot--;
+            end
+            sets++;
+        end
+        set_temp_c[slot] = temp_c;
+        set_size[slot] = 0;
+        read_params(file_name, slot);
+        check_sets();
+    endtask
+
+    // slot < 0: set each parameter; otherwise store the file's pairs in that slot
+    task automatic read_params(input string file_name, input integer slot);
+        integer fd, fields;
         string line, name;
         real value;
         fd = $fopen(file_name, "r");
@@ -85,14 +143,116 @@ module mocvf_model (
                 $display("model: unreadable line in %s: %s", file_name, line);
                 $fatal(1);
             end
-            if (!set_param(name, value)) begin
+            if (!known_param(name)) begin
                 $display("model: unknown parameter %s in %s", name, file_name);
                 $fatal(1);
             end
+            if (same(name, "period_jitter_rel") && value < 0.0) begin
+                $display("model: negative period_jitter_rel in %s", file_name);
+                $fatal(1);
+            end
+            if (slot < 0) void'(set_param(name, value));
+            else store_param(slot, name, value, file_name);
         end
         $fclose(fd);
+    endtask
+
+    task automatic store_param(input integer slot, input string name, input real value,
+                               input string file_name);
+        integer at;
+        at = find_param(slot, name);
+        if (at < 0) begin
+            if (set_size[slot] == SET_NAMES_MAX) begin
+                $display("model: more than %0d parameters in %s", SET_NAMES_MAX, file_name);
+                $fatal(1);
+            end
+            at = slot * SET_NAMES_MAX + set_size[slot];
+            set_size[slot]++;
+        end
+        set_name[at] = name;
+        set_value[at] = value;
+    endtask
+
+    // index of a name in a stored set, or -1
+    function automatic integer find_param(input integer slot, input string name);
+        find_param = -1;
+        for (int k = 0; k < set_size[slot]; k++)
+            if (same(set_name[slot * SET_NAMES_MAX + k], name)) return slot * SET_NAMES_MAX + k;
+    endfunction
+
+    task automatic copy_set(input integer from, input integer to);
+        set_temp_c[to] = set_temp_c[from];
+        set_size[to] = set_size[from];
+        for (int k = 0; k < set_size[from]; k++) begin
+            set_name[to * SET_NAMES_MAX + k] = set_name[from * SET_NAMES_MAX + k];
+            set_value[to * SET_NAMES_MAX + k] = set_value[from * SET_NAMES_MAX + k];
+        end
+    endtask
+
+    // Every set names the same parameters, and an integer parameter is equal in all of them:
+    // there is nothing between two rate tables of different lengths.
+    task automatic check_sets();
+        integer at;
+        for (int j = 1; j < sets; j++) begin
+            if (set_size[j] != set_size[0]) begin
+                $display("model: the parameter sets at %g and %g C name %0d and %0d parameters",
+                         set_temp_c[0], set_temp_c[j], set_size[0], set_size[j]);
+                $fatal(1);
+            end
+            for (int k = 0; k < set_size[0]; k++) begin
+                at = find_param(j, set_name[k]);
+                if (at < 0) begin
+                    $display("model: parameter %s is in the set at %g C, not in the set at %g C",
+                             set_name[k], set_temp_c[0], set_temp_c[j]);
+                    $fatal(1);
+                end
+                if (integer_param(set_name[k]) && set_value[at] != set_value[k]) begin
+                    $display("model: integer parameter %s is %g at %g C and %g at %g C",
+                             set_name[k], set_value[k], set_temp_c[0], set_value[at],
+                             set_temp_c[j]);
+                    $fatal(1);
+                end
+            end
+        end
+    endtask
+
+    // Every parameter, linear in temperature between the stored sets, held beyond the ends
+    task automatic set_temperature(input real temp_c);
+        integer low, high, at;
+        real share;
+        if (sets == 0) begin
+            $display("model: set_temperature(%g) with no parameter set stored (load_params_at)",
+                     temp_c);
+            $fatal(1);
+        end
+        low = 0;
+        high = 0;
+        share = 0.0;
+        if (temp_c >= set_temp_c[sets - 1]) begin
+            low = sets - 1;
+            high = sets - 1;
+        end else if (temp_c > set_temp_c[0]) begin
+            while (set_temp_c[low + 1] < temp_c) low++;
+            high = low + 1;
+            share = (temp_c - set_temp_c[low]) / (set_temp_c[high] - set_temp_c[low]);
+        end
+        for (int k = 0; k < set_size[low]; k++) begin
+            at = find_param(high, set_name[low * SET_NAMES_MAX + k]);
+            void'(set_param(set_name[low * SET_NAMES_MAX + k],
+                            interpolate(set_value[low * SET_NAMES_MAX + k], set_value[at],
+                                        share)));
+        end
+        temperature_c = temp_c;
         -> inputs_changed;
     endtask
+
+    function automatic real interpolate(input real low, input real high, input real share);
+        interpolate = low + (high - low) * share;
+    endfunction
+
+    function automatic bit integer_param(input string name);
+        integer_param = same(name, "rate_points");
+    endfunction
 
     // Icarus compares a string with a literal only through a string argument
     function automatic bit same(input string left, input string right);
@@ -100,49 +260,67 @@ module mocvf_model (
     endfunction
 
     function automatic bit set_param(input string name, input real value);
+        set_param = assign_param(name, value, 1'b1);
+    endfunction
+
+    function automatic bit known_param(input string name);
+        known_param = assign_param(name, 0.0, 1'b0);
+    endfunction
+
+    // 1 for a name that the model reads or records; the value is set only with apply
+    function automatic bit assign_param(input string name, input real value, input bit apply);
         integer index;
         string first;
-        set_param = 1;
+        assign_param = 1;
         first = name.substr(0, 1);
-        if (same(name, "r_in_ohm")) r_in_ohm = value;
-        else if (same(name, "r_cal_ohm")) r_cal_ohm = value;
-        else if (same(name, "r_source_ohm")) r_source_ohm = value;
-        else if (same(name, "r_source_cal_ohm")) r_source_cal_ohm = value;
-        else if (same(name, "vos_ch0_v")) vos_ch0_v = value;
-        else if (same(name, "vos_ch1_v")) vos_ch1_v = value;
+        if (same(name, "r_in_ohm")) begin if (apply) r_in_ohm = value; end
+        else if (same(name, "r_cal_ohm")) begin if (apply) r_cal_ohm = value; end
+        else if (same(name, "r_source_ohm")) begin if (apply) r_source_ohm = value; end
+        else if (same(name, "r_source_cal_ohm")) begin if (apply) r_source_cal_ohm = value; end
+        else if (same(name, "vos_ch0_v")) begin if (apply) vos_ch0_v = value; end
+        else if (same(name, "vos_ch1_v")) begin if (apply) vos_ch1_v = value; end
         // one leakage for every state, for a hand-written file
         else if (same(name, "i_leak_a")) begin
-            i_leak_in_a = '{value, value};
-            i_leak_cal_a = '{value, value};
+            if (apply) begin
+                i_leak_in_a = '{value, value};
+                i_leak_cal_a = '{value, value};
+            end
         end
-        else if (same(name, "i_leak_in_ch0_a")) i_leak_in_a[0] = value;
-        else if (same(name, "i_leak_in_ch1_a")) i_leak_in_a[1] = value;
-        else if (same(name, "i_leak_cal_ch0_a")) i_leak_cal_a[0] = value;
-        else if (same(name, "i_leak_cal_ch1_a")) i_leak_cal_a[1] = value;
-        else if (same(name, "i_dac_base_a")) i_dac_base_a = value;
-        else if (same(name, "cv_c")) cv_c = value;
-        else if (same(name, "t_d_s")) t_d_s = value;
-        else if (same(name, "t_restart_s")) t_restart_s = value;
-        else if (same(name, "i0_a")) i0_a = value;
-        else if (same(name, "c_int_f")) c_int_f = value;
-        else if (same(name, "comp_delay_s")) comp_delay_s = value;
-        else if (same(name, "comp_hyst_v")) comp_hyst_v = value;
-        else if (same(name, "comp_vth_v")) comp_vth_v = value;
-        else if (same(name, "rate_points")) rate_points = $rtoi(value);
-        else if ($sscanf(name, "i_dac_seg%d_a", index) == 1 && index >= 1 && index <= 7)
-            i_dac_seg_a[index] = value;
-        else if ($sscanf(name, "i_dac_bit%d_a", index) == 1 && index >= 0 && index <= 4)
-            i_dac_bit_a[index] = value;
-        else if ($sscanf(name, "rate_dt_s_%d", index) == 1 && index >= 0 && index <= 15)
-            rate_dt_s[index] = value;
-        else if ($sscanf(name, "rate_q_rel_%d", index) == 1 && index >= 0 && index <= 15)
-            rate_q_rel[index] = value;
+        else if (same(name, "i_leak_in_ch0_a")) begin if (apply) i_leak_in_a[0] = value; end
+        else if (same(name, "i_leak_in_ch1_a")) begin if (apply) i_leak_in_a[1] = value; end
+        else if (same(name, "i_leak_cal_ch0_a")) begin if (apply) i_leak_cal_a[0] = value; end
+        else if (same(name, "i_leak_cal_ch1_a")) begin if (apply) i_leak_cal_a[1] = value; end
+        else if (same(name, "i_dac_base_a")) begin if (apply) i_dac_base_a = value; end
+        else if (same(name, "cv_c")) begin if (apply) cv_c = value; end
+        else if (same(name, "t_d_s")) begin if (apply) t_d_s = value; end
+        else if (same(name, "t_restart_s")) begin if (apply) t_restart_s = value; end
+        else if (same(name, "i0_a")) begin if (apply) i0_a = value; end
+        else if (same(name, "c_int_f")) begin if (apply) c_int_f = value; end
+        else if (same(name, "comp_delay_s")) begin if (apply) comp_delay_s = value; end
+        else if (same(name, "comp_hyst_v")) begin if (apply) comp_hyst_v = value; end
+        else if (same(name, "comp_vth_v")) begin if (apply) comp_vth_v = value; end
+        else if (same(name, "fout_skew_s")) begin if (apply) fout_skew_s = value; end
+        else if (same(name, "period_jitter_rel")) begin if (apply) period_jitter_rel = value; end
+        else if (same(name, "rate_points")) begin if (apply) rate_points = $rtoi(value); end
+        else if ($sscanf(name, "i_dac_seg%d_a", index) == 1 && index >= 1 && index <= 7) begin
+            if (apply) i_dac_seg_a[index] = value;
+        end
+        else if ($sscanf(name, "i_dac_bit%d_a", index) == 1 && index >= 0 && index <= 4) begin
+            if (apply) i_dac_bit_a[index] = value;
+        end
+        else if ($sscanf(name, "rate_dt_s_%d", index) == 1 && index >= 0 && index <= 15) begin
+            if (apply) rate_dt_s[index] = value;
+        end
+        else if ($sscanf(name, "rate_q_rel_%d", index) == 1 && index >= 0 && index <= 15) begin
+            if (apply) rate_q_rel[index] = value;
+        end
         // recorded by the benches for reading, not used by the model
         else if (same(name, "vref_v") || same(first, "w_") || same(name, "q_ref_c")
-                 || same(name, "fit_residual_s"))
+                 || same(name, "fit_residual_s") || same(name, "fout_rise_delay_s")
+                 || same(name, "fout_fall_delay_s"))
             ;
         else
-            set_param = 0;
+            assign_param = 0;
     endfunction
 
     // THE CONVERTER'S EQUATION
@@ -155,6 +333,16 @@ module mocvf_model (
 
     function automatic real packet_width(input logic [7:0] code);
         packet_width = cv_c / i_ramp(code) + t_d_s;
+    endfunction
+
+    // FOUT's high time: Q's width and the output shifter's skew
+    function automatic real fout_high_s(input logic [7:0] code);
+        fout_high_s = packet_width(code) + fout_skew_s;
+    endfunction
+
+    // a standard normal draw from the model's own seed, to 1e-6
+    function automatic real gaussian();
+        gaussian = $dist_normal(jitter_seed, 0, 1000000) * 1.0e-6;
     endfunction
 
     // Relative packet charge after dt since the last packet's start, linear between the
@@ -249,16 +437,28 @@ module mocvf_model (
         t_state = t;
     endtask
 
+    // FOUT rises with the packet, or stays high where the last pulse has not fallen yet (the
+    // two merge, as the shifter's output does); it falls fout_skew_s after the packet ends.
+    // The period jitter's charge goes onto C_int with the packet.
     task automatic start_packet(input real t);
         packet_current = i0_a * rate_factor(t - last_start);
         packet_end = t + packet_width(trim);
+        if (!(fout_high_s(trim) > 0.0)) begin
+            $display("model: FOUT's high time %g s at code %0d is not positive (fout_skew_s %g s)",
+                     fout_high_s(trim), trim, fout_skew_s);
+            $fatal(1);
+        end
+        fout_fall_at = t + fout_high_s(trim);
+        if (period_jitter_rel > 0.0)
+            v_int += period_jitter_rel * gaussian() * packet_current * packet_width(trim)
+                     / c_int_f;
         last_start = t;
         packet = 1'b1;
         fout = 1'b1;
         packets++;
     endtask
 
-    typedef enum {NOTHING, CROSSING, COMPARATOR, PACKET_END, RESTART} event_kind;
+    typedef enum {NOTHING, CROSSING, COMPARATOR, PACKET_END, FOUT_FALL, RESTART} event_kind;
 
     initial begin : run
         real t, next, wait_ns, restart_at;
@@ -272,6 +472,7 @@ module mocvf_model (
         packet_current = 0.0;
         last_start = -1.0;
         restart_at = -1.0;
+        fout_fall_at = -1.0;
         trig = 1'b0;
         trig_at = -1.0;
         packets = 0;
@@ -288,6 +489,11 @@ module mocvf_model (
             if (packet && (kind == NOTHING || packet_end < next)) begin
                 next = packet_end;
                 kind = PACKET_END;
+            end
+            // at the packet's end itself (no skew), PACKET_END lowers FOUT
+            if (fout_fall_at >= 0.0 && (kind == NOTHING || fout_fall_at < next)) begin
+                next = fout_fall_at;
+                kind = FOUT_FALL;
             end
             if (restart_at >= 0.0 && (kind == NOTHING || restart_at < next)) begin
                 next = restart_at;
@@ -321,6 +527,7 @@ module mocvf_model (
                 restart_at = -1.0;
                 packet = 1'b0;
                 fout = 1'b0;
+                fout_fall_at = -1.0;
                 rate_now = 0.0;
                 continue;
             end
@@ -345,8 +552,15 @@ module mocvf_model (
                     // still triggers
                     PACKET_END: begin
                         packet = 1'b0;
-                        fout = 1'b0;
+                        if (fout_fall_at >= 0.0 && fout_fall_at <= t) begin
+                            fout = 1'b0;
+                            fout_fall_at = -1.0;
+                        end
                         if (trig) restart_at = t + t_restart_s;
+                    end
+                    FOUT_FALL: begin
+                        fout = 1'b0;
+                        fout_fall_at = -1.0;
                     end
                     RESTART: begin
                         restart_at = -1.0;

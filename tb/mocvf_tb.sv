@@ -1,7 +1,10 @@
 // Calibration logic on the converter model: one run of a mode chosen by plusargs.
 `timescale 1ns / 1fs
 
-module mocvf_tb;
+module mocvf_tb #(
+    // the logic's tracking window; a case may run a shorter one to fit a long temperature ramp
+    parameter int TRACK_LOG2 = 17
+);
 
     // BENCH CONSTANTS
     localparam real CLOCK_NS = 250.0;          // 4 MHz chip clock
@@ -9,13 +12,16 @@ module mocvf_tb;
     localparam real CAL_V = 1.5;
     localparam real TARGET_HZ = 750.0e3;       // 1536 pulses in 8192 clock cycles
     localparam real SCALE_HZ_PER_V = 0.5e6;
-    localparam integer DONE_CYCLES_MAX = 100000;
+    // the search, 83,080 cycles, then the reference window of 2^17 pulses on VCAL, 874,000 cycles
+    // at the lowest calibrated frequency (600 kHz, -20% untrimmed) and 64 of settling
+    localparam integer DONE_CYCLES_MAX = 1000000;
     localparam integer GATE_CHOP_PERIODS = 8;  // endpoint gates in operation
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic powered = 1'b0;
     logic chop_run = 1'b1;
+    logic track_run = 1'b1;
     real vin = 0.0;
     real vcal = CAL_V;
 
@@ -43,8 +49,9 @@ module mocvf_tb;
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
-    mocvf_cal calibration (
-        .clk(clk), .rst_n(rst_n), .fout(fout_logic), .chop_run(chop_run), .sel_cal(sel_cal),
+    mocvf_cal #(.TRACK_LOG2(TRACK_LOG2)) calibration (
+        .clk(clk), .rst_n(rst_n), .fout(fout_logic), .chop_run(chop_run), .track_run(track_run),
+        .sel_cal(sel_cal),
         .chop(chop), .trim(trim), .cal_done(cal_done), .cal_err(cal_err)
     );
 
@@ -173,6 +180,10 @@ module mocvf_tb;
     endfunction
 
     // scale cv_c until cal_frequency(code_real) equals target; f falls as cv_c rises
+    // The factor stays in cv_scale, so that a temperature ramp, which sets every parameter from
+    // the block-bench sets, keeps the placed scale.
+    real cv_scale = 1.0;
+
     task automatic place(input real code_real, input real target);
         real base, low, high, middle;
         base = converter.cv_c;
@@ -185,6 +196,7 @@ module mocvf_tb;
             else high = middle;
         end
         converter.cv_c = base * 0.5 * (low + high);
+        cv_scale = cv_scale * 0.5 * (low + high);
     endtask
 
     // NEAREST CODE BY THE EQUATION
@@ -463,7 +475,8 @@ module mocvf_tb;
         $display("cycles = %0d", cycles);
         $display("restarts = %0d", restarts);
         $display("windows = %0d", windows);
-        $display("code = %0d", trim);
+        $display("code = %0d", calibration.code);
+        $display("trim_after = %0d", trim);
         $display("code_truncated = %0d", truncated_code());
         $display("final_count = %0d", final_count);
         $display("sel_cal_after = %0d", sel_cal);
@@ -497,8 +510,17 @@ module mocvf_tb;
                 $fatal(1);
             end
             v = 0.01 * percent * FULL_SCALE_V;
-            f_ref = chop_mean(v, trim);
-            slope = (chop_mean(v + 1.0e-3, trim) - chop_mean(v - 1.0e-3, trim)) / 2.0e-3;
+            // with tracking on, the mean over the logic's dither around its quarter-code
+            if (calibration.tracking) begin
+                f_ref = dithered_frequency(v, calibration.fine);
+                slope = (dithered_frequency(v + 1.0e-3, calibration.fine)
+                         - dithered_frequency(v - 1.0e-3, calibration.fine)) / 2.0e-3;
+            end else begin
+                // the code that the logic holds, which trim takes a clock edge after cal_done
+                f_ref = chop_mean(v, calibration.code_nearest);
+                slope = (chop_mean(v + 1.0e-3, calibration.code_nearest)
+                         - chop_mean(v - 1.0e-3, calibration.code_nearest)) / 2.0e-3;
+            end
             $display("input_%0d_v = %.6f", i, v);
             $display("input_%0d_ref_hz = %.9e", i, f_ref);
             $display("input_%0d_slope_hz_per_v = %.9e", i, slope);
@@ -531,6 +553,226 @@ module mocvf_tb;
         $display("sf_err%s_pct = %.6f", suffix, 100.0 * (scale / (SCALE_HZ_PER_V * 1.0e-6) - 1.0));
     endtask
 
+    // TRACKING IN OPERATION
+    // The mean frequency that a receiver reads at input v while the logic dithers around its
+    // quarter-code: over its 32 draws, periods add, so the mean is harmonic.
+    function automatic real dithered_frequency(input real v, input logic [9:0] fine_code);
+        real period_sum;
+        integer code;
+        period_sum = 0.0;
+        for (int r = 0; r < 32; r++) begin
+            code = (fine_code + r - 14) >> 2;
+            period_sum += 1.0 / chop_mean(v, code[7:0]);
+        end
+        dithered_frequency = 32.0 / period_sum;
+    endfunction
+
+    // the endpoint scale, 10 to 100% FS, that a receiver reads at a quarter-code, in Hz/V
+    function automatic real dithered_scale(input logic [9:0] fine_code);
+        dithered_scale = (dithered_frequency(FULL_SCALE_V, fine_code)
+                          - dithered_frequency(0.1 * FULL_SCALE_V, fine_code)) / (0.9 * FULL_SCALE_V);
+    endfunction
+
+    // FOUT's true high time, summed pulse by pulse from the model's own edges, beside the
+    // logic's window: cum_high_ns holds the high time of every pulse before the latest rise.
+    real    cum_high_ns = 0.0;
+    real    rise_ns = -1.0;
+    real    window_start_cum = -1.0;
+    integer track_windows = 0;
+    integer track_accepted = 0;
+    integer track_discarded = 0;
+    integer track_restarts = 0;
+    integer track_steps = 0;
+    integer track_phase_windows = 0;   // windows of the present phase of a case
+    real    window_err_worst = 0.0;    // % of the true sum
+    real    temperature_c = 27.0;
+    real    track_vin = 0.0;
+    real    scale_reference = 0.0;     // the calibrated endpoint scale, 27 C, Hz/V
+    real    scale_err_pct = 0.0;       // the receiver's endpoint scale against it
+    real    scale_err_worst = 0.0;
+    bit     scale_watch = 1'b0;
+    logic [9:0] fine_before;
+
+    always @(posedge fout) rise_ns = $realtime;
+    always @(negedge fout) if (rise_ns >= 0.0) cum_high_ns += $realtime - rise_ns;
+
+    // the sum in half-cycles that a window should have found; the latest rise is the pulse that the
+    // synchronised edge now reports, so it belongs to the next window
+    function automatic real true_sum_cycles();
+        true_sum_cycles = 2.0 * (cum_high_ns - window_start_cum) / CLOCK_NS;
+    endfunction
+
+    always @(posedge clk) begin
+        if (calibration.window_timeout === 1'b1) begin
+            window_start_cum = -1.0;
+            if (calibration.phase == calibration.DONE) track_restarts++;
+        end else if (calibration.fout_edge === 1'b1
+                     && (calibration.window_end_track === 1'b1
+                         || (calibration.win_started === 1'b0
+                             && (calibration.ref_window || calibration.tracking)))) begin
+            if (calibration.window_end_track === 1'b1 && window_start_cum >= 0.0)
+                record_window();
+            window_start_cum = cum_high_ns;
+        end
+    end
+
+    task automatic record_window();
+        real truth, err;
+        integer sum;
+        bit bad, based, accepted;
+        truth = true_sum_cycles();
+        sum = calibration.win_sum;
+        bad = calibration.win_bad;
+        based = calibration.have_last;
+        accepted = calibration.accept;
+        fine_before = calibration.fine;
+        err = 100.0 * (sum / truth - 1.0);
+        if (!bad && (err < 0 ? -err : err) > window_err_worst) window_err_worst = err < 0 ? -err : err;
+        if (calibration.phase == calibration.REF) begin
+            $display("ref_sum = %0d", sum);
+            $display("ref_sum_err_pct = %.5f", err);
+            return;
+        end
+        track_windows++;
+        track_phase_windows++;
+        if (accepted) track_accepted++;
+        else if (based || bad) track_discarded++;
+        #1;
+        if (calibration.fine != fine_before) track_steps++;
+        if (scale_watch) begin
+            scale_err_pct = 100.0 * (dithered_scale(calibration.fine) / scale_reference - 1.0);
+            if ((scale_err_pct < 0 ? -scale_err_pct : scale_err_pct) > scale_err_worst)
+                scale_err_worst = scale_err_pct < 0 ? -scale_err_pct : scale_err_pct;
+        end
+        $display("point %0d %.3f %.5f", track_windows, temperature_c, scale_err_pct);
+        $display("window_note %0d: %0.1f C, sum %0d against %.2f (%+.4f%%), quarter code %0d to %0d, %s",
+                 track_windows, temperature_c, sum, truth, err, fine_before, calibration.fine,
+                 bad ? "merged pulse" : !based ? "baseline" : accepted ? "accepted" : "discarded");
+    endtask
+
+    // wait for n windows in operation, or a time-out of twice their expected length; with
+    // tracking off, n windows' time
+    task automatic track_wait(input integer n, input real f_hz);
+        real limit_ns;
+        limit_ns = 2.0 * n * (1 << TRACK_LOG2) * 1.0e9 / (f_hz > 1.0e3 ? f_hz : 1.0e3) + 1.0e6;
+        track_phase_windows = 0;
+        if (!track_run) begin
+            #(0.5 * limit_ns);
+            return;
+        end
+        fork
+            wait (track_phase_windows >= n);
+            #(limit_ns);
+        join_any
+        disable fork;
+    endtask
+
+    // temperature from t0 to t1 in steps of 0.25 C over ramp_ns, the model's parameters
+    // interpolated between its block-bench sets
+    task automatic ramp_temperature(input real t0, input real t1, input real ramp_ns);
+        integer steps;
+        steps = $rtoi((t1 > t0 ? t1 - t0 : t0 - t1) / 0.25) + 1;
+        for (int k = 1; k <= steps; k++) begin
+            #(ramp_ns / steps);
+            temperature_c = t0 + (t1 - t0) * k / steps;
+            converter.set_temperature(temperature_c);
+            converter.cv_c = converter.cv_c * cv_scale;
+        end
+    endtask
+
+    // one tracking case after the calibration at 27 C: the input, windows to settle, then a
+    // temperature ramp over a number of windows' time and windows held at its end; or an
+    // input event in a window; or track_run low through the ramp
+    task automatic track_case();
+        real percent, ramp_to, f_expected, window_ns, step_at, step_to, zero_us;
+        integer settle, ramp_windows, hold, code_kept;
+        percent = 100.0;
+        ramp_to = 27.0;
+        settle = 3;
+        ramp_windows = 0;
+        hold = 0;
+        step_to = -1.0;
+        zero_us = 0.0;
+        void'($value$plusargs("track_pct=%f", percent));
+        void'($value$plusargs("ramp_to_c=%f", ramp_to));
+        void'($value$plusargs("settle_windows=%d", settle));
+        void'($value$plusargs("ramp_windows=%d", ramp_windows));
+        void'($value$plusargs("hold_windows=%d", hold));
+        void'($value$plusargs("step_to_pct=%f", step_to));
+        void'($value$plusargs("zero_us=%f", zero_us));
+        track_vin = 0.01 * percent * FULL_SCALE_V;
+        // an input given as a frequency: the input whose dithered mean gives it at the
+        // calibrated code, found by the model's own equation
+        if ($value$plusargs("track_hz=%f", f_expected)) begin
+            real low, high, middle;
+            low = 0.0;
+            high = 1.5 * FULL_SCALE_V;
+            repeat (60) begin
+                middle = 0.5 * (low + high);
+                if (dithered_frequency(middle, calibration.fine) < f_expected) low = middle;
+                else high = middle;
+            end
+            track_vin = 0.5 * (low + high);
+        end
+        scale_reference = dithered_scale(calibration.fine);
+        f_expected = dithered_frequency(track_vin, calibration.fine);
+        window_ns = (1 << TRACK_LOG2) * 1.0e9 / f_expected;
+        $display("track_vin = %.6f", track_vin);
+        $display("track_f_hz = %.6e", f_expected);
+        $display("track_window_ms = %.4f", window_ns * 1.0e-6);
+        $display("track_fine_start = %0d", calibration.fine);
+        vin = track_vin;
+        scale_watch = 1'b1;
+        track_wait(settle, f_expected);
+        $display("track_fine_settled = %0d", calibration.fine);
+        $display("track_err_settled_pct = %.5f", scale_err_pct);
+        // From here the scale is judged against the settled one at 27 C, so that a case's
+        // figures show how the loop holds it; the reference window's own error is judged
+        // apart (ref_sum_err_pct).
+        scale_reference = dithered_scale(calibration.fine);
+        scale_err_pct = 0.0;
+        scale_err_worst = 0.0;
+        code_kept = calibration.fine;
+        if (step_to >= 0.0) begin
+            // an input step in the middle of a window
+            #(0.5 * window_ns);
+            vin = 0.01 * step_to * FULL_SCALE_V;
+            track_vin = vin;
+            f_expected = dithered_frequency(track_vin, calibration.fine);
+            track_wait(hold, f_expected);
+        end else if (zero_us > 0.0) begin
+            // the input near zero for a while in the middle of a window, then back
+            #(0.5 * window_ns);
+            vin = 0.0002;
+            #(zero_us * 1.0e3);
+            vin = track_vin;
+            track_wait(hold, f_expected);
+        end else if (ramp_windows > 0 && ramp_to != 27.0) begin
+            fork
+                ramp_temperature(27.0, ramp_to, ramp_windows * window_ns);
+                track_wait(ramp_windows + hold, f_expected);
+            join
+        end else begin
+            track_wait(hold, f_expected);
+        end
+        $display("track_fine_end = %0d", calibration.fine);
+        $display("track_code_moved = %0d", calibration.fine != code_kept);
+        $display("track_err_end_pct = %.5f", scale_err_pct);
+        $display("track_err_worst_pct = %.5f", scale_err_worst);
+        $display("track_err_held_pct = %.5f",
+                 100.0 * (dithered_scale(code_kept) / scale_reference - 1.0));
+        $display("track_windows = %0d", track_windows);
+        $display("track_accepted = %0d", track_accepted);
+        $display("track_discarded = %0d", track_discarded);
+        $display("track_restarts = %0d", track_restarts);
+        $display("track_steps = %0d", track_steps);
+        $display("window_err_worst_pct = %.5f", window_err_worst);
+        $display("quarter_code_pct = %.5f",
+                 100.0 * (dithered_frequency(track_vin, calibration.fine + 10'd1)
+                          / dithered_frequency(track_vin, calibration.fine) - 1.0));
+        $display("cal_err_end = %0d", cal_err);
+    endtask
+
     function automatic bit same(input string left, input string right);
         same = (left == right);
     endfunction
@@ -558,6 +800,7 @@ module mocvf_tb;
             $display("untrimmed_pct = %.4f", untrimmed_pct);
         end
         if ($value$plusargs("chop_run=%d", code)) chop_run = code[0];
+        if ($value$plusargs("track_run=%d", code)) track_run = code[0];
         if (same(mode, "exact")) begin
             void'($value$plusargs("count_base=%d", count_base));
             void'($value$plusargs("count_slope=%d", count_slope));
@@ -571,26 +814,41 @@ module mocvf_tb;
         // for the sweep, at the search's own result; the exact-count source alone; or the
         // chopped gates in operation
         if (same(mode, "cal") || same(mode, "drift") || same(mode, "exact")
-            || same(mode, "chopped")) begin
+            || same(mode, "chopped") || same(mode, "track")) begin
             calibrate(cycles);
             report_calibration(cycles);
             if (same(mode, "exact")) repeat (16 * calibration.CHOP_HALF) @(posedge clk);
             else if (same(mode, "chopped")) begin
                 chopped_gates();
                 chop_run_test();
+            end else if (same(mode, "track")) begin
+                // the block-bench sets that a temperature ramp interpolates between
+                if ($value$plusargs("cold_params=%s", file_name)) begin
+                    void'($value$plusargs("model_params=%s", file_name));
+                    converter.load_params_at(file_name, 27.0);
+                    void'($value$plusargs("cold_params=%s", file_name));
+                    converter.load_params_at(file_name, -40.0);
+                end
+                if ($value$plusargs("hot_params=%s", file_name)) begin
+                    void'($value$plusargs("model_params=%s", file_name));
+                    converter.load_params_at(file_name, 27.0);
+                    void'($value$plusargs("hot_params=%s", file_name));
+                    converter.load_params_at(file_name, 125.0);
+                end
+                track_case();
             end else begin
-                report_scale("", trim);
+                report_scale("", calibration.code);
                 if ($test$plusargs("truncated") && truncated_code() >= 0)
                     report_scale("_truncated", truncated_code());
             end
             if (same(mode, "drift")) begin
                 if ($value$plusargs("cold_params=%s", file_name)) begin
                     converter.load_params(file_name);
-                    report_scale("_cold", trim);
+                    report_scale("_cold", calibration.code);
                 end
                 if ($value$plusargs("hot_params=%s", file_name)) begin
                     converter.load_params(file_name);
-                    report_scale("_hot", trim);
+                    report_scale("_hot", calibration.code);
                 end
             end
             report_chopper();

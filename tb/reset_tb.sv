@@ -4,14 +4,16 @@
 module reset_tb;
 
     localparam int OUTPUT_BITS = 12;
-    localparam int REGISTERS = 13;
-    localparam int CYCLES_MAX = 100000;   // a whole search takes 83,075 cycles at most
+    localparam int REGISTERS = 33;
+    // a whole search takes 83,075 cycles at most, the reference window about 700,000 more
+    localparam int CYCLES_MAX = 1000000;
     localparam real CLOCK_NS = 250.0;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       fout = 1'b0;
     logic       chop_run = 1'b1;
+    logic       track_run = 1'b1;
     logic       sel_cal;
     logic       chop;
     logic [7:0] trim;
@@ -31,6 +33,7 @@ module reset_tb;
         .rst_n    (rst_n),
         .fout     (fout),
         .chop_run (chop_run),
+        .track_run(track_run),
         .sel_cal  (sel_cal),
         .chop     (chop),
         .trim     (trim),
@@ -104,6 +107,26 @@ module reset_tb;
         check_register(10, "fout_sync", dut.fout_sync, $bits(dut.fout_sync), label);
         check_register(11, "fout_last", dut.fout_last, $bits(dut.fout_last), label);
         check_register(12, "reset_sync", dut.reset_sync, $bits(dut.reset_sync), label);
+        check_register(13, "code", dut.code, $bits(dut.code), label);
+        check_register(14, "track_run_sync", dut.track_run_sync, $bits(dut.track_run_sync), label);
+        check_register(15, "win_started", dut.win_started, $bits(dut.win_started), label);
+        check_register(16, "win_edges", dut.win_edges, $bits(dut.win_edges), label);
+        check_register(17, "win_sum", dut.win_sum, $bits(dut.win_sum), label);
+        check_register(18, "win_bad", dut.win_bad, $bits(dut.win_bad), label);
+        check_register(19, "run_length", dut.run_length, $bits(dut.run_length), label);
+        check_register(20, "idle", dut.idle, $bits(dut.idle), label);
+        check_register(21, "fine", dut.fine, $bits(dut.fine), label);
+        check_register(22, "h_ref", dut.h_ref, $bits(dut.h_ref), label);
+        check_register(23, "h_last", dut.h_last, $bits(dut.h_last), label);
+        check_register(24, "step_h", dut.step_h, $bits(dut.step_h), label);
+        check_register(25, "have_last", dut.have_last, $bits(dut.have_last), label);
+        check_register(26, "step_pending", dut.step_pending, $bits(dut.step_pending), label);
+        check_register(27, "discards", dut.discards, $bits(dut.discards), label);
+        check_register(28, "track_limit", dut.track_limit, $bits(dut.track_limit), label);
+        check_register(29, "lfsr", dut.lfsr, $bits(dut.lfsr), label);
+        check_register(30, "draw_count", dut.draw_count, $bits(dut.draw_count), label);
+        check_register(31, "fout_nsync", dut.fout_nsync, $bits(dut.fout_nsync), label);
+        check_register(32, "fout_half", dut.fout_half, $bits(dut.fout_half), label);
         register_checks++;
         $display("reset_tb: search registers checked %s", label);
     endtask
@@ -166,6 +189,11 @@ module reset_tb;
         #77 chop_run = 1'b1;
         repeat (300) @(posedge clk);
         #1 sample("1000 edges later, CHOP parked and back");
+        #76 track_run = 1'b0;
+        repeat (400) @(posedge clk);
+        #77 track_run = 1'b1;
+        repeat (300) @(posedge clk);
+        #1 sample("700 edges later, tracking off and on");
 
         register_unknown = 0;
         for (int i = 0; i < REGISTERS; i++) register_unknown += $countones(register_seen[i]);

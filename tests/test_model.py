@@ -99,7 +99,11 @@ GOOD = {"cal_done": 1.0, "cycles": 83075.0, "sel_cal_after": 0.0, "cal_err": 0.0
 
 def test_search_cycles_hold_every_window():
     # 512 cycles, then 8 bits, the rounding window and the final code's window of 64 + 8192
-    assert model.SEARCH_CYCLES_MAX == 512 + 10 * (64 + 8192) + 8
+    assert model.SEARCH_CYCLES == 512 + 10 * (64 + 8192) + 8
+    # then 64 cycles and the reference window, 2^17 + 1 pulses at 712.5 kHz at the slowest
+    assert model.SEARCH_CYCLES_MAX == model.SEARCH_CYCLES + 64 + 735849
+    # a shorter tracking window shortens only the reference window
+    assert model.cycles_max(13) == model.SEARCH_CYCLES + 64 + 45996
 
 
 def test_check_case_passes_and_catches_each_slip():
@@ -107,7 +111,7 @@ def test_check_case_passes_and_catches_each_slip():
             "expect": {"cal_err": 0, "code": "placed+1", "sf_err_max_pct": 0.5}}
     assert model.check_case(case, GOOD) == []
     for slip in ({"code": 67.0}, {"cal_err": 1.0}, {"f_high_hz": 1010e3}, {"cal_done": 0.0},
-                 {"cycles": model.SEARCH_CYCLES_MAX + 1.0}, {"sel_cal_after": 1.0},
+                 {"cycles": model.cycles_max(13) + 1.0}, {"sel_cal_after": 1.0},
                  {"chop_cal_half_min": 255.0}, {"chop_cal_half_max": 512.0},
                  {"chop_cal_toggles": 0.0}, {"chop_run_half_max": 512.0},
                  {"chop_run_half_min": 128.0}, {"chop_run_toggles": 0.0}):
@@ -117,7 +121,11 @@ def test_check_case_passes_and_catches_each_slip():
                  chop_run_half_min=128.0, chop_run_half_max=128.0)
     assert model.check_case(case, other) == []
     assert len(model.check_case(case, dict(GOOD, chop_half_parameter=128.0))) == 2
-    assert model.check_case(case, dict(GOOD, cycles=float(model.SEARCH_CYCLES_MAX))) == []
+    # a case of the search runs a tracking window of 2^13 pulses unless it names the product's
+    assert model.check_case(case, dict(GOOD, cycles=float(model.cycles_max(13)))) == []
+    whole = dict(case, track_log2=17)
+    assert model.check_case(whole, dict(GOOD, cycles=float(model.SEARCH_CYCLES_MAX))) == []
+    assert len(model.check_case(whole, dict(GOOD, cycles=model.SEARCH_CYCLES_MAX + 1.0))) == 1
     nearest = {"name": "n", "expect": {"code": "nearest"}}
     assert model.check_case(nearest, GOOD) == []
     assert len(model.check_case(nearest, dict(GOOD, nearest_code=69.0))) == 1
@@ -334,3 +342,84 @@ def test_model_restarts_after_its_measured_gap(tmp_path):
         assert figures["restart_s"] == pytest.approx(gap)
         assert figures["width_s"] == pytest.approx(width, rel=1e-9)
         assert figures["f_over_hz"] == pytest.approx(1.0 / (width + gap), rel=1e-6)
+
+
+# TRACKING
+
+def test_drift_figures_mean_of_the_held_windows():
+    # windows at 27 C, then held at 125 C with errors of -0.1 and -0.3 %: mean -0.2 % over 98 C
+    points = [(1, 27.0, 0.0), (2, 60.0, -1.0), (3, 125.0, -0.1), (4, 125.0, -0.3)]
+    assert model.drift_figures(points, 2, 125.0) == pytest.approx(-0.2e4 / 98.0, rel=1e-9)
+    # the same error at -40 C has the other sign of ppm/C, and a ramp to 0.5 times the error
+    # gives half the figure, so a factor of 2 or a swapped sign shows
+    cold = [(1, 27.0, 0.0), (2, -40.0, 0.2), (3, -40.0, 0.2)]
+    assert model.drift_figures(cold, 2, -40.0) == pytest.approx(-0.2e4 / 67.0, rel=1e-9)
+
+
+def test_drift_figures_fail_without_held_windows():
+    points = [(1, 27.0, 0.0), (2, 100.0, -0.1), (3, 125.0, -0.1)]
+    with pytest.raises(model.BenchError):
+        model.drift_figures(points, 2, 125.0)   # only one of the last two at 125 C
+    with pytest.raises(model.BenchError):
+        model.drift_figures([], 1, 125.0)
+    with pytest.raises(model.BenchError):
+        model.drift_figures(points, 0, 125.0)
+
+
+def test_case_track_log2_and_temperatures():
+    assert model.case_track_log2({"name": "a"}) == 13
+    assert model.case_track_log2({"name": "a", "mode": "track"}) == 17
+    assert model.case_track_log2({"name": "a", "track_log2": 17}) == 17
+    assert model.case_track_log2({"name": "a", "mode": "track", "track_log2": 12}) == 12
+    for bad in (13.0, True, "13"):
+        with pytest.raises(model.BenchError):
+            model.case_track_log2({"name": "a", "track_log2": bad})
+    assert model.case_temperatures({"name": "a"}) == []
+    assert model.case_temperatures({"name": "a", "ramp_to_c": 125}) == ["hot"]
+    assert model.case_temperatures({"name": "a", "ramp_to_c": -40}) == ["cold"]
+    for bad in (27, 130, -45):
+        with pytest.raises(model.BenchError):
+            model.case_temperatures({"name": "a", "ramp_to_c": bad})
+
+
+def test_compile_bench_refuses_a_window_outside_its_range(tmp_path):
+    for bad in (7, 21, 13.0):
+        with pytest.raises(model.BenchError):
+            model.compile_bench(str(tmp_path), bad)
+
+
+def test_track_case_plusargs():
+    case = {"name": "t", "mode": "track", "track_pct": 10, "ramp_to_c": 125,
+            "ramp_windows": 24, "hold_windows": 8, "track_run": 0, "expect": {"cal_err": 0}}
+    args = model.case_plusargs(case, "p.params", "/tmp")
+    for arg in ("mode=track", "track_pct=10", "ramp_to_c=125", "ramp_windows=24",
+                "hold_windows=8", "track_run=0"):
+        assert arg in args
+    with pytest.raises(model.BenchError):
+        model.case_plusargs(dict(case, ramp_windows=2.5), "p.params", "/tmp")
+
+
+def test_check_case_tracking_limits():
+    figures = dict(GOOD, track_err_worst_pct=-0.4, track_err_end_pct=0.1, window_err_worst_pct=0.03,
+                   ref_sum_err_pct=-0.02, track_err_held_pct=-2.9, track_restarts=1.0,
+                   track_discarded=0.0, track_accepted=30.0, track_steps=20.0,
+                   track_code_moved=1.0, cal_err_end=0.0)
+    case = {"name": "t", "mode": "track", "expect": {
+        "track_err_worst_max_pct": 0.5, "track_err_end_max_pct": 0.2, "window_err_max_pct": 0.05,
+        "ref_err_max_pct": 0.05, "track_err_held_min_pct": 1.0, "track_restarts_min": 1,
+        "track_discarded_max": 0, "code_moved": True, "cal_err_end": 0}}
+    assert model.check_case(case, figures) == []
+    # each limit is judged on the magnitude: a negative figure beyond its bound fails
+    for slip in ({"track_err_worst_pct": -0.6}, {"track_err_end_pct": 0.25},
+                 {"window_err_worst_pct": 0.06}, {"ref_sum_err_pct": -0.051},
+                 {"track_err_held_pct": -0.5}, {"track_restarts": 0.0},
+                 {"track_discarded": 1.0}, {"track_code_moved": 0.0}, {"cal_err_end": 1.0}):
+        assert len(model.check_case(case, dict(figures, **slip))) == 1, slip
+    # a missing figure fails its check
+    missing = dict(figures)
+    del missing["window_err_worst_pct"]
+    assert len(model.check_case(case, missing)) == 1
+    # the cycle limit follows the case's window
+    short = {"name": "s", "track_log2": 13, "expect": {"cal_err": 0}}
+    assert len(model.check_case(short, dict(GOOD, cycles=float(model.cycles_max(13) + 1)))) == 1
+    assert model.check_case(short, dict(GOOD, cycles=float(model.cycles_max(13)))) == []

@@ -38,6 +38,9 @@ C_INT = 5.04e-12
 FALL, RISE = -5.3e-3, 5.2e-3
 DELAY_FALL, DELAY_RISE = 120e-9, 130e-9
 CV, TD = 3.2e-12, 6.8e-9
+# FOUT on VDDD after Q: rises FOUT_RISE after Q rises, falls FOUT_FALL after Q falls
+VDDD = 1.2
+FOUT_RISE, FOUT_FALL = 1.3e-9, 2.9e-9
 
 
 def ramp_current(code):
@@ -73,7 +76,7 @@ def restart_pulses(gap=RESTART, count=1):
 
 
 def packet_data(starts=STARTS, codes=CODES, charges=None, fall=FALL, rise=RISE, stop=STOP,
-                restarts=None):
+                restarts=None, fout_rise=FOUT_RISE, fout_fall=FOUT_FALL):
     """A packet.dat as the deck writes it, with known widths, charges and comparator edges.
 
     On the slow ramp TRIG switches where the input crosses fall and rise; on the fast ramp
@@ -90,18 +93,22 @@ def packet_data(starts=STARTS, codes=CODES, charges=None, fall=FALL, rise=RISE, 
     events = list(starts) + ends + INT_TIMES[1:-1] + [
         slow_fall, slow_rise, fast_fall, fast_rise, fast_fall + DELAY_FALL, fast_rise + DELAY_RISE, 2e-6]
     events += [instant for pulse in restarts for instant in pulse]
+    events += [start + fout_rise for start in starts] + [end + fout_fall for end in ends]
     time = grid(events, stop)
     supply = VDD * np.clip(time / 2e-6, 0, 1)
     q = np.zeros_like(time)
+    fout = np.zeros_like(time)
     isum = np.full_like(time, IDLE)
     for number, (start, end) in enumerate(zip(starts, ends)):
         shape = trapezoid(time, start, end)
         q += VDD * shape
+        fout += VDDD * trapezoid(time, start + fout_rise, end + fout_fall, edge=1e-9)
         scale = 1.0 if charges is None else charges[number] / (I0 * (end - start))
         isum -= I0 * scale * shape
     for start, end in restarts:
         shape = trapezoid(time, start, end)
         q += VDD * shape
+        fout += VDDD * trapezoid(time, start + fout_rise, end + fout_fall, edge=1e-9)
         isum -= I0 * shape
     # INT ramps through C_int into the held SUM
     isum += C_INT * np.gradient(int_level(time), time)
@@ -114,7 +121,8 @@ def packet_data(starts=STARTS, codes=CODES, charges=None, fall=FALL, rise=RISE, 
                                 (6, restart_window, stop)):
         win[(time >= first) & (time <= last)] = number
     table = {"time": time, "q": q, "isum": isum, "int": 0.8 + int_level(time),
-             "vref": np.full_like(time, 0.8), "trig": trig, "supply": supply, "win": win}
+             "vref": np.full_like(time, 0.8), "trig": trig, "supply": supply, "win": win,
+             "fout": fout, "supply_out": VDDD * np.clip(time / 2e-6, 0, 1)}
     for bit in range(8):
         level = np.zeros_like(time)
         for start, code in zip(starts, codes):
@@ -515,6 +523,194 @@ def test_packet_parameters_known_answers():
     assert values["c_int_f"] == pytest.approx(C_INT, rel=1e-3)
 
 
+# OUTPUT SHIFTER
+
+def q_and_fout(pulses, delays, stop=4e-6, edge=1e-9):
+    """Time, and FOUT on VDDD after each Q pulse (start, end) with its (rise, fall) delay."""
+    events = [instant for (start, end), (rise, fall) in zip(pulses, delays)
+              for instant in (start, end, start + rise, end + fall)]
+    time = grid(events, stop)
+    fout = sum(VDDD * trapezoid(time, start + rise, end + fall, edge=edge)
+               for (start, end), (rise, fall) in zip(pulses, delays))
+    return time, fout, np.full_like(time, VDDD)
+
+
+PULSES = [(1e-6, 1.5e-6), (2e-6, 2.3e-6)]
+
+
+def test_fout_delays_known_answers():
+    delays = [(1.2e-9, 3.1e-9), (1.6e-9, 2.4e-9)]
+    time, fout, vddd = q_and_fout(PULSES, delays)
+    found = params.fout_delays(time, fout, vddd, PULSES)
+    assert np.array(found) == pytest.approx(np.array(delays), abs=1e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.3e-9, 2.9e-9), (2.9e-9, 1.3e-9)])
+def test_fout_skew_known_answer_both_signs(rise, fall):
+    values = params.fout_parameters(packet_data(fout_rise=rise, fout_fall=fall),
+                                    params.packets(packet_data())[0])
+    # a swapped edge reads -1.6 ns, a factor of 2 3.2 ns
+    assert values["fout_skew_s"] == pytest.approx(fall - rise, abs=2e-12)
+    assert values["fout_rise_delay_s"] == pytest.approx(rise, abs=2e-12)
+    assert values["fout_fall_delay_s"] == pytest.approx(fall, abs=2e-12)
+    assert values["fout_skew_spread_s"] == pytest.approx(0.0, abs=2e-12)
+
+
+def test_fout_taken_at_half_vddd_not_half_vdd():
+    # FOUT swings to VDDD only: at half VDD it would never switch
+    time, fout, vddd = q_and_fout(PULSES, [(1.2e-9, 3.1e-9)] * 2, edge=4e-9)
+    found = params.fout_delays(time, fout, vddd, PULSES)
+    assert found[0] == pytest.approx((1.2e-9, 3.1e-9), abs=1e-12)
+
+
+def test_fout_inverted_fails():
+    time, fout, vddd = q_and_fout(PULSES, [(1.2e-9, 3.1e-9)] * 2)
+    with pytest.raises(params.ParamsError):
+        params.fout_delays(time, VDDD - fout, vddd, PULSES)
+
+
+def test_fout_too_late_or_stuck_fails():
+    time, fout, vddd = q_and_fout(PULSES, [(1.2e-9, 30e-9)] * 2)
+    with pytest.raises(params.ParamsError):
+        params.fout_delays(time, fout, vddd, PULSES)
+    with pytest.raises(params.ParamsError):
+        params.fout_delays(time, np.zeros_like(time), vddd, PULSES)
+    with pytest.raises(params.ParamsError):
+        params.fout_delays(time, fout, np.zeros_like(time), PULSES)
+    with pytest.raises(params.ParamsError):
+        params.fout_delays(time, fout, vddd, [])
+
+
+def test_fout_merged_pulses_fail():
+    # FOUT still high from the first Q pulse when the second starts
+    pulses = [(1e-6, 1.5e-6), (1.501e-6, 1.8e-6)]
+    time, fout, vddd = q_and_fout(pulses, [(1.2e-9, 3.1e-9)] * 2)
+    with pytest.raises(params.ParamsError):
+        params.fout_delays(time, fout, vddd, pulses)
+
+
+def test_fout_missing_column_fails():
+    table = packet_data()
+    del table["fout"]
+    with pytest.raises(wave.MeasureError):
+        params.packet_parameters(table, RAMP)
+
+
+def test_fout_garbled_data_file_fails(tmp_path):
+    table = packet_data()
+    write_table(tmp_path / "packet.dat", table)
+    text = (tmp_path / "packet.dat").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "packet.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(wave.MeasureError):
+        wave.read_table(tmp_path / "packet.dat")
+
+
+# PERIOD JITTER
+
+HEADER = """* tt
+.lib /kit/cornerMOShv.lib mos_tt
+.option seed=1 method=gear reltol=1e-4 trtol=1 klu
+.temp 27
+.param vdd=3.3
+"""
+
+
+def test_noise_header_drops_klu_alone():
+    text = params.noise_header(HEADER)
+    assert ".option seed=1 method=gear reltol=1e-4 trtol=1" in text
+    assert "klu" not in text.lower()
+    assert ".temp 27" in text and ".param vdd=3.3" in text and ".lib /kit/cornerMOShv.lib mos_tt" in text
+    # on a continuation line, in capitals, and a name that only starts with it
+    text = params.noise_header(".options reltol=1e-4\n+ KLU\n.param kluge=1\n* klu in a comment\n")
+    assert "KLU" not in text and ".param kluge=1" in text and "* klu in a comment" in text
+
+
+def test_noise_header_of_a_mismatch_sample_is_nominal():
+    sample = HEADER.replace("mos_tt", "mos_tt_mismatch") + ".lib /kit/cornerRES.lib res_wcs_mismatch\n"
+    text = params.noise_header(sample)
+    assert "mismatch" not in text
+    assert ".lib /kit/cornerMOShv.lib mos_tt\n" in text and ".lib /kit/cornerRES.lib res_wcs\n" in text
+    # a name that holds it elsewhere stays
+    assert ".param mismatch_x=1" in params.noise_header(HEADER + ".param mismatch_x=1\n")
+
+
+def test_noise_header_klu_elsewhere_fails():
+    with pytest.raises(params.ParamsError):
+        params.noise_header(HEADER + ".control\noption klu\n.endc\n")
+
+
+def test_noise_deck_files_of_the_project():
+    files = params.noise_deck_files("benches/noise.sp")
+    assert "spice/core.spice" in files and "spice/bias.spice" in files
+    assert params.NOISE_HEADER not in files
+    assert params.noise_deck_files("benches/noise/rppd.sp") == []
+
+
+def test_noise_deck_without_its_header_fails(tmp_path):
+    deck = tmp_path / "noise.sp"
+    deck.write_text("title\n.include spice/core.spice\n.end\n")
+    with pytest.raises(params.ParamsError):
+        params.noise_deck_files(str(deck))
+
+
+def test_run_key_follows_the_noise_decks(tmp_path, monkeypatch):
+    header, netlist = cache_files(tmp_path, monkeypatch)
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
+    deck = tmp_path / "noise.sp"
+    deck.write_text(f"title\n.include corner.inc\n.include {cell}\n.end\n")
+    monkeypatch.setattr(params, "NOISE_DECKS", (str(deck),))
+    first = params.run_key(header, netlist)
+    cell.write_text(".subckt cell a b\nR1 a b 2k\n.ends\n")
+    assert params.run_key(header, netlist) != first
+
+
+def test_run_noise_failed_ngspice_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+
+    def run(command, cwd, stdout, **kwargs):
+        stdout.write("Error: no such vector\n")
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(params.subprocess, "run", run)
+    with pytest.raises(params.ParamsError, match="noise"):
+        params.run_noise(str(tmp_path), str(header))
+    written = (tmp_path / params.NOISE_FOLDER / params.NOISE_HEADER).read_text()
+    assert "klu" not in written and ".temp 27" in written
+    assert os.path.isdir(tmp_path / params.NOISE_FOLDER / "spice")
+
+
+def test_run_noise_without_its_raw_files_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+
+    def run(command, cwd, stdout, **kwargs):
+        stdout.write("Note: no trouble\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(params.subprocess, "run", run)
+    with pytest.raises(params.ParamsError, match="noise"):
+        params.run_noise(str(tmp_path), str(header))
+
+
+def rows(*ppm):
+    return [{"vin_v": vin, "period_jitter_ppm": value} for vin, value in zip((0.2, 1.0, 2.0), ppm)]
+
+
+def test_period_jitter_takes_the_smallest_in_either_order():
+    assert params.period_jitter_rel(rows(299.1, 268.0, 263.6)) == pytest.approx(263.6e-6, rel=1e-12)
+    assert params.period_jitter_rel(rows(263.6, 268.0, 299.1)) == pytest.approx(263.6e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", [[], rows(299.1, None, 263.6), rows(299.1, 0.0, 263.6),
+                                 rows(float("nan"), 268.0, 263.6), rows(-5.0, 268.0, 263.6)])
+def test_period_jitter_missing_or_garbled_fails(bad):
+    with pytest.raises(params.ParamsError):
+        params.period_jitter_rel(bad)
+
+
 # TRIM DAC
 
 def test_dac_currents_known_answer(tmp_path):
@@ -588,10 +784,21 @@ def test_parameter_lines_names_and_values():
     assert values["i_leak_cal_ch1_a"] == pytest.approx(LEAK[("cal", 1)], rel=1e-6)
     assert values["rate_points"] == 4
     assert names[-6:] == ["q_ref_c", "comp_delay_s", "comp_hyst_v", "comp_vth_v", "c_int_f", "vref_v"]
+    assert "period_jitter_rel" not in names
+    assert values["fout_skew_s"] == pytest.approx(FOUT_FALL - FOUT_RISE, abs=2e-12)
+    assert values["fout_rise_delay_s"] == pytest.approx(FOUT_RISE, abs=2e-12)
     assert values["comp_hyst_v"] == pytest.approx(RISE - FALL, abs=0.5e-3)
     assert values["comp_vth_v"] == pytest.approx(0.5 * (RISE + FALL), abs=0.25e-3)
     assert values["rate_q_rel_1"] == pytest.approx(1.0)
     assert values["vref_v"] == 0.8
+
+
+def test_parameter_lines_with_jitter():
+    loop, dac, packet = parameter_set()
+    lines = params.parameter_lines(loop, dac, packet, "tt", "", 263.6e-6)
+    name, value = lines[-1].split()
+    assert name == "period_jitter_rel" and float(value) == pytest.approx(263.6e-6, rel=1e-9)
+    assert sum(line.startswith("period_jitter_rel ") for line in lines) == 1
 
 
 def test_half_scale_frequency_known_answer():

@@ -42,8 +42,11 @@ def test_design_has_no_unknown_output(tmp_path, monkeypatch):
     (figure, registers, cycles), log = reset.run("run")
     assert figure == 0
     assert registers == 0
-    # a whole search from the second release: 83,075 cycles with the rounding window, else 74,819
-    assert cycles in (74819, 83075)
+    # a whole search from the second release (83,075 cycles with the rounding window, else
+    # 74,819), 64 of settling and the reference window, 2^17 pulses at about 750 kHz (the
+    # bench's source runs 1536 pulses in 8192 cycles at code 100; the dither moves it by 1%)
+    reference = 2 ** 17 * 8192 / 1536
+    assert 74819 + 64 + 0.98 * reference < cycles < 83075 + 64 + 1.02 * reference
     assert "first edge after the second release" in log
     assert "search registers checked in the second reset" in log
 

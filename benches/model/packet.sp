@@ -115,7 +115,8 @@ VWIN win 0 pwl(0 0 3.6u 0 3.601u 3 18.4u 3 18.401u 0 18.6u 0 18.601u 4 33.4u 4 3
 + 39.5u 0 39.501u 1 43.5u 1 43.501u 0 60.9u 0 60.901u 6 62.3u 6)
 RWIN win 0 1meg
 
-.save v(q) i(vsum) v(int) v(vref) v(ctrig) v(vdd) v(win)
+* FOUT and VDDD: the output shifter's edges against Q's, for FOUT's high time
+.save v(q) i(vsum) v(int) v(vref) v(ctrig) v(vdd) v(win) v(fout) v(vddd)
 + v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .control
 set wr_singlescale
@@ -130,6 +131,8 @@ let vref = v(vref)
 let trig = v(ctrig)
 let supply = v(vdd)
 let win = v(win)
+let fout = v(fout)
+let supply_out = v(vddd)
 let t7 = v(t7)
 let t6 = v(t6)
 let t5 = v(t5)
@@ -138,6 +141,6 @@ let t3 = v(t3)
 let t2 = v(t2)
 let t1 = v(t1)
 let t0 = v(t0)
-wrdata packet.dat q isum int vref trig supply win t7 t6 t5 t4 t3 t2 t1 t0
+wrdata packet.dat q isum int vref trig supply win fout supply_out t7 t6 t5 t4 t3 t2 t1 t0
 .endc
 .end

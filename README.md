@@ -28,7 +28,24 @@ fresh window, which catches a converter that ran for only part of an earlier win
 logic holds the trim, reselects VIN and raises cal_done, after 74,819 or 83,075 cycles. cal_err
 rises and stays on a result at code 0 or 255, on any window under 768 counts, or when the final
 code's own count misses 1536 by more than 8. The input chop_run (tied to 1 in normal use) parks
-CHOP low in operation when it is 0; calibration always chops. The logic passes the kit's stock
+CHOP low in operation when it is 0; calibration always chops.
+
+Calibration ends with a reference window: on VCAL at the calibrated code the logic sums, over
+2^17 rising edges of FOUT, the half-cycles of the clock in which FOUT is high (FOUT sampled on
+both clock edges), then reselects VIN and raises cal_done, about 193 ms after reset (773,235
+cycles at tt on the model). In operation it goes on summing FOUT's high time over windows of
+2^17 pulses (0.13 s at full scale, 13 s at 1% FS) and steps the trim toward the reference:
+charge balance gives f t_os = vin R_B / (k0 VREF R_in), so holding FOUT's high time against
+the chip clock holds the scale while rppd, the mirrors and the one-shot drift with
+temperature. Each window is judged against the last accepted one (0.98%) and discarded if it
+differs more or holds a pulse four clock cycles high (merged pulses, over range); a window
+with no edge for 1 ms restarts. An accepted window steps a whole code beyond five quarter-code
+steps of error and a quarter code beyond one, the quarter-code step measured at each
+whole-code step. A 15-bit LFSR draws the trim from nine codes around the mean every four
+pulses, in the reference window too, so that the sampling phase spreads at inputs that are
+simple fractions of the clock and the mean moves in quarter codes; the mean stays within codes
+5 to 250 and cal_err rises at a limit. The input track_run (tied to 1) holds the nearest whole
+code, undithered, when it is 0. The logic passes the kit's stock
 OpenROAD flow with sg13g2_stdcell (`flow/`, `make flow`) and a reset test in Icarus
 (`make reset`) that runs to cal_done with a reset asserted in the middle of the search.
 
@@ -36,7 +53,10 @@ OpenROAD flow with sg13g2_stdcell (`flow/`, `make flow`) and a reset test in Ica
 equation: I_in = (vin - V_os(CHOP)) / (R + R_source) + I_leak, packets of
 i0 (C_os V_TH / I_ramp(code) + t_d) g(dt), I_ramp built from the DAC's 13 currents through the
 segment decode, g the packet's change with the time since the last packet, and the input
-comparator's delay and hysteresis. Every model bench (cal, agree, linmodel, drift, logic)
+comparator's delay and hysteresis; FOUT's high time as the packet's width plus the output
+shifter's skew, and seeded period jitter sized from the noise estimate, both of which the
+tracking sum rests on; and the parameters at a temperature interpolated between three
+block-bench sets, for temperature ramps. Every model bench (cal, agree, linmodel, drift, logic)
 takes these parameters from block benches that it runs itself at its corner and sample
 (`meas/params.py`, `benches/model/`), with the core extracted. The self-checking logic bench's
 cases are in `tests/cases/logic_cases.toml`. The long records (`make cal-sweep`,
@@ -102,8 +122,10 @@ row core_loop_pm (the integrator loop of the worse chopper state, the core fed b
 block). In `signoff/mocvf.toml` the core is a leaf with its layout, so every bench that
 contains it runs on its extracted netlist; the other blocks are schematics with junction areas
 and estimated wire loads. The estimates that the core's files carried before it was drawn
-stand in `spice/core_wires.spice`, which no bench includes now (LVS refuses any capacitor it
-can reach from the core's schematic).
+stand in `spice/core_wires.spice`, which no sign-off bench of the core includes (LVS refuses
+any capacitor it can reach from the core's schematic); only the noise estimate
+(`benches/noise.sp`), a .noise run of the schematic that the model's block benches also make
+for the period jitter, wraps the core in it.
 
 ## Results
 

@@ -66,10 +66,16 @@ resistance from pin to summing node, the integrator offset in each chopper state
 on C_int at a chopper toggle), the summing-node leakage by path and chopper state, the trim
 DAC's 13 currents through its decode, C_os V_TH, the one-shot delay t_d and its restart time,
 the packet charge against the time since the last packet, C_int, and the input comparator's
-threshold, hysteresis and delay. It leaves out: the OTA's finite gain and settling inside a
-packet, rppd's voltage coefficient (each path's resistance is taken at one input), the
-one-shot's and the bias's change with VDD, noise and jitter, and the output level shifter's
-delays. Its linearity therefore holds largely by its construction; the agreement bench
+threshold, hysteresis and delay; FOUT's high time as the packet's width plus the output
+shifter's skew (its fall delay less its rise delay, from the packet deck with the shifter's
+load); and period jitter, a Gaussian share of each packet's charge left on C_int with a fixed
+seed, sized from a .noise estimate of the schematic at the same corner (the smallest of the
+estimate's three inputs, 247 to 282 ppm of the period). For temperature ramps it interpolates
+every parameter between sets taken at -40, 27 and 125 C. It leaves out: the OTA's finite gain
+and settling inside a packet, rppd's voltage coefficient (each path's resistance is taken at
+one input), the one-shot's and the bias's change with VDD, the one-shot's own noise, and the
+fact that the input comparator's share of the jitter (about a quarter of its variance at full
+scale) does not accumulate, which the model lets it do. Its linearity therefore holds largely by its construction; the agreement bench
 (`meas/agree.py`) checks it against one transient of the whole converter on transistors at
 codes 0 and 255 and at the transfer bench's five inputs, at every corner (rows agreement,
 agree_codes and agree_transfer).
@@ -86,10 +92,15 @@ cycles, so every counted window of 8192 cycles holds 32 whole chopper periods, a
 3. counts at code c + 1 (reusing bit 0's window where bit 0 was cleared) and keeps whichever of
    c and c + 1 counts nearer 1536 (a tie keeps c);
 4. sets the final code, waits 64 cycles and counts it once more in a fresh window;
-5. holds TRIM, reselects VIN and raises cal_done.
+5. starts the code dither, waits 64 cycles and sums FOUT's high time over 2^17 pulses on VCAL,
+   the reference of the tracking in operation (section Temperature tracking);
+6. reselects VIN and raises cal_done, with the trim tracked from then on.
 
-It ends after 74,819 or 83,075 cycles (18.7 or 20.8 ms at 4 MHz), counted in the RTL from the
-release of reset. cal_err rises and stays on a result at code 0 or 255, on any window under 768
+The search ends after 74,819 or 83,075 cycles (18.7 or 20.8 ms at 4 MHz), counted in the RTL
+from the release of reset; the reference window adds 64 cycles and 2^17 pulses at about
+750 kHz (175 ms), so cal_done rises about 193 ms after the release (773,235 cycles at tt on the
+model). cal_err rises and stays on a result at code 0 or 255 or outside the tracking range
+(codes 5 to 250), on a merged pulse or a 1 ms stop in the reference window, on any window under 768
 counts (the converter not running, VCAL open), or when the final code's own count misses 1536
 by more than 8 (0.5%), which catches a converter that started late or dropped out during part
 of a window. The offset of either chopper state cancels in every count, so the calibrated
@@ -107,9 +118,10 @@ doc/records.md; the curve below).
 | rst_n | input | asynchronous active-low reset, released inside through two flops |
 | fout | input | the macro's FOUT, asynchronous |
 | chop_run | input | tied to 1 in normal use; 0 parks CHOP low after cal_done (asynchronous, through two flops) |
+| track_run | input | tied to 1 in normal use; 0 stops the tracking and holds the nearest whole code, undithered (asynchronous, through two flops) |
 | sel_cal, chop, trim[7:0] | outputs | to the macro's SEL_CAL, CHOP and TRIM[7:0] |
 | cal_done | output | 1 once the trim is held and VIN is selected |
-| cal_err | output | 1 on a result at code 0 or 255, a window under 768 counts, or a final count more than 8 from 1536 |
+| cal_err | output | 1 on a result at code 0 or 255 or outside 5 to 250, a window under 768 counts, a final count more than 8 from 1536, a failed reference window, or tracking at a limit of its range |
 
 Through the kit's stock OpenROAD flow with sg13g2_stdcell (`make flow`), the logic synthesises
 to 9,837 um2 of cells (Yosys) and ends at 10,841 um2 after the clock tree and timing repair, at

@@ -387,3 +387,32 @@ In `make crossings` with the present bias, the trim bench at ss_wcs_hot_low stop
 measurement: its 5 us window at code 128 held only two rising edges of a 594 kHz output, one
 whole period against the two that the measurement needs. The window is now 6.5 us, and the
 code-0 window 8 us, three periods or more at the lowest frequencies of the crossings.
+
+## Five dither codes left a window 0.11% off at a fraction of the clock
+The first tracking logic sampled FOUT on the rising clock edge alone and drew the trim from
+five codes around the mean (c - 2 to c + 2) every four pulses. In windows of 2^17 pulses the
+logic bench's cases at 500 and 800 kHz, with the model's period jitter, read the sum 0.108% and
+0.075% away from FOUT's true high time (dev run of the logic bench at tt, model), against the
+0.05% that the tracking needs; a numerical study of the sampling (random phase starts, the same
+dither and jitter) gave 0.05 to 0.07% rms at 500 kHz, 800 kHz and 1 MHz. The random walk of
+the sampling phase covered the 250 ns clock only a few times a window. FOUT is now sampled on
+both clock edges (the sum counts half-cycles) and the dither draws from nine codes (c - 4 to
+c + 4, 2.3 codes rms): 0.019% and 0.011% in the same cases (dev run). The price is a receiver's
+share of the dither, 0.036% rms in a 1 ms gate at full scale, twice the first design's, and
+a tracking range of mean codes 5 to 250.
+
+## The first tracking logic took 52,000 um2
+Through the stock flow the first tracking logic ended at 51,888 um2, five times the search's
+(dev run of `make flow`): each magnitude was written as a comparison and two subtractions, a
+20-bit register held a copy of the last accepted window, the step register was as wide as the
+sums, and the flow's speed script mapped the adders. Each magnitude is now one subtraction and
+a conditional negation, the copy is gone (the last accepted window is the one that made the
+step), the step register is 8 bits narrower, and the flow runs the area script, which the
+9.6 ns of setup slack allows: 36,513 um2 with both clock edges sampled (dev run of `make flow`).
+
+## The chopped gates read the dithered trim at cal_done
+With tracking in the logic, the chopped-gate cases failed at 10% FS by about 1 mV with tracking
+off: the bench took its reference frequency from the trim output in the same time step as
+cal_done, when the trim still held the reference window's last dithered code (135 against the
+held 137). The bench now takes the code that the logic holds (its nearest whole code) with
+tracking off, and the dither's mean around the quarter-code with tracking on.
