@@ -615,7 +615,9 @@ def bench_logic(workers=4):
                   f"{figures.get('ref_sum_err_pct', float('nan')):+.4f}%")
             if case_track_log2(case) == TRACK_LOG2 and "window_err_worst_pct" in figures:
                 windows.append(figures["window_err_worst_pct"])
-        if "ref_sum_err_pct" in figures:
+        # a case whose converter never runs on VCAL (vcal_open) has no true high time to
+        # compare, and its reference window is judged by cal_err instead
+        if "ref_sum_err_pct" in figures and math.isfinite(figures["ref_sum_err_pct"]):
             references.append(abs(figures["ref_sum_err_pct"]))
         for failure in failures:
             print(f"logic:   {failure}")

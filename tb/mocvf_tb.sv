@@ -291,6 +291,13 @@ module mocvf_tb #(
             end
             n_last = n;
             rise_ns = anchor_ns + k * period_ns;
+            // Once the logic dithers the code (reference window, operation) no count is exact
+            // any more, and the train runs on from its last rise at each new code's period, so
+            // that the dither's code changes leave no gap that the search's anchoring would.
+            if (calibration.dither_on === 1'b1 && last_rise_ns > 0.0) begin
+                rise_ns = last_rise_ns + period_ns;
+                if (rise_ns < $realtime) rise_ns = $realtime;
+            end
             #(rise_ns - $realtime);
             source_out = 1'b1;
             last_rise_ns = rise_ns;
@@ -626,6 +633,8 @@ module mocvf_tb #(
         based = calibration.have_last;
         accepted = calibration.accept;
         fine_before = calibration.fine;
+        // with the bench's exact-count source in place of the model there is no true high time
+        if (source_on || truth <= 0.0) return;
         err = 100.0 * (sum / truth - 1.0);
         if (!bad && (err < 0 ? -err : err) > window_err_worst) window_err_worst = err < 0 ? -err : err;
         if (calibration.phase == calibration.REF) begin

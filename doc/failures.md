@@ -416,3 +416,12 @@ off: the bench took its reference frequency from the trim output in the same tim
 cal_done, when the trim still held the reference window's last dithered code (135 against the
 held 137). The bench now takes the code that the logic holds (its nearest whole code) with
 tracking off, and the dither's mean around the quarter-code with tracking on.
+
+## The exact-count source slowed by the dither
+In the first CI run with tracking (a clean clone of 8324b50), two exact-count cases of the
+logic bench took 129,223 and 129,393 cycles to cal_done, over the bench's limit: the bench's
+own pulse source re-anchors its train after each code change so that every search window counts
+exactly, and the dither's change every four pulses then left a gap each time, slowing the
+reference window below the 712.5 kHz that the limit allows. The source now runs on from its
+last rise at each new code's period once the logic dithers; the search's windows keep their
+exact counts (dev run: the six exact cases pass, 118,571 to 127,001 cycles).
