@@ -189,7 +189,9 @@ def bench():
     folder = model.work_folder()
     params = model.block_parameters(os.path.join(folder, "blocks"))
     vvp = model.compile_bench(folder)
-    printed, _ = model.run_bench(vvp, ["mode=agree", f"model_params={params}"],
+    # without the model's period jitter, as the transistors' transient runs without noise
+    printed, _ = model.run_bench(vvp, ["mode=agree", f"model_params={params}",
+                                       model.noiseless(folder)],
                                  os.path.join(folder, "model.log"))
     model_f = model_frequencies(printed)
     if abs(printed["f_half_hz"] / model_f[HALF_WINDOW] - 1.0) > 1e-6:

@@ -228,12 +228,24 @@ def bench_cal():
             "cycles": figures["cycles"], "final_count": figures["final_count"]}
 
 
+def noiseless(folder):
+    """Plusarg of a parameter file that turns the model's period jitter off.
+
+    The transfer curve and the agreement with the transistors are read from 20-period
+    measurements: ngspice's devices are silent in transient, and the jitter's random walk would
+    only add its noise to a curve that it does not move on average."""
+    path = os.path.join(folder, "noiseless.params")
+    with open(path, "w") as handle:
+        handle.write("# the transfer curve without the model's period jitter\nperiod_jitter_rel 0\n")
+    return f"case_params={path}"
+
+
 def bench_linmodel(points=64, csv=None):
     folder = work_folder()
     params = block_parameters(os.path.join(folder, "blocks"))
     vvp = compile_bench(folder)
-    _, sweep = run_bench(vvp, ["mode=linmodel", f"model_params={params}", f"points={points}"],
-                         os.path.join(folder, "linmodel.log"))
+    _, sweep = run_bench(vvp, ["mode=linmodel", f"model_params={params}", f"points={points}",
+                               noiseless(folder)], os.path.join(folder, "linmodel.log"))
     if len(sweep) != points:
         raise BenchError(f"{len(sweep)} points, need {points}")
     nonlinearity, inputs, outputs = linearity(sweep)

@@ -119,10 +119,9 @@ def window_product(table, number, min_periods=MIN_PERIODS):
         mask = wave.window_mask(table, number)
         time = wave.column(table, "time")[mask]
         fout = wave.column(table, "fout")[mask]
-        vddd = wave.column(table, "vddd")[mask]
     except wave.MeasureError as error:
         raise ProductError(str(error)) from error
-    result = product(time, fout, 0.5 * float(np.mean(vddd)), min_periods)
+    result = product(time, fout, 0.5 * window_average(table, number, "vddd"), min_periods)
     if result["spread_ppm"] > SPREAD_MAX_PPM:
         raise ProductError(f"window {number}: the single periods' products spread by "
                            f"{result['spread_ppm']:.2f} ppm, more than {SPREAD_MAX_PPM:g}: "
@@ -154,13 +153,24 @@ def worst(values):
     return key, values[key]
 
 
+def window_average(table, number, name):
+    """Time average of a column over window `number`: the solver's steps crowd round edges, so
+    a plain mean of the samples would weigh them by their density."""
+    try:
+        mask = wave.window_mask(table, number)
+        time = wave.column(table, "time")[mask]
+        values = wave.column(table, name)[mask]
+    except wave.MeasureError as error:
+        raise ProductError(str(error)) from error
+    if not time[-1] > time[0]:
+        raise ProductError(f"window {number} spans no time")
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
 def check_window(table, number, vdd, vddd):
     """The input and supplies of a window against the deck's plan."""
     _, vin_plan, vdd_plan, vddd_plan = WINDOWS[number]
-    try:
-        seen = {name: wave.window_mean(table, number, name) for name in ("vin", "vdd", "vddd")}
-    except wave.MeasureError as error:
-        raise ProductError(str(error)) from error
+    seen = {name: window_average(table, number, name) for name in ("vin", "vdd", "vddd")}
     if abs(seen["vin"] - vin_plan) > INPUT_TOLERANCE_V:
         raise ProductError(f"window {number}: input {seen['vin']:.4f} V, need {vin_plan:g} V")
     for name, plan, tolerance in (("vdd", vdd_plan if vdd_plan is not None else vdd,
@@ -332,10 +342,7 @@ def bench():
 
 def bias_levels(table, number=1):
     """Means of R_B's top and of the VREF pin over window `number`, in V."""
-    try:
-        return (wave.window_mean(table, number, "rtop"), wave.window_mean(table, number, "vrefpin"))
-    except wave.MeasureError as error:
-        raise ProductError(str(error)) from error
+    return window_average(table, number, "rtop"), window_average(table, number, "vrefpin")
 
 
 def bias_share(bias, temp, ref_temp=REF_TEMP_C):

@@ -425,3 +425,19 @@ exactly, and the dither's change every four pulses then left a gap each time, sl
 reference window below the 712.5 kHz that the limit allows. The source now runs on from its
 last rise at each new code's period once the logic dithers; the search's windows keep their
 exact counts (dev run: the six exact cases pass, 118,571 to 127,001 cycles).
+
+## Mismatch samples of the product bench at -40 C
+`make product-mismatch` runs the product bench in the ten fixed-seed mismatch samples at tt
+and at -40, 27 and 125 C. At -40 C, some samples stop in the supply ramp with "timestep too
+small" at node vref, the failure that the bias's level-shifted drive and start-up capacitor
+mended at slow_cold in the scale bench: four of ten with a larger bias amplifier tried for
+the tracking (design review T13), and samples 6 and 8 gave no figure with the bias as
+committed (their logs were removed by the later run before they were read). Not mended yet;
+the product bench's nominal runs and every CI bench simulate.
+
+## The agreement bench refused the model's jitter
+In the CI run of 537762f the agreement bench stopped at every corner: it checks that the model's
+two readings of the half-scale point (20 periods each) agree to 1 ppm, and with the model's
+period jitter they differed by 17 ppm. The model benches that read a transfer curve or compare
+with the transistors, whose transient is noiseless, now run the model with its jitter off
+(agree, linmodel); the calibration, drift and logic benches keep it.
