@@ -24,6 +24,7 @@ SOURCE = {
     "transfer": "extracted core",
     "scale": "extracted core",
     "trim": "extracted core",
+    "product": "extracted core",
     "psens": "extracted core",
     "power": "extracted core",
     "chop": "extracted core",

@@ -12,6 +12,9 @@ the 4 MHz chip clock, with a rounding step after the binary search and a final r
 same logic keeps the integrator's chopper (pin CHOP) running every 128 clock cycles, in
 calibration and in conversion, so that the OTA's offset cancels in every count and in any
 receiver gate of 1 ms or more.
+In operation it also holds FOUT's high time against the chip clock, which holds the scale
+factor over temperature (16.7 ppm/C at worst from -40 to 125 C on the model, against -257 and
+-302 ppm/C with the code held; section Calibration logic and model below).
 The datasheet (*mocvf datasheet*, doc/datasheet.md) gives its pins, operating conditions, the
 figures of every row at every corner, its curves and the noise estimate.
 
@@ -133,7 +136,7 @@ Every row of the specification and of the project, with its figure at each corne
 and its margin, stands in the datasheet's table (*mocvf datasheet*, doc/datasheet.md, section
 Electrical characteristics), which `make datasheet` writes from the figures of one sign-off run
 of both configurations, `signoff run signoff/mocvf.toml` and `signoff run signoff/core.toml`.
-The table names its run: the CI run of 6c39b6a (`.ci/run` on a clean clone, 8 cores, empty
+The table names its run: the CI run of 62d5000 (`.ci/run` on a clean clone, 8 cores, empty
 HOME, 2026-12-25), which ended with SIGNOFF PASS for both configurations. "Extracted core" there means a bench on the whole
 converter or the core with the core's extracted netlist (capacitance only) and every other
 block as a schematic with junction areas and estimated wire loads; "schematic" a block bench
@@ -141,8 +144,10 @@ that holds no part of the core; "model" the real-number model in Icarus with par
 block benches run at the same corner (the core extracted). Corners: tt (3.3 V, 27 C),
 slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 125 C).
 
-In that run every row was met but the stretch row drift (302 ppm/C against 100, model, the
-code held after calibration). The rows with the least room, each at its worst corner or sample:
+In that run every row was met but the stretch row drift_held (302 ppm/C against 100, model,
+the code held after calibration); the stretch row drift, with tracking on, read 16.7 ppm/C, and
+the project's row product_drift 4.5 ppm/C against 10 (extracted core, tt). The rows with the
+least room in the CI run of 6c39b6a before it, each at its worst corner or sample:
 
 | row | limit | worst | netlist |
 |---|---|---|---|
@@ -193,32 +198,41 @@ which the test must report as a failure.
 
 ## CI time
 
-The CI run of 6c39b6a (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-25) ended with
-SIGNOFF PASS for both configurations in 1709 s of wall time, inside the 30-minute aim, and its
-bench runs took 10061 CPU seconds (2.79 CPU-hours) of ngspice, Icarus and the flow, as
-`.ci/run` prints them from each run's log:
+The CI run of 62d5000 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-25) ended with
+SIGNOFF PASS for both configurations in 2668 s of wall time, and its bench runs took
+11246 CPU seconds (3.12 CPU-hours) of ngspice, Icarus and the flow, as
+`.ci/run` prints them from each run's log; one single-threaded ngspice run outside CI shared
+the machine through most of it. The wall time is over the 30-minute aim, and the CPU time just
+over 3 CPU-hours: the tracking added the product bench, the logic bench's tracking cases and
+reference windows, the reference window in every cal run, the drift bench's temperature ramps,
+the jitter's .noise decks in every parameter set and a larger logic through the flow.
 
 | bench | runs | CPU s |
 |---|---|---|
-| scale | 13 | 1548 |
-| cal | 13 | 1475 |
-| transfer | 3 | 1461 |
-| agree | 3 | 1211 |
-| chop | 3 | 1126 |
-| trim | 3 | 825 |
-| oneshot | 3 | 757 |
-| half | 3 | 375 |
-| drift | 1 | 232 |
-| dac | 13 | 228 |
-| psens | 1 | 189 |
-| startup | 3 | 181 |
-| flow | 1 | 175 |
-| power | 1 | 138 |
-| logic | 1 | 59 |
-| integ_loop | 13 | 52 |
-| core_loop (core.toml) | 3 | 16 |
-| bias_loop, reset, linmodel, rratio | 27 | 13 (AC, DC and Icarus; linmodel reads its corner's parameter sets from the cache) |
+| cal | 13 | 1710 |
+| scale | 13 | 1297 |
+| transfer | 3 | 1282 |
+| agree | 3 | 1009 |
+| chop | 3 | 967 |
+| logic | 1 | 943 |
+| product | 1 | 722 |
+| trim | 3 | 708 |
+| oneshot | 3 | 648 |
+| drift | 1 | 573 |
+| flow | 1 | 352 |
+| half | 3 | 335 |
+| dac | 13 | 193 |
+| psens | 1 | 154 |
+| startup | 3 | 149 |
+| power | 1 | 111 |
+| integ_loop | 13 | 49 |
+| reset | 1 | 23 |
+| bias_loop | 3 | 6 |
+| linmodel | 3 | 3 |
+| rratio | 10 | 0 |
+| core_loop (core.toml) | 3 | 12 |
 
+The CI run of 6c39b6a before it took 1709 s and 2.79 CPU-hours.
 The run of dc20bf9 before it took 1639 s and 2.82 CPU-hours. Between the two, the agreement
 bench gained the trim bench's codes and the transfer's inputs, the chopper bench's seven
 toggles at spread phases, and the one-shot bench its real bias; the model benches now share

@@ -123,11 +123,12 @@ doc/records.md; the curve below).
 | cal_done | output | 1 once the trim is held and VIN is selected |
 | cal_err | output | 1 on a result at code 0 or 255 or outside 5 to 250, a window under 768 counts, a final count more than 8 from 1536, a failed reference window, or tracking at a limit of its range |
 
-Through the kit's stock OpenROAD flow with sg13g2_stdcell (`make flow`), the logic synthesises
-to 9,837 um2 of cells (Yosys) and ends at 10,841 um2 after the clock tree and timing repair, at
-40% utilisation; it routes with no violation and keeps positive setup and hold slack at the
-slow and fast corners with a 5% derate (rows flow_routed, flow_setup and flow_hold below; all
-from the flow bench of the CI run of 6c39b6a).
+Through the kit's stock OpenROAD flow with sg13g2_stdcell (`make flow`, the area script of
+ABC), the logic with its tracking loop synthesises to 35,265 um2 of cells (Yosys) and ends
+at 36,513 um2 after the clock tree and timing repair, at 37% utilisation (the search and chopper
+alone took 10,841 um2); it routes with no violation and keeps positive setup and hold slack at
+the slow and fast corners with a 5% derate (rows flow_routed, flow_setup and flow_hold below;
+all from the flow bench of the CI run of 62d5000).
 
 ## Chopped conversion
 
@@ -156,6 +157,63 @@ each toggle slips. Figures of the CI run of 6c39b6a:
   up to 3.42 mV in these samples (0.17% of full scale) and 5.4 mV in the bench's case
   (parked_gates).
 
+## Temperature tracking
+
+Charge balance gives f t_os = vin R_B / (k0 VREF R_in): only R_B / R_in (one material), the
+mirror ratio k0 and VREF appear, so the scale's drift sits in the packet width t_os, which is
+FOUT's high time. After cal_done the logic holds FOUT's high time against the chip clock: it
+sums, over windows of 2^17 rising edges of FOUT, the half-cycles of the 4 MHz clock in which
+FOUT is high, and steps the trim toward the sum of the reference window taken on VCAL at the
+calibrated code (section Calibration). A window takes 0.131 s at full scale (1 MHz), 1.31 s at
+10% FS and 13.1 s at 1% FS; below about 0.1% FS (no edge for 1 ms) it restarts and the trim
+holds. Figures of the CI run of 62d5000 (tt; the drift bench, the logic bench and the product bench):
+
+| figure | tt | netlist |
+|---|---|---|
+| scale drift with tracking on, 27 to -40 C / 27 to 125 C (row drift) | +16.7 / -1.7 ppm/C | model |
+| scale drift with the code held (row drift_held) | -257.0 / -302.3 ppm/C | model |
+| f times FOUT's high time against 27 C, worst of -40 and 125 C at 10 and 100% FS (row product_drift) | 4.5 ppm/C | extracted core |
+| the same product against VDD 3.0 / 3.6 V, 27 C, full scale | -75 / +38 ppm | extracted core |
+| the same product against VDDD 1.08 / 1.32 V, 27 C, full scale | +503 / -312 ppm | extracted core |
+| a window's sum against FOUT's true high time at 500 and 800 kHz, 2^17 pulses (logic bench) | 0.025% at worst | model |
+| the reference window's sum against the true high time (logic bench, nominal case) | -0.025% | model |
+
+The drift bench calibrates at 27 C, then ramps the model's parameters (interpolated between the
+block-bench sets at -40, 27 and 125 C) to each end over 12 and 20 windows at full scale and
+holds 12 windows there; the row's figure is the mean scale error over the last 8 against the
+calibrated scale, over the temperature step. The bench runs the logic with windows of 2^15
+pulses, a quarter of the product's, to fit the ramp into minutes of Icarus; their sums are
+about twice as noisy as the product's windows. Under tracking the scale follows
+the chip clock one for one, as the calibration does, and FOUT's high time carries the output
+shifter's skew, which depends on VDDD: the product moves by +503 ppm at VDDD 1.08 V,
+about 0.05% of scale. In the mismatch samples the product's drift reaches -12.6 and +13.4 ppm/C
+in two of six (*Open items*, product_drift_mismatch).
+
+The trim is dithered: every four pulses a 15-bit LFSR draws one of nine codes around the
+quarter-code mean (c - 4 to c + 4, weights 2, 4, 4, 4, 4, 4, 4, 4, 2 of 32, 2.3 codes rms), in
+the reference window and in operation. Without it, at a frequency that is a simple fraction of
+the clock the sampling phases repeat and a window's sum scatters by up to 1.5%; the dither
+spreads them and gives the quarter-code mean step (0.05 to 0.08% of scale where the corners
+calibrate). Its cost to a receiver: a gate of G at frequency f reads the dither's random walk,
+2 x 0.25% x 2.3 / sqrt(G f) rms at 0.25% of scale a code, which is 0.036% (0.73 mV) in a 1 ms
+gate at full scale and 0.11% of 0.2 V (0.23 mV) at 10% FS, and falls as 1 / sqrt(G): 0.012%
+at 10 ms. The logic bench reads 0.56 mV at worst in 1 ms and 1.37 ms gates at
+10, 50 and 100% FS with tracking on and +-5.4 mV per chopper state (case
+chopped_gates_tracking). A receiver that needs less holds track_run at 0: the nearest whole
+code then holds, undithered, and the scale drifts as the held code's does.
+
+Each window is judged against the last accepted one and discarded when it differs by more
+than 0.98% or holds a pulse four clock cycles high (pulses merged above about 1.33 MHz, over
+range); four discards in a row, a restart or tracking turned back on take a new baseline. An
+accepted window steps a whole code when its error exceeds five quarter-code steps and a quarter
+code when it exceeds one; the quarter-code step is measured at each whole-code step (the change
+of the sum over four), clamped to 0.024 to 0.195% of the reference, so the dead band follows
+the code step where the loop sits. The mean code stays within 5 to 250; at a limit cal_err
+rises. The logic bench's tracking cases (model): temperature ramps at 10, 50 and 100% FS to
+-40 and to 125 C (in windows of 2^12 to 2^14 pulses), the two clock fractions, an input step
+and a pause near zero in a window, an over-range input, track_run at 0 and a code driven to
+its limit; each case says what it expects (`tests/cases/logic_cases.toml`).
+
 ## Electrical characteristics
 
 Every row of the specification and of the project, with its figure at each sign-off corner and
@@ -166,9 +224,9 @@ benches run at the same corner and sample with the core extracted. Rows marked s
 nothing. The margin is the distance from the worst figure to the nearer limit, in the row's
 unit.
 
-<!-- BEGIN ROWS: generated by meas/datasheet.py (make datasheet) from the figures of the CI run of 6c39b6a; edit the generator, not these lines -->
+<!-- BEGIN ROWS: generated by meas/datasheet.py (make datasheet) from the figures of the CI run of 62d5000; edit the generator, not these lines -->
 
-Figures of the CI run of 6c39b6a, written into this table by `make datasheet`.
+Figures of the CI run of 62d5000, written into this table by `make datasheet`.
 
 | row | limit | tt | slow_cold | fast_hot | worst (where) | margin | status | netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -179,20 +237,20 @@ Figures of the CI run of 6c39b6a, written into this table by `make datasheet`.
 | scale_untrimmed_mismatch: scale factor before trim, mid code, every one of 10 fixed-seed mismatch samples; transistors | 0.4 to 0.6 MHz/V | 10 samples, 0.4859 to 0.4948 |  |  | 0.4859 (tt sample 4) | 0.0859 | met | extracted core |
 | trim_span_down: scale factor fall from mid code to code 0, at 75% FS; transistors, whole circuit | at least 30 % | 32.69 | 32.72 | 32.64 | 32.64 (fast_hot) | 2.637 | met | extracted core |
 | trim_span_up: scale factor rise from mid code to code 255, at 75% FS; transistors, whole circuit | at least 30 % | 32.2 | 32.24 | 32.09 | 32.09 (fast_hot) | 2.095 | met | extracted core |
-| cal_error: +- scale-factor error after calibration (endpoint slope 10 to 100% FS through the input path); model with the calibration logic, parameters from block benches at the corner | at most 0.5 % | 0.08707 | 0.04152 | 0.003724 | 0.08707 (tt) | 0.4129 | met | model (parameters: extracted core) |
+| cal_error: +- scale-factor error after calibration (endpoint slope 10 to 100% FS through the input path); model with the calibration logic, parameters from block benches at the corner | at most 0.5 % | 0.08723 | 0.04213 | 0.003922 | 0.08723 (tt) | 0.4128 | met | model (parameters: extracted core) |
 | supply_sensitivity: +- frequency change per volt of VDD at 75% FS, 3.0 to 3.6 V; transistors, whole circuit | at most 0.25 %/V | 0.01162 |  |  | 0.01162 (tt) | 0.2384 | met | extracted core |
 | integrator_pm: phase margin of the integrator loop in place, with its real summing-node load; core extracted once drawn | at least 55 deg | 65.8 | 68.59 | 61.58 | 61.58 (fast_hot) | 6.583 | met | extracted core |
 | startup: time from the start of a 10 us supply ramp until the bias current stays within 1% of final; transistors | at most 30 us | 7.868 | 8.992 | 7.304 | 8.992 (slow_cold) | 21.01 | met | schematic |
 | power: power from VDD and VDDD at full-scale input, averaged over whole output periods; transistors, whole circuit | at most 1.5 mW | 0.9351 |  |  | 0.9351 (tt) | 0.5649 | met | extracted core |
 | agreement: +- difference between model and transistors in half-scale frequency at the same corner | at most 0.5 % | 0.01289 | 0.01167 | 0.01131 | 0.01289 (tt) | 0.4871 | met | model against extracted core |
-| drift: +- scale-factor drift after a 27 C calibration, -40 to 125 C; model | at most 100 ppm/C | 302.3 |  |  | 302.3 (tt) | -202.3 | missed (stretch) | model (parameters: extracted core) |
+| drift: +- scale-factor drift after a 27 C calibration, -40 to 125 C; model | at most 100 ppm/C | 16.7 |  |  | 16.7 (tt) | 83.3 | met (stretch) | model (parameters: extracted core) |
 | nonlinearity_model: +- endpoint nonlinearity, 64 inputs from 0.5 to 100% FS; model | at most 0.1 % FS | 0.0001552 | 0.0002312 | 0.0001101 | 0.0002312 (slow_cold) | 0.09977 | met (stretch) | model (parameters: extracted core) |
 | bias_pm: phase margin of the self-biased reference loop; transistors | at least 45 deg | 75.19 | 76.5 | 73.45 | 73.45 (fast_hot) | 28.45 | met | schematic |
 | logic_bench: failed checks of the self-checking calibration bench on the real-number model | at most 0 | 0 |  |  | 0 (tt) | 0 | met | model and RTL |
 | logic_reset: outputs unknown after reset in Icarus | at most 0 | 0 |  |  | 0 (tt) | 0 | met | RTL in Icarus |
 | flow_routed: routing violations of the calibration logic through the kit's stock OpenROAD flow (sg13g2_stdcell) | at most 0 | 0 |  |  | 0 (tt) | 0 | met | routed netlist |
-| flow_setup: worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 9.624 |  |  | 9.624 (tt) | 9.624 | met | routed netlist |
-| flow_hold: worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.1236 |  |  | 0.1236 (tt) | 0.1236 | met | routed netlist |
+| flow_setup: worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 9.639 |  |  | 9.639 (tt) | 9.639 | met | routed netlist |
+| flow_hold: worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.0987 |  |  | 0.0987 (tt) | 0.0987 | met | routed netlist |
 | chop_toggle: +- output cycles gained or lost at a CHOP toggle at half scale, against the frequencies of the two states (a lost or extra pulse is 1): the larger of one isolated rise and the mean of seven toggles at spread phases of the output cycle; core extracted | at most 0.1 cycles | 0.001514 | 0.001549 | 0.001583 | 0.001583 (fast_hot) | 0.09842 | met | extracted core |
 | scale_sigma: sigma over mean of the untrimmed scale factor in the 10 fixed-seed mismatch samples; three sigma must fit the 2.4% left at slow_cold and fast_hot; core extracted | at most 0.008 | 0.005198 |  |  | 0.005198 (tt, sigma/mean of 10 samples) | 0.002802 | met | extracted core |
 | dac_step: +- largest code-step error of the trim DAC, from its thirteen currents (base, seven segments, five bits) through the segment decode; schematic | at most 0.5 LSB | 0.1241 | 0.1242 | 0.1243 | 0.1243 (fast_hot) | 0.3757 | met | schematic |
@@ -204,11 +262,12 @@ Figures of the CI run of 6c39b6a, written into this table by `make datasheet`.
 | oneshot_delay: packet width less C_os V_TH / I_ramp at mid code; schematic | at most 15 ns | 12.13 | 13.28 | 10.9 | 13.28 (slow_cold) | 1.723 | met | schematic |
 | oneshot_retrigger: Q pulses while TRIG is held high through the supply ramp and after it; schematic | at least 3 | 7 | 6 | 7 | 6 (slow_cold) | 3 | met | schematic |
 | oneshot_no_overlap: time with P and PB both below half of VPH, over the whole bench; schematic | at most 0 ns | 0 | 0 | 0 | 0 (tt) | 0 | met | schematic |
-| cal_mismatch: +- scale-factor error after calibration in every one of 10 fixed-seed mismatch samples, each with its own offsets, resistor ratio and DAC currents from the block benches; model with the calibration logic | at most 0.5 % | 10 samples, 0.002578 to 0.1627 |  |  | 0.1627 (tt sample 7) | 0.3373 | met | model (parameters: extracted core) |
+| cal_mismatch: +- scale-factor error after calibration in every one of 10 fixed-seed mismatch samples, each with its own offsets, resistor ratio and DAC currents from the block benches; model with the calibration logic | at most 0.5 % | 10 samples, 0.005162 to 0.1622 |  |  | 0.1622 (tt sample 7) | 0.3378 | met | model (parameters: extracted core) |
 | cal_flag: cal_err raised by the calibration on the model with the corner's parameters (1 when raised) | at most 0 | 0 | 0 | 0 | 0 (tt) | 0 | met | model (parameters: extracted core) |
 | agree_codes: +- largest difference between model and transistors in frequency at codes 0 and 255, 75% FS (the trim bench's points), in % of reading; 0.1% is half the code step at code 200, where slow_cold calibrates, so model and transistors land on the same code or its neighbour; model against extracted core | at most 0.1 % | 0.02892 | 0.0296 | 0.02556 | 0.0296 (slow_cold) | 0.0704 | met | model against extracted core |
 | agree_transfer: +- largest difference between model and transistors in frequency at the transfer bench's five inputs, mid code, in % of the transistors' full-scale output; 0.05% FS is the share of the nonlinearity budget held by the terms that the model leaves out (OTA gain and settling, rppd voltage coefficient); model against extracted core | at most 0.05 % FS | 0.01509 | 0.01318 | 0.01538 | 0.01538 (fast_hot) | 0.03462 | met | model against extracted core |
-| logic_reset_registers: bits of the search registers (phase, timer, probe, rounding, recount, kept_any, counts and the chopper's) unknown at their checks in reset, once after power-up and once in a reset asserted during bit 4's window; RTL in Icarus | at most 0 | 0 |  |  | 0 (tt) | 0 | met | RTL in Icarus |
+| product_drift: +- drift of f times FOUT's mean high time against 27 C, worst of -40 and 125 C at 10% and 100% FS (vin 0.2 and 2.0 V through 1 kOhm), mid code; the premise of tracking FOUT's high time, f t_os = vin R_B / (k0 VREF R_in); core extracted | at most 10 ppm/C | 4.533 |  |  | 4.533 (tt) | 5.467 | met | extracted core |
+| logic_reset_registers: bits of the logic's registers (the search's phase, timer, probe, rounding, recount, kept_any, code and counts, the chopper's, the synchronisers', and the tracking loop's window, sums, quarter-code, step, LFSR and dither counter) unknown at their checks in reset, once after power-up and once in a reset asserted during bit 4's window; RTL in Icarus | at most 0 | 0 |  |  | 0 (tt) | 0 | met | RTL in Icarus |
 | core_loop_pm: integrator phase margin of the worse chopper state, core alone with its bias; extracted core | at least 55 deg | 65.8 | 68.59 | 61.58 | 61.58 (fast_hot) | 6.583 | met | extracted core |
 
 <!-- END ROWS -->
@@ -292,10 +351,14 @@ are not drawn.
 
 These stand in `signoff/pending`, which CI prints:
 
-- drift (stretch): the scale factor drifts by 302 ppm/C after a 27 C calibration with the
-  code held (model, CI run of 6c39b6a), against 100 ppm/C, from rppd's temperature
-  coefficient, the mirrors and the one-shot, which the design leaves uncompensated (design
-  review R6).
+- drift_held (stretch): with the code held after a 27 C calibration the scale drifts by -257
+  and -302 ppm/C (model, CI run of 62d5000), against 100 ppm/C, from rppd's temperature
+  coefficient, the mirrors and the one-shot (design review R6); the macro runs with tracking on,
+  under which the row drift is met (16.7 ppm/C).
+- product_drift_mismatch: f times FOUT's high time drifts beyond 10 ppm/C in two of the six
+  mismatch samples that gave a figure (-12.6 and +13.4 ppm/C, extracted core,
+  `make product-mismatch` run in part on 2026-12-25), mostly from the packet sink's mirror in
+  the drawn core; under tracking such a sample's scale drifts by that much.
 - crossings_scale: the untrimmed scale leaves the +-20% window at three crossings of passives
   against transistors (0.395 to 0.610 MHz/V, extracted core, `make crossings` run once outside
   CI, *Crossings of the operating range*); the trim reaches 0.5 MHz/V at each.
