@@ -342,11 +342,12 @@ against the chip clock in operation (T8), whose review found T9 to T14.
        with temperature (about 34 and 21 ppm/C at three sigma).
      - serious for the 20 ppm/C goal
      - Measured, not yet fixed: in the mismatch samples of the product bench (tt, -40 and
-       125 C) two of six that gave a figure drift beyond 10 ppm/C (-12.6 and +13.4), mostly
-       from k0, the sink's mirror in the drawn core; a larger bias amplifier cut its own share
-       under 1.9 ppm/C but lost four samples at -40 C in the supply ramp, and is not taken.
-       Listed as ``product_drift_mismatch``.
-     - Outside CI: ``make product-mismatch`` (run of 2026-12-25 on the working tree, partial).
+       125 C) three of ten drift beyond 10 ppm/C (-12.6, +13.4, +18.4), mostly from k0, the
+       sink's mirror in the drawn core; a larger bias amplifier cut its own share under
+       1.9 ppm/C but lost four samples at -40 C in the supply ramp, and is not taken. Listed
+       as ``product_drift_mismatch``.
+     - Outside CI: ``make product-mismatch`` (run of 2026-12-25 whose sources changed while it
+       ran; no record kept, to be rerun on a commit).
    * - T14. FOUT's high time carries the output shifter's skew, which depends on VDDD and the
        corner; each nanosecond is 0.2% of scale under tracking.
      - minor
