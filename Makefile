@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit signoff pending crossings product-mismatch layout layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
+.PHONY: all main bench test unit drawn-signoff signoff pending crossings product-mismatch layout layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
 
 all: test
 
@@ -18,7 +18,13 @@ bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
-test: unit layout signoff
+# The unit tests run beside the layout and the sign-off (one core against signoff's eight);
+# each target's output is printed whole when it ends, and a failure in one lets the other finish.
+test:
+	$(MAKE) --no-print-directory --output-sync=target -k -j 2 unit drawn-signoff
+
+drawn-signoff: layout
+	$(MAKE) --no-print-directory signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -64,7 +70,8 @@ crossings: layout
 
 # f TIMES FOUT'S HIGH TIME IN THE MISMATCH SAMPLES, ONCE OUTSIDE CI
 # The product bench (meas/product.py) in signoff's ten fixed-seed mismatch samples at tt, each
-# at -40, 27 and 125 C, one run at a time with one ngspice thread (about 12 CPU minutes a sample).
+# at -40, 27 and 125 C side by side with one ngspice thread each, three samples at a time (nine
+# runs on the machine's eight cores; about 16 CPU minutes a sample).
 # A configuration written here adds a samples row on the bench's figure to signoff/mocvf.toml,
 # as benches/crossings.toml adds corners; the record goes to doc/product_mismatch.md.
 PRODUCT_MISMATCH := build/product_mismatch
@@ -75,7 +82,7 @@ product-mismatch: layout
 	    'reason = "the fixed-seed mismatch run is at the typical corner"' \
 	    'about = "+- drift of f times FOUT'"'"'s high time against 27 C in every one of 10 fixed-seed mismatch samples; core extracted"' \
 	    > $(PRODUCT_MISMATCH)/product_mismatch.toml
-	signoff sim $(PRODUCT_MISMATCH)/product_mismatch.toml product --corner tt --samples 10 -j 1 \
+	signoff sim $(PRODUCT_MISMATCH)/product_mismatch.toml product --corner tt --samples 10 -j 3 \
 	    --out $(PRODUCT_MISMATCH)/sim 2>&1 | tee $(PRODUCT_MISMATCH)/sim.txt
 	$(PYTHON) -m meas.product record doc/product_mismatch.md $(PRODUCT_MISMATCH)/sim
 

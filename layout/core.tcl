@@ -183,7 +183,7 @@ proc plan_net {band net} {
 }
 
 # FLOORPLAN
-# Bottom to top: the interleaved R_in/R_cal array, then five device rows (the sink mirror on two;
+# Bottom to top: the interleaved R_in/R_cal array, then seven device rows (the sink mirror on four;
 # cascodes, switches and OTA load; OTA second stage and comparator NMOS; every PMOS). Each row has
 # a band of Metal4 tracks under it for the gates and one over it for sources, drains and guard
 # rings, reached by Metal3 risers. A net in more than one band has a vertical Metal5 spine in the
@@ -245,27 +245,44 @@ set y [expr {$y + [band_height SR] + 1.0}]
 # DEVICE ROWS
 # mos: name, type, finger width, l, fingers, gate, even strips, odd strips
 # res: name, w, l, top, bottom
-# The sink mirror is XMR and XMO in quarters on two rows, R O O R over O R R O, a common
-# centroid in both directions, with a dummy quarter at each row end. The OTA pair is XM1 and XM2
-# split in halves, A B B A, and so is the comparator's pair.
+# The sink mirror is XMR and XMO in eighths (one finger 20u x 24u each) on four rows,
+# R O O R / O R R O / O R R O / R O O R, a common centroid in both directions, with a dummy
+# eighth at each row end. The OTA pair is XM1 and XM2 split in halves, A B B A, and so is the
+# comparator's pair.
 set rows {
     1 {
-        {mos snk_dummy1 nmos 10 12 2 VSS VSS VSS}
-        {mos snk_mr1 nmos 10 12 2 IRSNK VSS REFTAP}
-        {mos snk_mo1 nmos 10 12 2 IRSNK VSS OUTTAP}
-        {mos snk_mo2 nmos 10 12 2 IRSNK VSS OUTTAP}
-        {mos snk_mr2 nmos 10 12 2 IRSNK VSS REFTAP}
-        {mos snk_dummy2 nmos 10 12 2 VSS VSS VSS}
+        {mos snk_dummy1 nmos 20 24 1 VSS VSS VSS}
+        {mos snk_mr1 nmos 20 24 1 IRSNK VSS REFTAP}
+        {mos snk_mo1 nmos 20 24 1 IRSNK VSS OUTTAP}
+        {mos snk_mo2 nmos 20 24 1 IRSNK VSS OUTTAP}
+        {mos snk_mr2 nmos 20 24 1 IRSNK VSS REFTAP}
+        {mos snk_dummy2 nmos 20 24 1 VSS VSS VSS}
     }
     2 {
-        {mos snk_dummy3 nmos 10 12 2 VSS VSS VSS}
-        {mos snk_mo3 nmos 10 12 2 IRSNK VSS OUTTAP}
-        {mos snk_mr3 nmos 10 12 2 IRSNK VSS REFTAP}
-        {mos snk_mr4 nmos 10 12 2 IRSNK VSS REFTAP}
-        {mos snk_mo4 nmos 10 12 2 IRSNK VSS OUTTAP}
-        {mos snk_dummy4 nmos 10 12 2 VSS VSS VSS}
+        {mos snk_dummy3 nmos 20 24 1 VSS VSS VSS}
+        {mos snk_mo3 nmos 20 24 1 IRSNK VSS OUTTAP}
+        {mos snk_mr3 nmos 20 24 1 IRSNK VSS REFTAP}
+        {mos snk_mr4 nmos 20 24 1 IRSNK VSS REFTAP}
+        {mos snk_mo4 nmos 20 24 1 IRSNK VSS OUTTAP}
+        {mos snk_dummy4 nmos 20 24 1 VSS VSS VSS}
     }
     3 {
+        {mos snk_dummy5 nmos 20 24 1 VSS VSS VSS}
+        {mos snk_mo5 nmos 20 24 1 IRSNK VSS OUTTAP}
+        {mos snk_mr5 nmos 20 24 1 IRSNK VSS REFTAP}
+        {mos snk_mr6 nmos 20 24 1 IRSNK VSS REFTAP}
+        {mos snk_mo6 nmos 20 24 1 IRSNK VSS OUTTAP}
+        {mos snk_dummy6 nmos 20 24 1 VSS VSS VSS}
+    }
+    4 {
+        {mos snk_dummy7 nmos 20 24 1 VSS VSS VSS}
+        {mos snk_mr7 nmos 20 24 1 IRSNK VSS REFTAP}
+        {mos snk_mo7 nmos 20 24 1 IRSNK VSS OUTTAP}
+        {mos snk_mo8 nmos 20 24 1 IRSNK VSS OUTTAP}
+        {mos snk_mr8 nmos 20 24 1 IRSNK VSS REFTAP}
+        {mos snk_dummy8 nmos 20 24 1 VSS VSS VSS}
+    }
+    5 {
         {mos rsel_min nmos 6 0.45 2 SELB INEND SUM}
         {mos rsel_mcal nmos 6 0.45 2 SEL CALEND SUM}
         {mos snk_mso nmos 8 0.45 1 P SUM COMMON}
@@ -283,7 +300,7 @@ set rows {
         {mos ota_sx2 nmos 4 0.45 1 CHB X D2}
         {mos ota_sx1 nmos 4 0.45 1 CH X D1}
     }
-    4 {
+    6 {
         {mos ota_m6 nmos 5 2 14 X VSS INT}
         {mos inc_m6 nmos 1 1 6 DA VSS O2}
         {mos inc_mda nmos 1 1 9 DA VSS DA}
@@ -295,7 +312,7 @@ set rows {
         {mos inc_m12 nmos 2 0.45 1 O3 VSS TRIG}
         {res ota_rz 1 7 X CZ}
     }
-    5 {
+    7 {
         {mos ota_m8 pmos 5 1 2 IBOTA IBOTA VDD}
         {mos ota_m5 pmos 5 1 4 IBOTA TAIL VDD}
         {mos ota_m1a pmos 5 1 4 GA D1 TAIL}

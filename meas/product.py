@@ -9,8 +9,8 @@ Usage:
         inside signoff (signoff sim signoff/mocvf.toml product --corner tt). At the typical corner
         (tt process, typical passives, 27 C) it runs benches/product.sp at -40, 27 and 125 C
         through copies of the corner's header and prints f, FOUT's mean high time, their product
-        and its drift against 27 C in ppm/C, at 10% and 100% of full scale; at 27 C it also runs
-        the supply windows (not in mismatch samples). At any other corner it runs the deck at
+        and its drift against 27 C in ppm/C, at 10% and 100% of full scale, each the mean of its
+        two chopper states; at 27 C it also runs the supply windows (not in mismatch samples). At any other corner it runs the deck at
         the corner's own temperature alone.
     python3 -m meas.product record DOC SIM_FOLDER
         writes DOC, the generated record of make product-mismatch, from the command logs of the
@@ -23,6 +23,8 @@ import re
 import resource
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -36,18 +38,32 @@ REF_TEMP_C = 27.0
 TEMPS_C = (-40.0, 27.0, 125.0)
 TEMP_NAMES = {-40.0: "cold", 27.0: "27c", 125.0: "hot"}
 
-# WINDOWS OF THE DECK
-# number: (name, input above VREF in V, VDD in V or None for the corner's, VDDD likewise)
+SUPPLY_DECK = "benches/product_supply.sp"
+
+# WINDOWS OF THE DECKS, by their logical number
+# number: (name, input above VREF in V, VDD in V or None for the corner's, VDDD likewise,
+# chopper state)
 WINDOWS = {
-    1: ("fs", 2.0, None, None),
-    2: ("tenth", 0.2, None, None),
-    3: ("vdd30", 2.0, 3.0, None),
-    4: ("vdd36", 2.0, 3.6, None),
-    5: ("vddd108", 2.0, None, 1.08),
-    6: ("vddd132", 2.0, None, 1.32),
+    1: ("fs", 2.0, None, None, 0),
+    2: ("tenth", 0.2, None, None, 0),
+    7: ("tenth", 0.2, None, None, 1),
+    8: ("fs", 2.0, None, None, 1),
+    9: ("fs", 2.0, None, None, 1),
+    3: ("vdd30", 2.0, 3.0, None, 1),
+    4: ("vdd36", 2.0, 3.6, None, 1),
+    5: ("vddd108", 2.0, None, 1.08, 1),
+    6: ("vddd132", 2.0, None, 1.32, 1),
 }
-TEMPERATURE_WINDOWS = (1, 2)
+TEMPERATURE_WINDOWS = (1, 2, 7, 8)
 SUPPLY_WINDOWS = (3, 4, 5, 6)
+# each input's windows in the two chopper states: the product is their mean, as the macro chops
+# in operation and the mean cancels the integrator's offset
+INPUTS = {"fs": (1, 8), "tenth": (2, 7)}
+# the supply deck's figures are against its own window 9, CHOP high at the corner's supplies
+SUPPLY_REFERENCE = 9
+# the runs: (folder suffix, deck, chop_high, {window in the deck's table: logical window})
+CHOP_RUNS = (("low", DECK, 0, {1: 1, 2: 2}), ("high", DECK, 1, {1: 8, 2: 7}))
+SUPPLY_RUN = ("supply", SUPPLY_DECK, None, {9: 9, 3: 3, 4: 4, 5: 5, 6: 6})
 # the input and the supplies read in each window, against the deck's plan
 INPUT_TOLERANCE_V = 1e-3
 SUPPLY_TOLERANCE_V = 0.02
@@ -167,10 +183,11 @@ def window_average(table, number, name):
     return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
 
-def check_window(table, number, vdd, vddd):
-    """The input and supplies of a window against the deck's plan."""
-    _, vin_plan, vdd_plan, vddd_plan = WINDOWS[number]
-    seen = {name: window_average(table, number, name) for name in ("vin", "vdd", "vddd")}
+def check_window(table, number, vdd, vddd, logical=None):
+    """The input, supplies and chopper state of the table's window `number` against the plan
+    of logical window `logical` (by default the same number)."""
+    _, vin_plan, vdd_plan, vddd_plan, chop_plan = WINDOWS[number if logical is None else logical]
+    seen = {name: window_average(table, number, name) for name in ("vin", "vdd", "vddd", "chop")}
     if abs(seen["vin"] - vin_plan) > INPUT_TOLERANCE_V:
         raise ProductError(f"window {number}: input {seen['vin']:.4f} V, need {vin_plan:g} V")
     for name, plan, tolerance in (("vdd", vdd_plan if vdd_plan is not None else vdd,
@@ -179,6 +196,10 @@ def check_window(table, number, vdd, vddd):
                                    SUPPLY_TOLERANCE_V)):
         if plan is not None and abs(seen[name] - plan) > tolerance:
             raise ProductError(f"window {number}: {name} {seen[name]:.4f} V, need {plan:g} V")
+    state = int(seen["chop"] > 0.5 * seen["vddd"])
+    if state != chop_plan:
+        raise ProductError(f"window {number}: CHOP at {seen['chop']:.3f} V, need it "
+                           f"{'high' if chop_plan else 'low'}")
 
 
 # THE DECK
@@ -211,17 +232,18 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
 
 
-def deck_text(header, netlist, pdk_root, stop_s=None):
+def deck_text(header, netlist, pdk_root, stop_s=None, deck=DECK, chop_high=None):
     """The deck with the header and netlist in front; the converter bench's includes as absolute
     paths and its include of spice/core.spice dropped (the netlist holds the extracted core);
-    with stop_s, the transient stops there."""
-    with open(os.path.join(ROOT, DECK)) as handle:
+    with stop_s, the transient stops there; with chop_high, the deck's chop_high parameter is
+    set to it."""
+    with open(os.path.join(ROOT, deck)) as handle:
         body = handle.read().splitlines()
     if not body or not body[0].strip():
-        raise ProductError(f"{DECK} has no title line")
+        raise ProductError(f"{deck} has no title line")
     lines = [body[0], f".include {header}", f".include {netlist}",
              f".include {pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-    found, trans = False, 0
+    found, trans, chop = False, 0, 0
     for line in body[1:]:
         if line.startswith(".include benches/converter.inc"):
             found = True
@@ -232,6 +254,12 @@ def deck_text(header, netlist, pdk_root, stop_s=None):
                     lines.append(re.sub(r"^\.include (\S+)",
                                         lambda match: f".include {ROOT}/{match.group(1)}", part))
             continue
+        if line.startswith(".include benches/"):
+            line = re.sub(r"^\.include (\S+)", lambda match: f".include {ROOT}/{match.group(1)}",
+                          line)
+        if chop_high is not None and re.match(r"^\.param chop_high\s*=", line):
+            chop += 1
+            line = f".param chop_high={int(chop_high)}"
         if line.startswith(".tran "):
             trans += 1
             fields = line.split()
@@ -241,10 +269,31 @@ def deck_text(header, netlist, pdk_root, stop_s=None):
                 line = f".tran {fields[1]} {stop_s * 1e6:.4f}u"
         lines.append(line)
     if not found:
-        raise ProductError(f"{DECK} does not include benches/converter.inc")
+        raise ProductError(f"{deck} does not include benches/converter.inc")
     if trans != 1:
-        raise ProductError(f"{DECK} holds {trans} .tran lines, need 1")
+        raise ProductError(f"{deck} holds {trans} .tran lines, need 1")
+    if chop_high is not None and chop != 1:
+        raise ProductError(f"{deck} holds {chop} .param chop_high lines, need 1")
     return "\n".join(lines) + "\n"
+
+
+def run_child(command, folder, log, timeout_s, poll_s=0.2):
+    """Runs command in folder with its output to log; (exit code, CPU seconds of that child
+    alone), read from its own resource usage, so that runs made side by side keep their own
+    figures. Past timeout_s the child is killed and the run fails."""
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    start = time.monotonic()
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == process.pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() - start > timeout_s:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise ProductError(f"ngspice ran longer than {timeout_s / 60:.0f} minutes")
+        time.sleep(poll_s)
 
 
 def run_deck(folder, text):
@@ -257,19 +306,14 @@ def run_deck(folder, text):
     if os.path.exists(data):
         os.remove(data)
     log_path = os.path.join(folder, "product.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
+            returncode, seconds = run_child(["ngspice", "-b", deck], folder, log,
+                                            NGSPICE_MINUTES * 60)
     except FileNotFoundError as error:
         raise ProductError(f"cannot run ngspice ({error.strerror})") from error
-    except subprocess.TimeoutExpired as error:
-        raise ProductError(f"ngspice ran longer than {NGSPICE_MINUTES} minutes") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
-        raise ProductError(f"ngspice exited with {result.returncode} ({log_path})")
+    if returncode != 0:
+        raise ProductError(f"ngspice exited with {returncode} ({log_path})")
     with open(log_path, errors="replace") as handle:
         failures = [line.strip() for line in handle if LOG_FAILURE.search(line)]
     if failures:
@@ -293,19 +337,24 @@ def environment():
 
 
 def run_plan(env):
-    """[(temperature, windows)] to run, and whether the temperature sweep is made."""
+    """[(temperature, run)] to make, run being one of CHOP_RUNS or SUPPLY_RUN, and whether the
+    temperature sweep is made."""
     typical = (env.get("SIGNOFF_PROCESS") == "tt" and env.get("SIGNOFF_RES", "typ") == "typ"
                and float(env["SIGNOFF_TEMP"]) == REF_TEMP_C)
     sample = bool(env.get("SIGNOFF_SEED", "").strip())
     if not typical:
-        return [(float(env["SIGNOFF_TEMP"]), TEMPERATURE_WINDOWS)], False
-    plan = []
-    for temp in TEMPS_C:
-        windows = TEMPERATURE_WINDOWS
-        if temp == REF_TEMP_C and not sample:
-            windows = TEMPERATURE_WINDOWS + SUPPLY_WINDOWS
-        plan.append((temp, windows))
+        temp = float(env["SIGNOFF_TEMP"])
+        return [(temp, run) for run in CHOP_RUNS], False
+    plan = [(temp, run) for temp in TEMPS_C for run in CHOP_RUNS]
+    if not sample:
+        plan.append((REF_TEMP_C, SUPPLY_RUN))
     return plan, True
+
+
+def deck_windows(deck):
+    """{window: last instant} of a deck."""
+    with open(os.path.join(ROOT, deck)) as handle:
+        return window_ends(handle.read())
 
 
 def bench():
@@ -313,30 +362,41 @@ def bench():
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     vddd = float(env["SIGNOFF_VDDD"]) if env.get("SIGNOFF_VDDD") else None
-    with open(os.path.join(ROOT, DECK)) as handle:
-        ends = window_ends(handle.read())
-    missing = [number for number in WINDOWS if number not in ends]
-    if missing:
-        raise ProductError(f"{DECK}: no window {', '.join(map(str, missing))}")
     plan, sweep = run_plan(env)
+    ends = {}
+    for deck in sorted({run[1] for _, run in plan}):
+        ends[deck] = deck_windows(deck)
+    for _, (_, deck, _, windows) in plan:
+        missing = [number for number in windows if number not in ends[deck]]
+        if missing:
+            raise ProductError(f"{deck}: no window {', '.join(map(str, missing))}")
     periods = MIN_PERIODS if sweep else MIN_PERIODS_OTHER_CORNERS
     if not sweep:
         print(f"product: not the typical corner: its own temperature alone, windows of at least "
               f"{periods} whole period")
     results, seconds, bias = {}, {}, {}
-    for temp, windows in plan:
+
+    def one(step):
+        temp, (suffix, deck, chop_high, windows) = step
         name = TEMP_NAMES.get(temp, f"t{temp:g}".replace("-", "m").replace(".", "p"))
-        run_folder = os.path.join(folder, name)
+        run_folder = os.path.join(folder, f"{name}_{suffix}")
         header = model.header_at(env["SIGNOFF_HEADER"], temp, run_folder)
-        stop = max(ends[number] for number in windows) + STOP_MARGIN_S
-        text = deck_text(header, env["SIGNOFF_NETLIST"], env["PDK_ROOT"], stop)
-        table, seconds[temp] = run_deck(run_folder, text)
-        for number in windows:
-            check_window(table, number, vdd, vddd)
-            results[(temp, number)] = window_product(table, number, periods)
-        bias[temp] = bias_levels(table)
-        print(f"product: run at {temp:g} C, windows {', '.join(map(str, windows))}: "
-              f"{seconds[temp]:.0f} CPU s")
+        stop = max(ends[deck][number] for number in windows) + STOP_MARGIN_S
+        text = deck_text(header, env["SIGNOFF_NETLIST"], env["PDK_ROOT"], stop, deck, chop_high)
+        return run_deck(run_folder, text)
+
+    # every run side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=len(plan)) as pool:
+        runs = list(pool.map(one, plan))
+    for (temp, (suffix, _, _, windows)), (table, cpu) in zip(plan, runs):
+        seconds[temp] = seconds.get(temp, 0.0) + cpu
+        for number, logical in windows.items():
+            check_window(table, number, vdd, vddd, logical)
+            results[(temp, logical)] = window_product(table, number, periods)
+        if suffix == "low":
+            bias[temp] = bias_levels(table)
+        print(f"product: run at {temp:g} C, CHOP {suffix if suffix != 'supply' else 'high'}, "
+              f"windows {', '.join(map(str, windows.values()))}: {cpu:.0f} CPU s")
     return figures(results, seconds, sweep, bias)
 
 
@@ -353,29 +413,56 @@ def bias_share(bias, temp, ref_temp=REF_TEMP_C):
     return -ppm_per_c(bias[temp][0], bias[ref_temp][0], temp, ref_temp)
 
 
+def chop_mean(results, temp, name):
+    """The mean over the two chopper states of input `name` at temp: f, high time, product, and
+    the state CHOP high against CHOP low in ppm."""
+    low, high = (results[(temp, number)] for number in INPUTS[name])
+    out = {key: 0.5 * (low[key] + high[key]) for key in ("f_hz", "high_s", "product")}
+    out["states_ppm"] = ppm(high["product"], low["product"])
+    return out
+
+
 def figures(results, seconds, sweep, bias=None):
     """The bench's figures from {(temp, window): product result} and {temp: (V(RTOP), VREF)};
-    prints the table."""
+    prints the table. Each input's product is the mean of its two chopper states."""
     out = {}
-    print("product: temp  input    f (kHz)   high (ns)  f * high   periods  spread (ppm)  ppm/C against 27 C")
-    drifts = {}
+    print("product: temp  input  CHOP  f (kHz)   high (ns)  f * high   periods  spread (ppm)")
     for (temp, number), result in sorted(results.items()):
-        window = WINDOWS[number][0]
+        window, vin, _, _, state = WINDOWS[number]
         if number not in TEMPERATURE_WINDOWS:
             continue
-        tag = f"{window}_{TEMP_NAMES.get(temp, 'own')}"
-        out[f"f_{tag}_khz"] = result["f_hz"] / 1e3
-        out[f"high_{tag}_ns"] = result["high_s"] * 1e9
-        out[f"product_{tag}"] = result["product"]
+        print(f"product: {temp:5.0f}  {vin:4.1f} V  {'high' if state else 'low ':4s}  "
+              f"{result['f_hz'] / 1e3:9.3f}  {result['high_s'] * 1e9:9.4f}  "
+              f"{result['product']:.7f}  {result['periods']:4d}  {result['spread_ppm']:8.3f}")
+    temps = sorted({temp for temp, _ in results})
+    means = {}
+    for temp in temps:
+        for name, numbers in INPUTS.items():
+            if all((temp, number) in results for number in numbers):
+                means[(temp, name)] = chop_mean(results, temp, name)
+            elif any((temp, number) in results for number in numbers):
+                raise ProductError(f"{name} at {temp:g} C: one chopper state has no window")
+    print("product: mean of the two chopper states")
+    print("product: temp  input    f (kHz)   high (ns)  f * high   high - low (ppm)  ppm/C against 27 C")
+    drifts = {}
+    for (temp, name), mean in sorted(means.items()):
+        tag = f"{name}_{TEMP_NAMES.get(temp, 'own')}"
+        out[f"f_{tag}_khz"] = mean["f_hz"] / 1e3
+        out[f"high_{tag}_ns"] = mean["high_s"] * 1e9
+        out[f"product_{tag}"] = mean["product"]
+        out[f"states_{tag}_ppm"] = mean["states_ppm"]
         drift = ""
         if sweep and temp != REF_TEMP_C:
-            value = ppm_per_c(result["product"], results[(REF_TEMP_C, number)]["product"], temp)
-            drifts[f"{window}_{TEMP_NAMES[temp]}"] = value
-            out[f"{window}_{TEMP_NAMES[temp]}_ppm_per_c"] = value
+            if (REF_TEMP_C, name) not in means:
+                raise ProductError(f"no {name} product at {REF_TEMP_C:g} C to compare with")
+            value = ppm_per_c(mean["product"], means[(REF_TEMP_C, name)]["product"], temp)
+            drifts[f"{name}_{TEMP_NAMES[temp]}"] = value
+            out[f"{name}_{TEMP_NAMES[temp]}_ppm_per_c"] = value
             drift = f"{value:+9.3f}"
-        print(f"product: {temp:5.0f}  {WINDOWS[number][1]:4.1f} V  {result['f_hz'] / 1e3:9.3f}  "
-              f"{result['high_s'] * 1e9:9.4f}  {result['product']:.7f}  {result['periods']:4d}  "
-              f"{result['spread_ppm']:8.3f}      {drift}")
+        vin = WINDOWS[INPUTS[name][0]][1]
+        print(f"product: {temp:5.0f}  {vin:4.1f} V  {mean['f_hz'] / 1e3:9.3f}  "
+              f"{mean['high_s'] * 1e9:9.4f}  {mean['product']:.7f}  {mean['states_ppm']:+10.2f}"
+              f"        {drift}")
     if sweep:
         key, value = worst(drifts)
         out["drift_ppm_per_c"] = abs(value)
@@ -395,12 +482,15 @@ def figures(results, seconds, sweep, bias=None):
                     out[f"rest_{TEMP_NAMES[temp]}_ppm_per_c"] = rest
                     line += f"  share {share:+8.3f} ppm/C, rest {rest:+8.3f} ppm/C"
                 print(line)
-        reference = results[(REF_TEMP_C, 1)]["product"]
         supply = [number for number in SUPPLY_WINDOWS if (REF_TEMP_C, number) in results]
         if supply:
-            print("product: at 27 C and 100% FS, against the nominal supplies")
+            if (REF_TEMP_C, SUPPLY_REFERENCE) not in results:
+                raise ProductError(f"no window {SUPPLY_REFERENCE} for the supply figures")
+            reference = results[(REF_TEMP_C, SUPPLY_REFERENCE)]["product"]
+            print(f"product: at 27 C and 100% FS with CHOP high, against the nominal supplies "
+                  f"(window {SUPPLY_REFERENCE})")
         for number in supply:
-            window, _, vdd_plan, vddd_plan = WINDOWS[number]
+            window, _, vdd_plan, vddd_plan, _ = WINDOWS[number]
             value = ppm(results[(REF_TEMP_C, number)]["product"], reference)
             out[f"{window}_ppm"] = value
             where = f"VDD {vdd_plan:g} V" if vdd_plan is not None else f"VDDD {vddd_plan:g} V"
@@ -489,7 +579,8 @@ def record(doc, sim_folder, limit=10.0):
         "samples of signoff's draw at tt, mid code, the whole converter with the extracted core "
         "(extracted core), through copies of the sample's header at -40, 27 and 125 C. "
         "The product is f times FOUT's mean high time over whole periods, FOUT judged at half "
-        "of VDDD; the drift is its change against 27 C in ppm/C; the row limit is "
+        "of VDDD, averaged over the two chopper states as the macro chops in operation; the "
+        "drift is its change against 27 C in ppm/C; the row limit is "
         f"{limit:g} ppm/C.",
         "",
         "| sample | product at 27 C, 100% FS | 100% FS, -40 C | 100% FS, 125 C | product at 27 C, "

@@ -13,17 +13,20 @@ XMP0 PTAP PGATE VDD VDD sg13_hv_pmos w=80u l=10u ng=8 $ PMOS unit: gm/Id 6 and 8
 XMPC0 PGATE VCP PTAP VDD sg13_hv_pmos w=20u l=1u ng=4 $ cascode unit, matches the pushed output
 * LOOP AMPLIFIER
 XMT TAIL PGATE VDD VDD sg13_hv_pmos w=40u l=10u ng=4 $ half unit: 5 uA tail from the loop itself
-XM1 DIODE VREF TAIL VDD sg13_hv_pmos w=4u l=2u ng=1 $ narrow: high V_SG keeps the pair saturated
-XM2 AOUT FB TAIL VDD sg13_hv_pmos w=4u l=2u ng=1 $ matched to XM1
-XM3 DIODE DIODE VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ mirror load
-XM4 AOUT DIODE VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ matched to XM3
-XCD AOUT VSS cap_cmim w=25.8u l=25.8u $ 1 pF dominant pole
+* Its offset enters i0 = k0 V(RTOP) / R_B, and so f times FOUT's high time, which the logic
+* tracks: the pair and load are sized for the offset's drift with temperature, not only its size
+XM1 DIODE VREF TAIL VDD sg13_hv_pmos w=16u l=8u ng=2 $ 128 um2, 16x the first 4u/2u: V_T sigma 0.40 mV a device; W/L 2 kept, so gm/Id 6 and the high V_SG that keeps the pair saturated
+XM2 AOUT FB TAIL VDD sg13_hv_pmos w=16u l=8u ng=2 $ matched to XM1
+XM3 DIODE DIODE VSS VSS sg13_hv_nmos w=6u l=12u ng=1 $ mirror load, 72 um2 at W/L 0.5: gm/Id 5.8 against the pair's 6.0, so its V_T sigma (0.82 mV a device) enters at 0.96 and not at 1.65 (4u/2u); L 12u cuts channel-length modulation, so AOUT 0.3 V below DIODE leaves 0.57 mV of systematic offset that moves the product by -0.7 ppm/C (4u/2u: 1.6 mV, +3.3 and +6.5 ppm/C)
+XM4 AOUT DIODE VSS VSS sg13_hv_nmos w=6u l=12u ng=1 $ matched to XM3
+XCD AOUT VSS cap_cmim w=36.5u l=36.5u $ 2 pF dominant pole: the larger pair and load bring the load's pole near the loop's crossing, which cost 17 deg at 1 pF; 64.5 deg at fast_hot with 2 pF
 * LEVEL SHIFT TO THE FOLLOWER
 * The pair's well is VDD, so its sources rise about 0.26 V per volt of VDD. With the pair's
-* drains at equal levels, AOUT near DIODE, that rise leaves the pair balanced; a PMOS follower
-* then lifts AOUT to the follower's gate level.
+* drains at fixed levels that rise leaves the pair balanced; a PMOS follower then lifts AOUT to
+* the follower's gate level. AOUT sits 0.29 to 0.31 V below DIODE from -40 to 125 C, and the
+* long load turns that into a systematic offset of 0.54 to 0.62 mV.
 XMLS DRIVE PGATE VDD VDD sg13_hv_pmos w=40u l=10u ng=4 $ half unit, 5 uA
-XMLF VSS AOUT DRIVE DRIVE sg13_hv_pmos w=4u l=2u ng=1 $ own well at DRIVE: V_SG near V_GS(XM0) + VREF - V_GS(XM3)
+XMLF VSS AOUT DRIVE DRIVE sg13_hv_pmos w=4u l=2u ng=1 $ own well at DRIVE: V_SG 1.07 V, which holds AOUT a nearly constant 0.3 V below DIODE; a wide follower (40u/1u) that brings AOUT up to DIODE leaves less offset but a drift of +1.6 and +2.1 ppm/C
 * START-UP
 XMS1 KICK VSS VDD VDD sg13_hv_pmos w=0.4u l=80u ng=1 $ weak pull-up, 0.5 uA
 XCKICK VDD KICK cap_cmim w=6u l=6u $ 50 fF: KICK follows a supply ramp before XMS1 conducts (below |V_T| at -40 C, KICK floated)

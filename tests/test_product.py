@@ -113,10 +113,10 @@ def test_flat_output_fails():
         product.product(time, np.zeros_like(time), 0.6)
 
 
-def table_for(time, fout, vddd=VDDD, number=1):
+def table_for(time, fout, vddd=VDDD, number=1, chop=0.0):
     return {"time": time, "fout": fout, "win": np.full_like(time, number),
             "vddd": np.full_like(time, vddd), "vdd": np.full_like(time, 3.3),
-            "vin": np.full_like(time, 2.0)}
+            "vin": np.full_like(time, 2.0), "chop": np.full_like(time, chop)}
 
 
 def test_window_from_a_written_table(tmp_path):
@@ -151,6 +151,12 @@ def test_window_plan_checked():
         product.check_window(table_for(*waveform(), number=3), 3, 3.3, VDDD)
     with pytest.raises(product.ProductError, match="window 2 has no samples"):
         product.check_window(table, 2, 3.3, VDDD)
+    # window 8 is 2.0 V with CHOP high, window 1 with CHOP low
+    product.check_window(table_for(*waveform(), number=8, chop=VDDD), 8, 3.3, VDDD)
+    with pytest.raises(product.ProductError, match="CHOP at 0.000 V, need it high"):
+        product.check_window(table_for(*waveform(), number=8), 8, 3.3, VDDD)
+    with pytest.raises(product.ProductError, match="need it low"):
+        product.check_window(table_for(*waveform(), chop=VDDD), 1, 3.3, VDDD)
 
 
 # FIGURES
@@ -177,12 +183,18 @@ def result(value):
             "spread_ppm": 0.1}
 
 
-def sweep_results(cold_fs, hot_fs, cold_tenth, hot_tenth):
-    """Products that drift by the given ppm/C from 1.0 (100% FS) and 0.1 (10% FS)."""
-    out = {(27.0, 1): result(1.0), (27.0, 2): result(0.1)}
-    for temp, fs, tenth in ((-40.0, cold_fs, cold_tenth), (125.0, hot_fs, hot_tenth)):
-        out[(temp, 1)] = result(1.0 * (1 + 1e-6 * fs * (temp - 27)))
-        out[(temp, 2)] = result(0.1 * (1 + 1e-6 * tenth * (temp - 27)))
+def sweep_results(cold_fs, hot_fs, cold_tenth, hot_tenth, states_ppm=0.0):
+    """Products that drift by the given ppm/C from 1.0 (100% FS) and 0.1 (10% FS), the CHOP
+    high window states_ppm above and the CHOP low one as far below, so that the means drift
+    as given."""
+    low, high = 1 - 0.5e-6 * states_ppm, 1 + 0.5e-6 * states_ppm
+    out = {}
+    for temp, fs, tenth in ((27.0, 0.0, 0.0), (-40.0, cold_fs, cold_tenth),
+                            (125.0, hot_fs, hot_tenth)):
+        out[(temp, 1)] = result(1.0 * (1 + 1e-6 * fs * (temp - 27)) * low)
+        out[(temp, 8)] = result(1.0 * (1 + 1e-6 * fs * (temp - 27)) * high)
+        out[(temp, 2)] = result(0.1 * (1 + 1e-6 * tenth * (temp - 27)) * low)
+        out[(temp, 7)] = result(0.1 * (1 + 1e-6 * tenth * (temp - 27)) * high)
     return out
 
 
@@ -194,6 +206,27 @@ def test_worst_drift_both_orders(drifts, worst):
     assert found["drift_ppm_per_c"] == pytest.approx(worst, rel=1e-6)
     assert found["fs_cold_ppm_per_c"] == pytest.approx(drifts[0], rel=1e-6)
     assert found["tenth_hot_ppm_per_c"] == pytest.approx(drifts[3], rel=1e-6)
+
+
+def test_drift_is_the_mean_of_the_chopper_states():
+    # a 10% FS offset that flips with CHOP: 2000 ppm between the states, its drift cancels in
+    # the mean
+    results = sweep_results(1.0, -2.0, 0.5, 3.5, states_ppm=2000.0)
+    # the CHOP high window alone drifts by 100 ppm/C more at 10% FS, 125 C
+    results[(125.0, 7)] = result(results[(125.0, 7)]["product"] * (1 + 98e-4))
+    found = product.figures(results, {27.0: 1.0}, True)
+    assert found["tenth_hot_ppm_per_c"] == pytest.approx(3.5 + 50.0, rel=2e-3)
+    assert found["fs_cold_ppm_per_c"] == pytest.approx(1.0, rel=1e-4)
+    assert found["states_fs_27c_ppm"] == pytest.approx(2002.0, rel=1e-4)
+    # the means, not either state: a single state would read 1000 ppm off at 27 C
+    assert found["product_fs_27c"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_one_chopper_state_missing_fails():
+    results = sweep_results(1.0, -2.0, 0.5, 3.5)
+    del results[(125.0, 7)]
+    with pytest.raises(product.ProductError, match="one chopper state"):
+        product.figures(results, {27.0: 1.0}, True)
 
 
 def test_worst_picks_magnitude():
@@ -215,9 +248,11 @@ def test_bias_share_and_rest():
 
 
 def test_supply_figures_in_ppm():
-    results = sweep_results(0, 0, 0, 0)
-    results[(27.0, 5)] = result(1.0005)
-    results[(27.0, 6)] = result(0.9997)
+    results = sweep_results(0, 0, 0, 0, states_ppm=400.0)
+    # against the supply deck's own window 9, not the temperature runs' windows 1 and 8
+    results[(27.0, 9)] = result(1.003)
+    results[(27.0, 5)] = result(1.003 * 1.0005)
+    results[(27.0, 6)] = result(1.003 * 0.9997)
     found = product.figures(results, {27.0: 1.0}, True)
     assert found["vddd108_ppm"] == pytest.approx(500, rel=1e-6)
     assert found["vddd132_ppm"] == pytest.approx(-300, rel=1e-6)
@@ -226,11 +261,30 @@ def test_supply_figures_in_ppm():
 
 # THE DECK AND THE PLAN
 
-def test_window_ends_of_the_deck():
-    with open(os.path.join(product.ROOT, product.DECK)) as handle:
-        ends = product.window_ends(handle.read())
-    assert set(ends) == set(product.WINDOWS)
-    assert ends[1] < ends[2] < ends[3] < ends[4] < ends[5] < ends[6]
+def test_window_ends_of_the_decks():
+    ends = product.deck_windows(product.DECK)
+    assert set(ends) == {1, 2}
+    assert ends[1] < ends[2]
+    supply = product.deck_windows(product.SUPPLY_DECK)
+    assert set(supply) == {9, 3, 4, 5, 6}
+    assert supply[9] < supply[3] < supply[4] < supply[5] < supply[6]
+    # every logical window is read from some run
+    logical = {w for run in product.CHOP_RUNS + (product.SUPPLY_RUN,) for w in run[3].values()}
+    assert logical == set(product.WINDOWS)
+
+
+def test_deck_text_sets_the_chopper_state(tmp_path):
+    text = product.deck_text("/h.spice", "/n.spice", "/pdk", 54e-6, product.DECK, 1)
+    assert ".param chop_high=1" in text
+    assert ".param chop_high=0" not in text
+    assert ".tran 20n 54.0000u" in text
+    assert f".include {product.ROOT}/benches/step_guide.inc" in text
+    assert "spice/core.spice" not in text
+    low = product.deck_text("/h.spice", "/n.spice", "/pdk", None, product.DECK, 0)
+    assert ".param chop_high=0" in low
+    # the supply deck has no chopper parameter: asking to set one fails
+    with pytest.raises(product.ProductError, match="chop_high"):
+        product.deck_text("/h.spice", "/n.spice", "/pdk", None, product.SUPPLY_DECK, 1)
 
 
 def test_deck_without_windows_fails():
@@ -249,8 +303,11 @@ def test_deck_without_windows_fails():
      [125.0], False)])
 def test_run_plan(env, temps, supplies):
     plan, _ = product.run_plan(env)
-    assert [temp for temp, _ in plan] == temps
-    windows = [number for _, numbers in plan for number in numbers]
+    assert sorted({temp for temp, _ in plan}) == temps
+    # both chopper states at every temperature
+    for temp in temps:
+        assert sorted(run[2] for t, run in plan if t == temp and run[0] != "supply") == [0, 1]
+    windows = [number for _, run in plan for number in run[3].values()]
     assert (5 in windows) == supplies
 
 
@@ -294,3 +351,52 @@ def test_garbled_log_fails(tmp_path):
         product.read_figures(str(path))
     with pytest.raises(product.ProductError, match="cannot read"):
         product.read_figures(str(tmp_path / "absent.log"))
+
+
+# CPU TIME OF A CHILD RUN SIDE BY SIDE WITH OTHERS
+
+BUSY = [os.sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < {}: pass"]
+
+
+def busy(seconds):
+    return [BUSY[0], BUSY[1], BUSY[2].format(seconds)]
+
+
+def test_child_exit_code_and_own_cpu_time(tmp_path):
+    with open(tmp_path / "log", "w") as log:
+        code, seconds = product.run_child(busy(0.6), str(tmp_path), log, 30)
+    assert code == 0
+    assert 0.55 < seconds < 1.2
+
+
+def test_children_side_by_side_keep_their_own_time(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(spend):
+        with open(tmp_path / f"log{spend}", "w") as log:
+            return product.run_child(busy(spend), str(tmp_path), log, 30)[1]
+
+    # unequal runs in both orders: each reads its own time, not its neighbour's
+    for spends in ((0.3, 1.0), (1.0, 0.3)):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            times = list(pool.map(one, spends))
+        for spend, seconds in zip(spends, times):
+            assert spend * 0.9 < seconds < spend + 0.5
+
+
+def test_child_failure_code_is_kept(tmp_path):
+    with open(tmp_path / "log", "w") as log:
+        code, _ = product.run_child(["sh", "-c", "exit 3"], str(tmp_path), log, 30)
+    assert code == 3
+
+
+def test_child_past_its_time_fails(tmp_path):
+    with open(tmp_path / "log", "w") as log:
+        with pytest.raises(product.ProductError, match="longer than"):
+            product.run_child(["sleep", "5"], str(tmp_path), log, 0.5)
+
+
+def test_missing_program_fails(tmp_path):
+    with open(tmp_path / "log", "w") as log:
+        with pytest.raises(FileNotFoundError):
+            product.run_child(["no-such-program-here"], str(tmp_path), log, 5)

@@ -112,10 +112,11 @@ jitter estimate (`make noise`, from .noise runs without KLU) is printed by that 
 The core (the OTA with its chopper, C_int, R_in and R_cal with their switches, the packet sink
 and the input comparator) is drawn by `layout/core.tcl`, a Magic script on the kit's device
 generators; `make layout` writes build/layout/core.gds, which is never committed. The sink
-mirror is common-centroid in two rows (R O O R over O R R O) with a dummy at each row end, the
+mirror, 3840 um2 a side for the tracking's sake (design review T13), is common-centroid in
+eighths on four rows (R O O R / O R R O / O R R O / R O O R) with a dummy at each row end, the
 OTA pair and the comparator pair are split A B B A, and the 42 resistor units stand in one row,
 R_in and R_cal interleaved, with a dummy unit at each end. Every transistor keeps the
-generator's own guard ring as its bulk tie. The cell is 269 x 286 um (77,130 um2).
+generator's own guard ring as its bulk tie. The cell is 267 x 365 um (97,470 um2).
 
 ![core layout](doc/plots/core.png)
 

@@ -329,8 +329,8 @@ full scale, the OTA most of it at 10% FS (`make noise` prints the share of each 
 ![core layout](plots/core.png)
 
 The picture is drawn by `make layout-plot` from the GDS that `make layout` writes. The core is
-drawn by `layout/core.tcl` (Magic, on the kit's device generators): 269 x 286 um
-(77,130 um2), the sink mirror common-centroid in two rows with a dummy at each row end, the OTA
+drawn by `layout/core.tcl` (Magic, on the kit's device generators): 267 x 365 um
+(97,470 um2), the sink mirror common-centroid in eighths on four rows with a dummy at each row end, the OTA
 pair and the comparator pair split A B B A, and the 42 rppd units of R_in, R_cal and their two
 dummies interleaved in one row. It passes the kit's DRC decks and LVS against its schematic
 in `signoff/core.toml` (CI run of 6c39b6a). The one-shot, trim DAC, bias and level shifters
