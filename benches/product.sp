@@ -16,8 +16,8 @@ RVDD vdds vdd 1
 VVDDD vddds 0 pwl(0 0 2u {vddd})
 RVDDD vddds vddd 1
 
-* INPUT 2.0 V ABOVE THE REFERENCE (100% FS), 0.2 V (10% FS) FROM 10.4 US; 20 ns edges
-VINS vis vrs pwl(0 0 2u 2.0 10.4u 2.0 10.42u 0.2)
+* INPUT 2.0 V ABOVE THE REFERENCE (100% FS), 0.2 V (10% FS) FROM 9.4 US; 20 ns edges
+VINS vis vrs pwl(0 0 2u 2.0 9.4u 2.0 9.42u 0.2)
 RIN vis vin 1k
 
 * CHOPPER: held low, or high with VDDD, through 1 kOhm
@@ -35,14 +35,19 @@ RT1 0 trim1 1k
 RT0 0 trim0 1k
 
 * MEASUREMENT WINDOWS
-* 1: 2.0 V, from 5 us after the supply ramp, 3.2 us: the periods ring as they settle after the
-*    ramp (at 27 C in one mismatch sample 69, -17, +24, +3 ppm from 4 us on), and the first that
-*    starts after 7 us is settled to 3 ppm; three rising edges, so two whole periods, up to a
+* 1: 2.0 V, from 4 us after the supply ramp, 3.2 us: the first period that starts after it is
+*    settled to 1 ppm at -40, 27 and 125 C (in mismatch sample 7 at 27 C the periods from 4, 5
+*    and 6 us read 62, 3 and 0.2 ppm off); three rising edges, so two whole periods, up to a
 *    1.066 us period, 1.2% beyond the slowest temperature (1.053 us at 125 C).
 * 2: 0.2 V, opens 11.5 us after the step, after the first packet at the new input, whose
 *    period is still settling (31 ppm in the first period at tt); it closes 43.6 us after the
 *    step, four periods of up to 10.9 us (10.53 us at 125 C), so it holds two whole periods.
-VWIN win 0 pwl(0 0 7u 0 7.01u 1 10.2u 1 10.21u 0 21.9u 0 21.91u 2 54u 2)
+* The window marker is a behavioural source of time, outside the converter: it makes no
+* breakpoints, where a pwl source's corners did, and the FOUT edge after such a corner came out
+* about 20 ps late, 20 ppm of a period at full scale (Design failures, "A window's breakpoint
+* moved the next edge").
+BWIN win 0 V = pwl(time, 0, 0, 6u, 0, 6.01u, 1, 9.2u, 1, 9.21u, 0, 20.9u, 0, 20.91u, 2,
++ 53u, 2)
 RWIN win 0 1meg
 
 * Step limit 20 ns, as in the other converter benches: the edges' steps come from the
@@ -50,7 +55,7 @@ RWIN win 0 1meg
 * R_B's top (the bias amplifier holds it at VREF plus its offset, and i0 = k0 V(RTOP) / R_B)
 * and the VREF pin are saved, so that the bias amplifier's share of the drift is printed.
 .save v(fout) v(win) v(vis) v(vrs) v(vdd) v(vddd) v(chop) v(xdut.xbias.rtop) v(vref)
-.tran 20n 54u
+.tran 20n 53u
 .control
 run
 set wr_singlescale

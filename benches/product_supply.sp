@@ -6,11 +6,11 @@ mocvf product of f and FOUT's high time against VDD and VDDD: 2.0 V input throug
 * temperature runs (benches/product.sp); each supply window's product is against window 9, at
 * the corner's supplies in the same run and chopper state.
 
-* SUPPLIES: 2 us ramp, 1 Ohm source; from 10.4 us, 0.5 us steps to VDD 3.0 V (window 3) and
+* SUPPLIES: 2 us ramp, 1 Ohm source; from 9.4 us, 0.5 us steps to VDD 3.0 V (window 3) and
 * 3.6 V (window 4), then back to the corner's VDD with VDDD 1.08 V (window 5) and 1.32 V (window 6)
-VVDD vdds 0 pwl(0 0 2u {vdd} 10.4u {vdd} 10.9u 3.0 16.1u 3.0 16.6u 3.6 21.8u 3.6 22.3u {vdd})
+VVDD vdds 0 pwl(0 0 2u {vdd} 9.4u {vdd} 9.9u 3.0 15.1u 3.0 15.6u 3.6 20.8u 3.6 21.3u {vdd})
 RVDD vdds vdd 1
-VVDDD vddds 0 pwl(0 0 2u {vddd} 21.8u {vddd} 22.3u 1.08 27.5u 1.08 28u 1.32)
+VVDDD vddds 0 pwl(0 0 2u {vddd} 20.8u {vddd} 21.3u 1.08 26.5u 1.08 27u 1.32)
 RVDDD vddds vddd 1
 
 * INPUT 2.0 V ABOVE THE REFERENCE (100% FS); 2 us ramp
@@ -38,8 +38,13 @@ RT0 0 trim0 1k
 *    (window 6, the smallest step: 1.2 us). At tt the first period that starts 0.8 us after a
 *    step is 59 ppm off (VDD 3.6 V), the next one is settled to 2.3 ppm; at VDDD 1.32 V the
 *    first is settled to 0.8 ppm.
-VWIN win 0 pwl(0 0 7u 0 7.01u 9 10.2u 9 10.21u 0 12.9u 0 12.91u 3 16.1u 3 16.11u 0 18.6u 0
-+ 18.61u 4 21.8u 4 21.81u 0 24.3u 0 24.31u 5 27.5u 5 27.51u 0 29.2u 0 29.21u 6 32.4u 6)
+* The window marker is a behavioural source of time, outside the converter: it makes no
+* breakpoints, where a pwl source's corners did, and the FOUT edge after such a corner came out
+* about 20 ps late, 20 ppm of a period at full scale (Design failures, "A window's breakpoint
+* moved the next edge").
+BWIN win 0 V = pwl(time, 0, 0, 6u, 0, 6.01u, 9, 9.2u, 9, 9.21u, 0, 11.9u, 0, 11.91u, 3,
++ 15.1u, 3, 15.11u, 0, 17.6u, 0, 17.61u, 4, 20.8u, 4, 20.81u, 0, 23.3u, 0, 23.31u, 5, 26.5u, 5,
++ 26.51u, 0, 28.2u, 0, 28.21u, 6, 31.4u, 6)
 RWIN win 0 1meg
 
 * Step limit 20 ns, as in the other converter benches: the edges' steps come from the
@@ -47,7 +52,7 @@ RWIN win 0 1meg
 * R_B's top (the bias amplifier holds it at VREF plus its offset, and i0 = k0 V(RTOP) / R_B)
 * and the VREF pin are saved, so that the bias amplifier's share of the drift is printed.
 .save v(fout) v(win) v(vis) v(vrs) v(vdd) v(vddd) v(chop) v(xdut.xbias.rtop) v(vref)
-.tran 20n 32.4u
+.tran 20n 31.4u
 .control
 run
 set wr_singlescale

@@ -205,14 +205,16 @@ def check_window(table, number, vdd, vddd, logical=None):
 # THE DECK
 
 def window_ends(text):
-    """{window number: last instant} from the deck's VWIN pwl line."""
+    """{window number: last instant} from the deck's window marker, the line
+    BWIN win 0 V = pwl(time, t1, v1, t2, v2, ...)."""
     joined = re.sub(r"\n\+", " ", text)
-    match = re.search(r"^VWIN\s+\S+\s+\S+\s+pwl\s*\(([^)]*)\)", joined, flags=re.M | re.I)
+    match = re.search(r"^BWIN\s+\S+\s+\S+\s+V\s*=\s*pwl\s*\(\s*time\s*,([^)]*)\)", joined,
+                      flags=re.M | re.I)
     if not match:
-        raise ProductError(f"{DECK} has no VWIN pwl line")
-    fields = match.group(1).split()
+        raise ProductError("the deck has no window marker BWIN ... V = pwl(time, ...)")
+    fields = [field.strip() for field in match.group(1).split(",")]
     if len(fields) % 2:
-        raise ProductError("VWIN's pwl has an odd number of values")
+        raise ProductError("the window marker's pwl has an odd number of values")
     ends = {}
     for when, level in zip(fields[0::2], fields[1::2]):
         seconds = spice_number(when)

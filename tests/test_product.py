@@ -287,8 +287,19 @@ def test_deck_text_sets_the_chopper_state(tmp_path):
         product.deck_text("/h.spice", "/n.spice", "/pdk", None, product.SUPPLY_DECK, 1)
 
 
+def test_window_marker_read_with_continuation_lines():
+    text = ("title\nBWIN win 0 V = pwl(time, 0, 0, 7u, 0, 7.01u, 1, 10.2u, 1,\n"
+            "+ 10.21u, 0, 21.91u, 2, 54u, 2)\n.end\n")
+    assert product.window_ends(text) == {1: pytest.approx(10.2e-6), 2: pytest.approx(54e-6)}
+    # a pwl voltage source is no longer read: its corners are breakpoints
+    with pytest.raises(product.ProductError, match="window marker"):
+        product.window_ends("title\nVWIN win 0 pwl(0 0 7u 0 7.01u 1 10.2u 1)\n.end\n")
+    with pytest.raises(product.ProductError, match="odd"):
+        product.window_ends("title\nBWIN win 0 V = pwl(time, 0, 0, 7u)\n.end\n")
+
+
 def test_deck_without_windows_fails():
-    with pytest.raises(product.ProductError, match="VWIN"):
+    with pytest.raises(product.ProductError, match="window marker"):
         product.window_ends("title\nVIN a 0 1\n.end\n")
     with pytest.raises(product.ProductError):
         product.spice_number("7.0x")

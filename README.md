@@ -259,8 +259,9 @@ layout:
 
     make main
 
-The tests (the measurement code's unit tests, the drawn core's GDS from its script, then the
-sign-off of the core and of the whole converter) are run by:
+The tests (the measurement code's unit tests, and beside them the drawn core's GDS from its
+script, then the sign-off of the core and of the whole converter; each part's output is
+printed whole when it ends) are run by:
 
     make test
 

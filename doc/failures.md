@@ -428,12 +428,36 @@ exact counts (dev run: the six exact cases pass, 118,571 to 127,001 cycles).
 
 ## Mismatch samples of the product bench at -40 C
 `make product-mismatch` runs the product bench in the ten fixed-seed mismatch samples at tt
-and at -40, 27 and 125 C. At -40 C, some samples stop in the supply ramp with "timestep too
-small" at node vref, the failure that the bias's level-shifted drive and start-up capacitor
-mended at slow_cold in the scale bench: four of ten with a larger bias amplifier tried for
-the tracking (design review T13), and samples 6 and 8 gave no figure with the bias as
-committed (their logs were removed by the later run before they were read). Not mended yet;
-the product bench's nominal runs and every CI bench simulate.
+and at -40, 27 and 125 C. In runs of 2026-12-25 some samples stopped at -40 C in the supply
+ramp with "timestep too small" at node vref: four of ten with a larger bias amplifier tried for
+the tracking (design review T13), and samples 6 and 8 with the bias as then committed (their
+logs were removed by a later run before they were read); which state of the deck those runs
+had, the step guide (a breakpoint every 5 ns through the ramp) included or not, was not kept.
+With the step guide in the deck, the larger bias amplifier (16u/8u pair, 6u/12u load, 2 pF)
+ran through -40 C in all ten samples in three runs on the working tree of 2026-12-25 (one at
+-40 C alone, two whole) and in the recorded run (doc/product_mismatch.md). Not seen since; the
+cause of the earlier stops is not established.
+
+## The product at 10% FS read the integrator's offset
+With the sink mirror enlarged, a run of the product bench in the mismatch samples with CHOP
+held low gave up to +18.3 ppm/C at 10% FS in a sample whose 100% FS figure was +6.7 ppm/C: the
+integrator's offset in one chopper state (up to 3.4 mV in these samples) enters the input
+current as Vos / vin, ten times more at 0.2 V than at 2.0 V, and its drift read as a drift of
+the product. The macro chops in operation, which cancels that offset, so the bench now runs
+each temperature in both chopper states and takes the mean (that sample: +5.7 ppm/C).
+
+## A window's breakpoint moved the next edge
+In `make product-mismatch` on 572615e, sample 7 at 27 C gave no figure: window 1's single
+periods' products spread by 20.8 ppm, more than the bench's 20 ppm. The periods read -18.3 and
++19.6 ppm on either side of the first FOUT edge in the window, one edge about 20 ps late, and
+the same pair had stood round the window's opening at 6 us in an earlier run (-16.7, +23.5
+ppm), where it looked like ringing after the supply ramp and the window was moved to 7 us. The
+cause is the window marker: a pwl voltage source, whose corners at the window's opening are
+breakpoints of the solver, and the edge that follows a breakpoint came out late. The product
+decks now mark their windows with a behavioural source of time, which makes no breakpoints:
+the same deck of sample 7 then reads 0.2 and 0.9 ppm for those periods and a spread of 0.9 ppm.
+The other converter benches still mark windows with pwl sources; a 20 ps edge in a window of
+many periods moves their figures by about 1 ppm or less, and they were not changed.
 
 ## The agreement bench refused the model's jitter
 In the CI run of 537762f the agreement bench stopped at every corner: it checks that the model's
