@@ -341,13 +341,13 @@ against the chip clock in operation (T8), whose review found T9 to T14.
    * - T13. Under tracking, k0's mirror mismatch and the bias amplifier's offset move the scale
        with temperature (about 34 and 21 ppm/C at three sigma).
      - serious for the 20 ppm/C goal
-     - Measured, not yet fixed: in the mismatch samples of the product bench (tt, -40 and
-       125 C) three of ten drift beyond 10 ppm/C (-12.6, +13.4, +18.4), mostly from k0, the
-       sink's mirror in the drawn core; a larger bias amplifier cut its own share under
-       1.9 ppm/C but lost four samples at -40 C in the supply ramp, and is not taken. Listed
-       as ``product_drift_mismatch``.
-     - Outside CI: ``make product-mismatch`` (run of 2026-12-25 whose sources changed while it
-       ran; no record kept, to be rerun on a commit).
+     - The packet sink's mirror in the drawn core made four times larger (k0's share), and the
+       bias amplifier's pair and load sized for the offset's drift, with its compensation
+       rescaled. In the record of the product bench in the ten mismatch samples (tt, -40 and
+       125 C, 10 and 100% FS, extracted core) every sample is within 10 ppm/C, the worst
+       sample 2 at -8.90 ppm/C; the nominal circuit reads -2.59 ppm/C in the same run.
+     - Outside CI: ``make product-mismatch``, record of commit a6105b8 (*f times FOUT's high
+       time in the mismatch samples*); CI: bench ``product``, row product_drift, at the nominal.
    * - T14. FOUT's high time carries the output shifter's skew, which depends on VDDD and the
        corner; each nanosecond is 0.2% of scale under tracking.
      - minor

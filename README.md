@@ -266,7 +266,9 @@ printed whole when it ends) are run by:
     make test
 
 Other corners and single benches: `make main CORNER=fast_hot`, `make bench BENCH=oneshot`.
-The crossings, once outside CI: `make crossings`. The layout's picture: `make layout-plot`.
+The crossings, once outside CI: `make crossings`; f times FOUT's high time in the ten mismatch
+samples, once outside CI: `make product-mismatch` (its record: doc/product_mismatch.md, of
+commit a6105b8, every sample within 10 ppm/C). The layout's picture: `make layout-plot`.
 The model's long records: `make cal-sweep`, `make lin-sweep`; the noise estimate: `make noise`;
 the logic alone: `make flow`, `make reset`. The datasheet's table from a sign-off run:
 `make datasheet DATASHEET_RUN="CI run of ..."`; its curves: `make plots PLOTS_RUN_NAME="..."`

@@ -1,5 +1,9 @@
 # Crossings of the operating range
 
+Not rerun since: the packet sink's mirror was made four times larger in the drawn core and the
+bias amplifier's pair, load and compensation were resized after this run (commit 572615e), so
+the figures below are of the earlier circuit.
+
 The three sign-off corners pair slow devices with slow passives and fast with fast. We also ran
 the crossings that the specification's ranges allow, once, outside CI, with `make crossings` on
 2026-12-25 (8 cores), on the working tree that became commit 6c39b6a (the bias with its

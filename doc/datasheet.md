@@ -186,8 +186,10 @@ pulses, a quarter of the product's, to fit the ramp into minutes of Icarus; thei
 about twice as noisy as the product's windows. Under tracking the scale follows
 the chip clock one for one, as the calibration does, and FOUT's high time carries the output
 shifter's skew, which depends on VDDD: the product moves by +503 ppm at VDDD 1.08 V,
-about 0.05% of scale. In the mismatch samples the product's drift exceeds 10 ppm/C in three of
-ten, up to +18.4 ppm/C (*Open items*, product_drift_mismatch).
+about 0.05% of scale. In the ten fixed-seed mismatch samples the product's drift stays within
+10 ppm/C, the worst -8.90 ppm/C in sample 2, against -2.59 ppm/C for the nominal circuit
+(extracted core, tt, `make product-mismatch` on commit a6105b8; the record is
+doc/product_mismatch.md).
 
 The trim is dithered: every four pulses a 15-bit LFSR draws one of nine codes around the
 quarter-code mean (c - 4 to c + 4, weights 2, 4, 4, 4, 4, 4, 4, 4, 2 of 32, 2.3 codes rms), in
@@ -355,14 +357,11 @@ These stand in `signoff/pending`, which CI prints:
   and -302 ppm/C (model, CI run of 62d5000), against 100 ppm/C, from rppd's temperature
   coefficient, the mirrors and the one-shot (design review R6); the macro runs with tracking on,
   under which the row drift is met (16.7 ppm/C).
-- product_drift_mismatch: f times FOUT's high time drifts beyond 10 ppm/C in three of the ten
-  mismatch samples (-12.6, +13.4 and +18.4 ppm/C, extracted core, a `make product-mismatch`
-  run of 2026-12-25 whose sources changed while it ran, to be rerun on a commit), mostly from
-  the packet sink's mirror in the drawn core; under tracking such a sample's scale drifts by
-  that much.
 - crossings_scale: the untrimmed scale leaves the +-20% window at three crossings of passives
   against transistors (0.395 to 0.610 MHz/V, extracted core, `make crossings` run once outside
-  CI, *Crossings of the operating range*); the trim reaches 0.5 MHz/V at each.
+  CI on the tree of 6c39b6a, *Crossings of the operating range*); the trim reaches 0.5 MHz/V at
+  each. That run came before the packet sink's mirror was enlarged and the bias amplifier
+  resized, and has not been rerun since.
 - unpowered_op: with VCAL live while VDD and VREF are 0 V, some inner nodes are held only by
   leakage, and a transient's operating point there is numerically undefined at -40 C; the
   benches bring VCAL up with the reference, and the circuit is not mended.
