@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit drawn-signoff signoff pending crossings product-mismatch layout layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
+.PHONY: all main bench test unit drawn-signoff signoff pending crossings product-mismatch layout bias-layout layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
 
 all: test
 
@@ -31,19 +31,24 @@ unit:
 
 signoff:
 	signoff run signoff/core.toml
+	signoff run signoff/bias.toml
 	signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
 # LAYOUT
-# The drawn core from its Magic script, then EXTBlock over its rppd cells; the GDS stays in build/.
+# The drawn core and bias from their Magic scripts, then EXTBlock over their rppd cells; the
+# GDS stays in build/.
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_GDS := build/layout/core.gds
+BIAS_GDS := build/layout/bias.gds
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(BIAS_GDS)
+
+bias-layout: $(BIAS_GDS)
 
 $(LAYOUT_GDS): layout/core.tcl layout/extblock.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
@@ -53,9 +58,18 @@ $(LAYOUT_GDS): layout/core.tcl layout/extblock.py
 	@grep -q "^core: .* written to $@" build/layout/magic.log || { grep -i error build/layout/magic.log; echo "layout: Magic did not write $@"; rm -f $@; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-layout-plot: $(LAYOUT_GDS)
+$(BIAS_GDS): layout/bias.tcl layout/extblock.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "bias-layout: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl < /dev/null > build/layout/bias_magic.log 2>&1
+	@grep -q "^bias: .* written to $@" build/layout/bias_magic.log || { grep -i error build/layout/bias_magic.log; echo "bias-layout: Magic did not write $@"; rm -f $@; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+layout-plot: $(LAYOUT_GDS) $(BIAS_GDS)
 	mkdir -p doc/plots
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/plots/core.png
+	$(KLAYOUT_PYTHON) layout/plot.py $(BIAS_GDS) doc/plots/bias.png
 
 # CROSSINGS, ONCE OUTSIDE CI
 # Each block's shortest bench with scale and trim at the four crossings, then the scale

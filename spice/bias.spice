@@ -86,12 +86,10 @@ XRPH5 PH4 VSS VSS rppd w=1u l=77u $ floor unit
 XMF VDD PHGATE VPH VSS sg13_hv_nmos w=10u l=0.5u ng=2 $ follower, 5.5 uA standing current
 XMFL VPH NGATE VSS VSS sg13_hv_nmos w=44u l=12u ng=8 $ 0.55 unit: follower load, as its replica
 XCPH VPH VSS cap_cmim w=57.7u l=57.7u $ 5 pF: 100 fF drawn per edge moves VPH 30 mV
-* ESTIMATED WIRING
-CWPGATE PGATE VSS 80f $ estimate, PMOS gate line along eight mirrors of up to 80 um
-CWNGATE NGATE VSS 80f $ estimate, NMOS gate line along seven mirrors of up to 80 um
-CWDRIVE DRIVE VSS 5f $ estimate
-CWAOUT AOUT VSS 5f $ estimate
-CWRTOP RTOP VSS 10f $ estimate, R_B strip
+* WIRING
+* The bias is drawn (layout/bias.tcl): its estimated wire loads stand in spice/bias_wires.spice,
+* for schematic runs only (bias_wired, bias_open_wired). LVS reads this file, which must hold
+* no capacitor but the kit's devices, and the extracted bias carries its own wiring.
 .ends bias_open
 
 .subckt bias VREF IBOTA IBINC IBRC IRDAC IRSNK VCN VCP VPH VDD VSS
