@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit drawn-signoff signoff pending crossings product-mismatch layout layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
+.PHONY: all main bench test unit drawn-signoff signoff pending crossings product-mismatch layout layout-oneshot layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
 
 all: test
 
@@ -23,7 +23,7 @@ bench: layout
 test:
 	$(MAKE) --no-print-directory --output-sync=target -k -j 2 unit drawn-signoff
 
-drawn-signoff: layout
+drawn-signoff: layout layout-oneshot
 	$(MAKE) --no-print-directory signoff
 
 unit:
@@ -31,6 +31,7 @@ unit:
 
 signoff:
 	signoff run signoff/core.toml
+	signoff run signoff/oneshot.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -53,9 +54,23 @@ $(LAYOUT_GDS): layout/core.tcl layout/extblock.py
 	@grep -q "^core: .* written to $@" build/layout/magic.log || { grep -i error build/layout/magic.log; echo "layout: Magic did not write $@"; rm -f $@; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-layout-plot: $(LAYOUT_GDS)
+# The one-shot with its trim DAC and ramp comparator from its own Magic script, beside the
+# core's; it holds no rppd, so it needs no EXTBlock step.
+ONESHOT_GDS := build/layout/oneshot.gds
+
+layout-oneshot: $(ONESHOT_GDS)
+
+$(ONESHOT_GDS): layout/oneshot.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/oneshot.lef
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/oneshot.tcl < /dev/null > build/layout/oneshot_magic.log 2>&1
+	@grep -q "^oneshot: .* written to $@" build/layout/oneshot_magic.log || { grep -i error build/layout/oneshot_magic.log; echo "layout-oneshot: Magic did not write $@"; rm -f $@; exit 1; }
+
+layout-plot: $(LAYOUT_GDS) $(ONESHOT_GDS)
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-plot: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	mkdir -p doc/plots
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/plots/core.png
+	$(KLAYOUT_PYTHON) layout/plot.py $(ONESHOT_GDS) doc/plots/oneshot.png
 
 # CROSSINGS, ONCE OUTSIDE CI
 # Each block's shortest bench with scale and trim at the four crossings, then the scale

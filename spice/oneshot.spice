@@ -54,9 +54,7 @@ XMBN2 BX P VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMBP1 PB Q VPH VPH sg13_hv_pmos w=4u l=0.4u ng=1 $ PB rises as Q falls
 XMBP2 PB P VPH VPH sg13_hv_pmos w=4u l=0.4u ng=1
 
-* ESTIMATED WIRING
-CWRAMP RAMP VSS 10f $ estimate, C_os to comparator and switch
-CWR R VSS 3f $ estimate
-CWQ Q VSS 5f $ estimate, internal fan-out
-CWDIS DIS VSS 3f $ estimate
+* The one-shot is drawn (layout/oneshot.tcl), so its estimated wire loads, and those of the
+* trim DAC inside it, live in oneshot_wires.spice, for schematic runs; LVS refuses them here,
+* and the extracted one-shot carries its own wiring.
 .ends oneshot

@@ -18,4 +18,6 @@ XM10 O4 O3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XM11 O4 O3 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XM12 OUT O4 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ drives the latch's reset
 XM13 OUT O4 VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* The ramp comparator is drawn inside the one-shot (layout/oneshot.tcl); it carried no
+* estimated wire load of its own, and the extracted one-shot carries its wiring.
 .ends rampcomp

@@ -249,27 +249,6 @@ XMGDN2 GD GO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMGDP1 GDM QB VPH VPH sg13_hv_pmos w=2u l=0.4u ng=1
 XMGDP2 GD GO GDM VPH sg13_hv_pmos w=2u l=0.4u ng=1
 
-* ESTIMATED WIRING
-CWSUM SUM VSS 30f $ estimate, thirteen branches to the pair
-CWIREF IREF VSS 30f $ estimate, gate line along the unit array
-CWGO GO VSS 5f $ estimate
-CWGD GD VSS 5f $ estimate
-CWON1 ON1 VSS 5f $ estimate, decode to steering pair
-CWONB1 ONB1 VSS 5f $ estimate
-CWON2 ON2 VSS 5f $ estimate, decode to steering pair
-CWONB2 ONB2 VSS 5f $ estimate
-CWON3 ON3 VSS 5f $ estimate, decode to steering pair
-CWONB3 ONB3 VSS 5f $ estimate
-CWON5 ON5 VSS 5f $ estimate, decode to steering pair
-CWONB5 ONB5 VSS 5f $ estimate
-CWON6 ON6 VSS 5f $ estimate, decode to steering pair
-CWONB6 ONB6 VSS 5f $ estimate
-CWON7 ON7 VSS 5f $ estimate, decode to steering pair
-CWONB7 ONB7 VSS 5f $ estimate
-CWT7 T7 VSS 10f $ estimate, pin line through the decode
-CWT6 T6 VSS 10f $ estimate
-CWT5 T5 VSS 10f $ estimate
-CWTB7 TB7 VSS 10f $ estimate
-CWTB6 TB6 VSS 10f $ estimate
-CWTB5 TB5 VSS 10f $ estimate
+* The trim DAC is drawn inside the one-shot (layout/oneshot.tcl): its estimated wire loads
+* live in oneshot_wires.spice.
 .ends trimdac
