@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit drawn-signoff signoff pending crossings product-mismatch layout bias-layout layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
+.PHONY: all main bench test unit drawn-signoff signoff pending crossings product-mismatch layout layout-bias layout-oneshot layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
 
 all: test
 
@@ -32,23 +32,27 @@ unit:
 signoff:
 	signoff run signoff/core.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/oneshot.toml
 	signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
 # LAYOUT
-# The drawn core and bias from their Magic scripts, then EXTBlock over their rppd cells; the
-# GDS stays in build/.
+# The drawn core, bias and one-shot from their Magic scripts, then EXTBlock over the rppd cells
+# of the core and the bias; the GDS stays in build/.
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_GDS := build/layout/core.gds
 BIAS_GDS := build/layout/bias.gds
+ONESHOT_GDS := build/layout/oneshot.gds
 
-layout: $(LAYOUT_GDS) $(BIAS_GDS)
+layout: $(LAYOUT_GDS) $(BIAS_GDS) $(ONESHOT_GDS)
 
-bias-layout: $(BIAS_GDS)
+layout-bias: $(BIAS_GDS)
+
+layout-oneshot: $(ONESHOT_GDS)
 
 $(LAYOUT_GDS): layout/core.tcl layout/extblock.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
@@ -59,17 +63,26 @@ $(LAYOUT_GDS): layout/core.tcl layout/extblock.py
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 $(BIAS_GDS): layout/bias.tcl layout/extblock.py
-	@test -n "$(KLAYOUT_PYTHON)" || { echo "bias-layout: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-bias: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl < /dev/null > build/layout/bias_magic.log 2>&1
-	@grep -q "^bias: .* written to $@" build/layout/bias_magic.log || { grep -i error build/layout/bias_magic.log; echo "bias-layout: Magic did not write $@"; rm -f $@; exit 1; }
+	@grep -q "^bias: .* written to $@" build/layout/bias_magic.log || { grep -i error build/layout/bias_magic.log; echo "layout-bias: Magic did not write $@"; rm -f $@; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-layout-plot: $(LAYOUT_GDS) $(BIAS_GDS)
+# The one-shot holds no rppd, so it needs no EXTBlock step.
+$(ONESHOT_GDS): layout/oneshot.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/oneshot.lef
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/oneshot.tcl < /dev/null > build/layout/oneshot_magic.log 2>&1
+	@grep -q "^oneshot: .* written to $@" build/layout/oneshot_magic.log || { grep -i error build/layout/oneshot_magic.log; echo "layout-oneshot: Magic did not write $@"; rm -f $@; exit 1; }
+
+layout-plot: $(LAYOUT_GDS) $(BIAS_GDS) $(ONESHOT_GDS)
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-plot: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	mkdir -p doc/plots
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/plots/core.png
 	$(KLAYOUT_PYTHON) layout/plot.py $(BIAS_GDS) doc/plots/bias.png
+	$(KLAYOUT_PYTHON) layout/plot.py $(ONESHOT_GDS) doc/plots/oneshot.png
 
 # CROSSINGS, ONCE OUTSIDE CI
 # Each block's shortest bench with scale and trim at the four crossings, then the scale
