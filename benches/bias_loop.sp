@@ -3,6 +3,10 @@ bias loop gain in place: voltage probe at the feedback gate, every output loaded
 .include spice/sink.spice
 .include spice/ota.spice
 .include spice/incomp.spice
+.include spice/bias_wires.spice
+.include spice/trimdac.spice
+.include spice/rampcomp.spice
+.include spice/oneshot_wires.spice
 .option num_threads=1
 
 * SUPPLY AND REFERENCE
@@ -13,7 +17,7 @@ RREF vrs vref 100
 * BIAS, LOOP OPENED AT THE FEEDBACK GATE
 * the probe is 0 V at DC: the operating point is the closed loop's
 VPROBE fb rtop dc 0 ac 1
-Xbias vref fb rtop ibota ibinc ibrc irdac irsnk vcn vcp vph vdd 0 bias_open
+Xbias vref fb rtop ibota ibinc ibrc irdac irsnk vcn vcp vph vdd 0 bias_open_wired
 
 * LOADS: REAL BLOCKS
 Xota vref vref otaout ibota ch chb vdd 0 ota
@@ -28,12 +32,12 @@ Xsink irsnk sum vdd vph 0 vcn vdd 0 sink
 * As the one-shot holds them between packets: Q low, so the DAC's whole current goes to its
 * dump, and C_os held discharged. The one-shot's latch is left out, as in the integrator loop
 * bench, whose operating point did not converge at tt with it in place.
-XDAC t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 irdac qos qbos ramp 0 vcp vph vdd 0 trimdac
+XDAC t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 irdac qos qbos ramp 0 vcp vph vdd 0 trimdac_wired
 RQOS 0 qos 1k $ Q low from the latch
 RQBOS vdd qbos 1k
 XCOS ramp 0 cap_cmim w=50.4u l=50.4u $ C_os, as in the one-shot
 XMDIS ramp vph 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 $ discharge switch, its gate at VPH while Q is low
-CWRAMP ramp 0 10f $ estimate, as in the one-shot
+CWRAMP ramp 0 74f $ estimate: RAMP's wiring in the extracted one-shot
 XRC ramp vref rcout ibrc vdd 0 rampcomp
 CWRCOUT rcout 0 5f $ estimate, the latch's reset input and wiring
 * mid code 128 from the level shifters

@@ -1,4 +1,6 @@
 mocvf trim DAC: its thirteen currents into C_os and code 255, read by meas.post dac
+.include spice/trimdac.spice
+.include spice/oneshot_wires.spice
 .option num_threads=1
 
 * SUPPLY AND REFERENCE
@@ -70,7 +72,7 @@ RWIN win 0 1meg
 VQ q 0 {vdd}
 VQB qb 0 0
 VOUT out 0 0.4
-Xdac t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 irdac q qb out 0 vcp vph vdd 0 trimdac
+Xdac t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 irdac q qb out 0 vcp vph vdd 0 trimdac_wired
 
 .save i(vout) v(win)
 .tran 10n 34u

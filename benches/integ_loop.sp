@@ -51,7 +51,7 @@ XMUNITG vdd irdac vdd vdd sg13_hv_pmos w=160u l=10u ng=80 $ gates of the 80 unit
 * The ramp comparator with C_os held discharged, as between packets.
 XCOS ramp 0 cap_cmim w=50.4u l=50.4u $ C_os, as in the one-shot
 XMDIS ramp vph 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 $ discharge switch, its gate at VPH while Q is low
-CWRAMP ramp 0 10f $ estimate, as in the one-shot
+CWRAMP ramp 0 74f $ estimate: RAMP's wiring in the extracted one-shot
 XRC ramp vref rcout ibrc vdd 0 rampcomp
 CWRCOUT rcout 0 5f $ estimate, the latch's reset input and wiring
 

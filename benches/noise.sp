@@ -7,6 +7,7 @@ integrator noise in place at three inputs, packet off and on, and the input comp
 .include spice/sink.spice
 .include spice/incomp.spice
 .include spice/bias.spice
+.include spice/bias_wires.spice
 
 * SUPPLY AND REFERENCE
 VVDD vdds 0 {vdd}
@@ -16,7 +17,7 @@ RREF vrs vref 100
 CPADREF vref 0 2p $ estimate, bond pad and protection of the VREF pin
 
 * BIAS
-Xbias vref ibota ibinc ibrc irdac irsnk vcn vcp vph vdd 0 bias
+Xbias vref ibota ibinc ibrc irdac irsnk vcn vcp vph vdd 0 bias_wired
 * trim DAC's reference diode; the ramp comparator's output biases the comparator copy below
 XMBDAC irdac irdac vdd vdd sg13_hv_pmos w=10u l=1u ng=2
 

@@ -342,15 +342,15 @@ set rows {
         {mos rc_m10 nmos 1 0.45 1 C_O3 C_O4 VSS}
         {mos rc_m8 nmos 1 0.45 1 C_O2 C_O3 VSS}
         {mos rc_m9 pmos 2 0.4 1 C_O2 C_O3 VDD}
-        {mos rc_m7 pmos 5 1 4 IB VDD C_O2}
-        {mos rc_m6 nmos 2 1 1 C_DB C_O2 VSS}
-        {mos rc_mdb nmos 2 1 1 C_DA C_DB VSS}
-        {mos rc_mda nmos 2 1 1 C_DA C_DA VSS}
-        {mos rc_maa pmos 10 0.5 4 RAMP C_TAIL C_DA C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
-        {mos rc_mba pmos 10 0.5 4 VTH C_TAIL C_DB C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
-        {mos rc_mbb pmos 10 0.5 4 VTH C_TAIL C_DB C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
-        {mos rc_mab pmos 10 0.5 4 RAMP C_TAIL C_DA C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
-        {mos rc_mt pmos 5 1 8 IB VDD C_TAIL}
+        {mos rc_m7 pmos 5 1 8 IB VDD C_O2}
+        {mos rc_m6 nmos 4 0.5 1 C_DB C_O2 VSS}
+        {mos rc_mdb nmos 4 0.5 1 C_DA C_DB VSS}
+        {mos rc_mda nmos 4 0.5 1 C_DA C_DA VSS}
+        {mos rc_maa pmos 10 0.5 2 RAMP C_TAIL C_DA C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
+        {mos rc_mba pmos 10 0.5 2 VTH C_TAIL C_DB C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
+        {mos rc_mbb pmos 10 0.5 2 VTH C_TAIL C_DB C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
+        {mos rc_mab pmos 10 0.5 2 RAMP C_TAIL C_DA C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
+        {mos rc_mt pmos 5 1 16 IB VDD C_TAIL}
         {mos rc_mb pmos 5 1 2 IB VDD IB}
     }
     2 {

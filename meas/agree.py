@@ -8,6 +8,9 @@ from meas import model
 from meas import wave
 
 ROOT = model.ROOT
+# The converter bench's includes of the drawn blocks' schematics, which the sign-off netlist
+# holds extracted
+DRAWN_INCLUDES = [[".include", f"spice/{cell}.spice"] for cell in ("core", "oneshot", "bias")]
 DECK = "benches/model/agree.sp"
 NGSPICE_MINUTES = 40
 
@@ -35,8 +38,8 @@ def deck_text(header, netlist, pdk_root):
     """The deck with the corner's header and netlist in place of the project's copies.
 
     The converter bench's own includes of the core and of the levels above it become
-    absolute paths; its include of spice/core.spice is dropped, because the netlist holds
-    the extracted core.
+    absolute paths; its includes of the drawn blocks (core, one-shot, bias) are dropped,
+    because the netlist holds them extracted.
     """
     with open(os.path.join(ROOT, DECK)) as handle:
         body = handle.read().splitlines()
@@ -50,7 +53,7 @@ def deck_text(header, netlist, pdk_root):
             found = True
             with open(os.path.join(ROOT, "benches", "converter.inc")) as handle:
                 for part in handle.read().splitlines():
-                    if part.startswith(".include spice/core.spice"):
+                    if part.split()[:2] in DRAWN_INCLUDES:
                         continue
                     lines.append(re.sub(r"^\.include (\S+)",
                                         lambda match: f".include {ROOT}/{match.group(1)}", part))

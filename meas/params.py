@@ -19,13 +19,15 @@ VREF_V = 0.8
 SOURCE_OHM = 1e3  # bench source of VIN and VCAL, not part of the paths
 
 # DECKS
-# name: (title, levels above the listed cells, data file)
+# name: (title, schematics included beside the listed cells, data file). The one-shot is a
+# listed cell (drawn and extracted); the DAC deck takes the trim DAC alone, as a schematic with
+# its estimated wire loads, since the extracted one-shot holds it flattened.
 DECKS = {
-    "dac": ("mocvf model parameters: trim DAC currents", (), "dac.dat"),
-    "loop": ("mocvf model parameters: integrator offset, paths, leakage",
-             ("spice/oneshot.spice",), "loop.dat"),
+    "dac": ("mocvf model parameters: trim DAC currents",
+            ("spice/trimdac.spice", "spice/oneshot_wires.spice"), "dac.dat"),
+    "loop": ("mocvf model parameters: integrator offset, paths, leakage", (), "loop.dat"),
     "packet": ("mocvf model parameters: one-shot widths, packet charge, input comparator",
-               ("spice/oneshot.spice",), "packet.dat"),
+               (), "packet.dat"),
 }
 NGSPICE_MINUTES = 30
 # Parameter sets of finished runs, by a digest of everything that the decks and their

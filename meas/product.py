@@ -32,6 +32,9 @@ from meas import model
 from meas import wave
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# The converter bench's includes of the drawn blocks' schematics, which the sign-off netlist
+# holds extracted
+DRAWN_INCLUDES = [[".include", f"spice/{cell}.spice"] for cell in ("core", "oneshot", "bias")]
 DECK = "benches/product.sp"
 NGSPICE_MINUTES = 40
 REF_TEMP_C = 27.0
@@ -236,7 +239,7 @@ def spice_number(text):
 
 def deck_text(header, netlist, pdk_root, stop_s=None, deck=DECK, chop_high=None):
     """The deck with the header and netlist in front; the converter bench's includes as absolute
-    paths and its include of spice/core.spice dropped (the netlist holds the extracted core);
+    paths and its includes of the drawn blocks dropped (the netlist holds them extracted);
     with stop_s, the transient stops there; with chop_high, the deck's chop_high parameter is
     set to it."""
     with open(os.path.join(ROOT, deck)) as handle:
@@ -251,7 +254,7 @@ def deck_text(header, netlist, pdk_root, stop_s=None, deck=DECK, chop_high=None)
             found = True
             with open(os.path.join(ROOT, "benches", "converter.inc")) as handle:
                 for part in handle.read().splitlines():
-                    if part.startswith(".include spice/core.spice"):
+                    if part.split()[:2] in DRAWN_INCLUDES:
                         continue
                     lines.append(re.sub(r"^\.include (\S+)",
                                         lambda match: f".include {ROOT}/{match.group(1)}", part))

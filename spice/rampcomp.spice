@@ -1,16 +1,16 @@
 .subckt rampcomp INP INN OUT IB VDD VSS
 * BIAS
 XMB IB IB VDD VDD sg13_hv_pmos w=10u l=1u ng=2 $ 10 uA diode, same unit as the other blocks
-XMT TAIL IB VDD VDD sg13_hv_pmos w=40u l=1u ng=8 $ 4 units: 40 uA tail, gm of the wide pair against the load's offset
+XMT TAIL IB VDD VDD sg13_hv_pmos w=80u l=1u ng=16 $ 8 units: 80 uA tail; the drawn first stage carries about 17 fF of wiring at DB, and 40 uA left t_d at 15.2 ns (tt) extracted
 * INPUT PAIR
-XMA DA INP TAIL TAIL sg13_hv_pmos w=80u l=0.5u ng=8 $ 40 um2: 1 mV pair sigma; short for speed; own well at TAIL, so VDD reaches no input capacitance
-XMBB DB INN TAIL TAIL sg13_hv_pmos w=80u l=0.5u ng=8 $ matched to XMA, same well
+XMA DA INP TAIL TAIL sg13_hv_pmos w=40u l=0.5u ng=4 $ 20 um2: about 1.4 mV pair sigma, 0.18% of scale before trim; half the drain on DB of an 80u pair; own well at TAIL, so VDD reaches no input capacitance
+XMBB DB INN TAIL TAIL sg13_hv_pmos w=40u l=0.5u ng=4 $ matched to XMA, same well
 * MIRROR LOAD
-XMDA DA DA VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ diode: low gm against the pair's, small for a fast node
-XMDB DB DA VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ matched to XMDA
+XMDA DA DA VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 $ diode: W/L 8 keeps DA near 1 V at 40 uA, so DB swings less before XM6 trips; 2 um2 of gate as before
+XMDB DB DA VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 $ matched to XMDA
 * SECOND STAGE
-XM6 O2 DB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ as the diode: 20 uA at balance, as each load side
-XM7 O2 IB VDD VDD sg13_hv_pmos w=20u l=1u ng=4 $ 2 units: 20 uA pull-up
+XM6 O2 DB VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 $ as the diode: 40 uA at balance, as each load side
+XM7 O2 IB VDD VDD sg13_hv_pmos w=40u l=1u ng=8 $ 4 units: 40 uA pull-up, as XM6 carries at balance
 * OUTPUT BUFFER
 XM8 O3 O2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ small first inverter
 XM9 O3 O2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ small first inverter

@@ -200,9 +200,9 @@ def test_deck_text_holds_header_netlist_and_converter(tmp_path):
     assert lines[0].startswith("mocvf against its model")
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in lines[3]
-    assert f".include {agree.ROOT}/spice/oneshot.spice" in lines
     assert f".include {agree.ROOT}/spice/mocvf.spice" in lines
     assert not any("core.spice" in line for line in lines)
+    assert not any("oneshot.spice" in line for line in lines)
     assert not any("converter.inc" in line for line in lines)
     assert "Xdut" in text and text.rstrip().endswith(".end")
 

@@ -819,9 +819,8 @@ def test_deck_text_holds_header_netlist_and_body():
     lines = text.splitlines()
     assert lines[1] == ".include /run/header.spice"
     assert lines[2] == ".include /run/cells.spice"
-    assert os.path.join(params.ROOT, "spice", "oneshot.spice") in text
-    assert "core.spice" not in text
-    assert "Xcore" in text and text.rstrip().endswith(".end")
+    assert "oneshot.spice" not in text and "core.spice" not in text
+    assert "Xcore" in text and "Xoneshot" in text and text.rstrip().endswith(".end")
 
 
 def test_deck_text_second_start_leaves_out_the_nodeset():
@@ -967,3 +966,11 @@ def test_main_with_a_partial_store_runs_the_decks(tmp_path, monkeypatch):
     assert params.main(["params", str(tmp_path / "model.params")]) == 1
     assert ran == ["dac"]
     assert not (tmp_path / "model.params").exists()
+
+
+def test_dac_deck_takes_the_trim_dac_as_a_schematic():
+    # the extracted one-shot holds the DAC flattened, so the DAC deck includes its schematic
+    text = params.deck_text("dac", "/run/header.spice", "/run/cells.spice")
+    assert os.path.join(params.ROOT, "spice", "trimdac.spice") in text
+    assert os.path.join(params.ROOT, "spice", "oneshot_wires.spice") in text
+    assert "trimdac_wired" in text

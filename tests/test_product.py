@@ -279,7 +279,8 @@ def test_deck_text_sets_the_chopper_state(tmp_path):
     assert ".param chop_high=0" not in text
     assert ".tran 20n 54.0000u" in text
     assert f".include {product.ROOT}/benches/step_guide.inc" in text
-    assert "spice/core.spice" not in text
+    assert "spice/core.spice" not in text and "spice/oneshot.spice" not in text
+    assert f".include {product.ROOT}/spice/mocvf.spice" in text
     low = product.deck_text("/h.spice", "/n.spice", "/pdk", None, product.DECK, 0)
     assert ".param chop_high=0" in low
     # the supply deck has no chopper parameter: asking to set one fails

@@ -8,7 +8,7 @@ RREF vrs vref 100
 * The bias and then the trim DAC come first, as in the packet deck, so that a mismatch sample
 * draws the same devices for both: ngspice draws them in the order of the instances.
 Xbias vref ibota ibinc ibrc irdac irsnk vcn vcp vph vdd 0 bias
-Xdac t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 irdac q qb out 0 vcp vph vdd 0 trimdac
+Xdac t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 irdac q qb out 0 vcp vph vdd 0 trimdac_wired
 
 * THE OTHER BLOCKS' BIAS DIODES AS LOADS
 XMLOTA ibota ibota vdd vdd sg13_hv_pmos w=10u l=1u ng=2

@@ -465,3 +465,19 @@ two readings of the half-scale point (20 periods each) agree to 1 ppm, and with 
 period jitter they differed by 17 ppm. The model benches that read a transfer curve or compare
 with the transistors, whose transient is noiseless, now run the model with its jitter off
 (agree, linmodel); the calibration, drift and logic benches keep it.
+
+## The drawn one-shot's delay over its row
+The first drawing of the one-shot (layout/oneshot.tcl) passed DRC and LVS but missed the
+project's row oneshot_delay (15 ns) on the extracted one-shot: 15.15 ns at tt, 16.38 ns at
+slow_cold, 14.13 ns at fast_hot, against 11.63, 12.90 and 10.51 ns on the schematic without
+wire loads (signoff/oneshot.toml, bench oneshot_td). The ramp comparator's first-stage output
+DB carried about 17 fF of wiring; with the ramp crossing V_TH at about 1.6 mV/ns, DB slews
+about 1 V, from near ground to the trip of the second stage, on the pair's differential
+current, and at 40 uA of tail that took 7.6 ns (tt) and 9.5 ns (fast_hot) of the delay in a
+probed run of the extracted deck. The tail was doubled to 80 uA (with the second stage's
+pull-up to 40 uA to match), the loads and the second-stage device shortened to 4u/0.5u so that
+DB's trip sits near 1 V and its swing shrinks, and the pair halved to 40u a side, which halves
+its drain on DB (pair sigma about 1.4 mV, 0.18% of scale before trim). Schematic trials with
+17 fF added at DA and DB, fast_hot: 12.55 ns as drawn first, 10.25 ns with the tail alone,
+9.01 ns with the shorter loads, 8.40 ns with the halved pair as well. Extracted, the one-shot
+then reads the figures of signoff/oneshot.toml's run in the datasheet.
