@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit drawn-signoff signoff pending crossings product-mismatch layout layout-bias layout-oneshot layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
+.PHONY: all main bench test unit drawn-signoff signoff signoff-core signoff-bias signoff-oneshot signoff-converter pending crossings product-mismatch layout layout-bias layout-oneshot layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
 
 all: test
 
@@ -29,10 +29,16 @@ drawn-signoff: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' own sign-offs run beside the converter's, which takes the longest; each
+# one's output is printed whole when it ends.
+SIGNOFF_BLOCKS := core bias oneshot
 signoff:
-	signoff run signoff/core.toml
-	signoff run signoff/bias.toml
-	signoff run signoff/oneshot.toml
+	$(MAKE) --no-print-directory --output-sync=target -j 4 $(SIGNOFF_BLOCKS:%=signoff-%) signoff-converter
+
+$(SIGNOFF_BLOCKS:%=signoff-%): signoff-%:
+	signoff run signoff/$*.toml
+
+signoff-converter:
 	signoff run $(CONFIG)
 
 pending:
@@ -47,8 +53,12 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_GDS := build/layout/core.gds
 BIAS_GDS := build/layout/bias.gds
 ONESHOT_GDS := build/layout/oneshot.gds
+# The netlists that the converter's configuration simulates: each drawn block extracted by
+# Magic through signoff on the block's own configuration (signoff extract), then its parallel
+# fingers merged into one device each (layout/merge.py), as the schematic draws them
+MERGED := build/extracted/core.merged.spice build/extracted/bias.merged.spice build/extracted/oneshot.merged.spice
 
-layout: $(LAYOUT_GDS) $(BIAS_GDS) $(ONESHOT_GDS)
+layout: $(LAYOUT_GDS) $(BIAS_GDS) $(ONESHOT_GDS) $(MERGED)
 
 layout-bias: $(BIAS_GDS)
 
@@ -76,6 +86,14 @@ $(ONESHOT_GDS): layout/oneshot.tcl
 	rm -f $@ build/layout/oneshot.lef
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/oneshot.tcl < /dev/null > build/layout/oneshot_magic.log 2>&1
 	@grep -q "^oneshot: .* written to $@" build/layout/oneshot_magic.log || { grep -i error build/layout/oneshot_magic.log; echo "layout-oneshot: Magic did not write $@"; rm -f $@; exit 1; }
+
+build/extracted/core.merged.spice: $(LAYOUT_GDS)
+build/extracted/bias.merged.spice: $(BIAS_GDS)
+build/extracted/oneshot.merged.spice: $(ONESHOT_GDS)
+$(MERGED): build/extracted/%.merged.spice: layout/merge.py signoff/%.toml $(wildcard spice/*.spice)
+	rm -f $@ build/extracted/$*.spice
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 layout-plot: $(LAYOUT_GDS) $(BIAS_GDS) $(ONESHOT_GDS)
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-plot: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
@@ -174,10 +192,13 @@ plots:
 DATASHEET_RUN ?=
 DATASHEET_MOCVF ?= build/signoff/mocvf
 DATASHEET_CORE ?= build/signoff/core
+DATASHEET_BIAS ?= build/signoff/bias
+DATASHEET_ONESHOT ?= build/signoff/oneshot
 datasheet:
 	@test -n "$(DATASHEET_RUN)" || { echo "datasheet: name the run in DATASHEET_RUN"; exit 1; }
 	$(PYTHON) -m meas.datasheet doc/datasheet.md "$(DATASHEET_RUN)" \
-	    signoff/mocvf.toml=$(DATASHEET_MOCVF) signoff/core.toml=$(DATASHEET_CORE)
+	    signoff/mocvf.toml=$(DATASHEET_MOCVF) signoff/core.toml=$(DATASHEET_CORE) \
+	    signoff/bias.toml=$(DATASHEET_BIAS) signoff/oneshot.toml=$(DATASHEET_ONESHOT)
 
 clean:
 	rm -rf build .pytest_cache

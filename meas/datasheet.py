@@ -17,29 +17,33 @@ import tomllib
 BEGIN = "<!-- BEGIN ROWS"
 END = "<!-- END ROWS -->"
 
-# What each bench simulates. "extracted core" is the core's extracted netlist (capacitance)
-# with every other block as a schematic with junction areas and estimated wire loads.
+# What each bench simulates. "extracted core, one-shot and bias" is the three drawn blocks'
+# extracted netlists (capacitance) with the level shifters as schematics with junction areas
+# and estimated wire loads; a block bench names what it holds extracted.
+EXTRACTED = "extracted core, one-shot and bias"
 SOURCE = {
-    "half": "extracted core",
-    "transfer": "extracted core",
-    "scale": "extracted core",
-    "trim": "extracted core",
-    "product": "extracted core",
-    "psens": "extracted core",
-    "power": "extracted core",
-    "chop": "extracted core",
-    "integ_loop": "extracted core",
-    "core_loop": "extracted core",
-    "bias_loop": "schematic",
-    "startup": "schematic",
-    "dac": "schematic",
+    "half": EXTRACTED,
+    "transfer": EXTRACTED,
+    "scale": EXTRACTED,
+    "trim": EXTRACTED,
+    "product": EXTRACTED,
+    "psens": EXTRACTED,
+    "power": EXTRACTED,
+    "chop": EXTRACTED,
+    "integ_loop": "extracted core and bias; ramp comparator schematic",
+    "core_loop": "extracted core; bias and ramp comparator schematic",
+    "bias_loop": "schematic, loop opened, with the drawn bias's extracted wiring as loads",
+    "startup": "extracted bias; trim DAC and ramp comparator schematic",
+    "bias_startup": "extracted bias; trim DAC and ramp comparator schematic",
+    "dac": "schematic, with the drawn one-shot's extracted wiring as loads; extracted bias",
     "rratio": "schematic",
-    "oneshot": "schematic",
-    "cal": "model (parameters: extracted core)",
-    "linmodel": "model (parameters: extracted core)",
-    "drift": "model (parameters: extracted core)",
+    "oneshot": "extracted one-shot and bias",
+    "oneshot_td": "extracted one-shot; bias schematic",
+    "cal": "model (parameters: " + EXTRACTED + ")",
+    "linmodel": "model (parameters: " + EXTRACTED + ")",
+    "drift": "model (parameters: " + EXTRACTED + ")",
     "logic": "model and RTL",
-    "agree": "model against extracted core",
+    "agree": "model against " + EXTRACTED,
     "reset": "RTL in Icarus",
     "flow": "routed netlist",
 }
