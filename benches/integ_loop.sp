@@ -49,7 +49,7 @@ CTRIG trig 0 15f
 XMREFL irdac irdac vdd vdd sg13_hv_pmos w=152u l=10u ng=76 $ the DAC's reference device
 XMUNITG vdd irdac vdd vdd sg13_hv_pmos w=160u l=10u ng=80 $ gates of the 80 unit sources
 * The ramp comparator with C_os held discharged, as between packets.
-XCOS ramp 0 cap_cmim w=50.4u l=50.4u $ C_os, as in the one-shot
+XCOS ramp 0 cap_cmim w=50.78u l=50.78u $ C_os, as in the one-shot
 XMDIS ramp vph 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 $ discharge switch, its gate at VPH while Q is low
 CWRAMP ramp 0 74f $ estimate: RAMP's wiring in the extracted one-shot
 XRC ramp vref rcout ibrc vdd 0 rampcomp

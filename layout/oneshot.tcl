@@ -645,7 +645,7 @@ foreach band [array names bandy] {
 }
 
 # CAPACITORS
-# C_os (3.81 pF, 50.4 um square) is drawn by the kit's cap_cmim routine directly: the cell
+# C_os (3.87 pF, 50.78 um square) is drawn by the kit's cap_cmim routine directly: the cell
 # generator clamps a side at 30 um. Its bottom plate (Metal5) is on VSS, its top plate
 # (TopMetal1) on RAMP, as in the schematic; the READY delay's 150 fF likewise on DL. Each top
 # plate comes down to Metal4 beside its capacitor and runs to its spine at the height of a
@@ -655,8 +655,8 @@ cellname create oneshot_cos
 edit oneshot_cos
 load oneshot_cos
 set p [sg13g2::cap_cmim_defaults]
-dict set p w 50.4
-dict set p l 50.4
+dict set p w 50.78
+dict set p l 50.78
 sg13g2::cap_cmim_draw $p
 load oneshot
 set xcap [expr {$xspine_end + 12.0}]
