@@ -5,6 +5,12 @@
 .include spice/mocvf.spice
 .option num_threads=1
 
+* STEPS THROUGH THE SUPPLY RAMP: a breakpoint every 5 ns to 2.5 us (benches/step_guide.inc, no
+* part of the circuit). Without it the nominal circuit at slow_cold stopped at 0.56 us in the
+* scale, trim and agreement benches ("timestep too small", trouble at node vref) in the CI run of
+* 069d528, as mismatch samples of the product bench had at -40 C before
+.include benches/step_guide.inc
+
 * REFERENCE AND CALIBRATION DRIVE
 VREFS vrs 0 pwl(0 0 2u 0.8)
 RREF vrs vref 100

@@ -1,6 +1,5 @@
 mocvf product of f and FOUT's high time: 2.0 V then 0.2 V input through 1 kOhm, mid trim, CHOP held low or high
 .include benches/converter.inc
-.include benches/step_guide.inc
 
 * Run by meas/product.py, which puts the corner's header (a copy at each temperature) and
 * netlist in front of it and sets chop_high: each temperature is run once with CHOP low and

@@ -1,6 +1,5 @@
 mocvf product of f and FOUT's high time against VDD and VDDD: 2.0 V input through 1 kOhm, mid trim, CHOP high
 .include benches/converter.inc
-.include benches/step_guide.inc
 
 * Run by meas/product.py at the typical corner's 27 C alone, beside the product bench's
 * temperature runs (benches/product.sp); each supply window's product is against window 9, at

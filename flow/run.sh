@@ -14,8 +14,10 @@ work=$(cd "$work" && pwd)
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/flow.log" "$work/timing.log"
 
 # STOCK FLOW TO THE ROUTED DESIGN
-# Two cores: the machine is shared with the simulations.
-make -C "$work" -f "$FLOW_HOME/Makefile" \
+# Two cores: the machine is shared with the simulations. The flow's make starts clean of the
+# calling make's flags: under `make test` (-k, -j 2, --output-sync) it stopped at the
+# floorplan with "No rule to make target ... 2_1_floorplan.sdc" and never routed.
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -C "$work" -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish \
     > "$work/flow.log" 2>&1 || { tail -n 30 "$work/flow.log" >&2; echo "flow: make failed, see $work/flow.log" >&2; exit 1; }
 

@@ -542,6 +542,21 @@ def check_case(case, figures):
     return failures
 
 
+def case_state(case, failures):
+    """(state, failures that count) of a case from its check's failures.
+
+    A case that failed and is listed as a miss (its listed_miss names the reason, and
+    signoff/pending holds it) is printed as a miss and does not count; a listed miss that
+    passes counts as a failure, so that the list never holds a case that no longer fails."""
+    listed = case.get("listed_miss")
+    if listed and failures:
+        return "MISS (listed)", []
+    if listed:
+        return "FAIL", ["listed as a miss but passes: take it off signoff/pending and its "
+                        "listed_miss"]
+    return ("pass", []) if not failures else ("FAIL", list(failures))
+
+
 def load_cases(path):
     with open(path, "rb") as handle:
         cases = tomllib.load(handle).get("case", [])
@@ -553,6 +568,8 @@ def load_cases(path):
     for case in cases:
         if not case.get("expect"):
             raise BenchError(f"case {case['name']} expects nothing")
+        if "listed_miss" in case and not str(case["listed_miss"]).strip():
+            raise BenchError(f"case {case['name']} is listed as a miss with no reason")
         gate_plan(case)
         case_track_log2(case)
         case_temperatures(case)
@@ -597,11 +614,12 @@ def bench_logic(workers=4):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for case, outcome in zip(cases, pool.map(one, cases)):
             results[case["name"]] = outcome
-    failed = 0
+    failed, misses = 0, 0
     chopped, parked, windows, references = [], [], [], []
     for case in cases:
-        failures, figures = results[case["name"]]
-        state = "pass" if not failures else "FAIL"
+        found, figures = results[case["name"]]
+        state, failures = case_state(case, found)
+        misses += state.startswith("MISS")
         print(f"logic: {case['name']:26s} {state}  code {figures.get('code', float('nan')):.0f}  "
               f"cal_err {figures.get('cal_err', float('nan')):.0f}  cycles "
               f"{figures.get('cycles', float('nan')):.0f}  final count "
@@ -631,10 +649,13 @@ def bench_logic(workers=4):
         # compare, and its reference window is judged by cal_err instead
         if "ref_sum_err_pct" in figures and math.isfinite(figures["ref_sum_err_pct"]):
             references.append(abs(figures["ref_sum_err_pct"]))
-        for failure in failures:
+        for failure in (found if state.startswith("MISS") else failures):
             print(f"logic:   {failure}")
+        if state.startswith("MISS"):
+            print(f"logic:   listed miss: {case['listed_miss']}")
         failed += len(failures)
-    figures = {"failures": float(failed), "cases": float(len(cases))}
+    figures = {"failures": float(failed), "cases": float(len(cases)),
+               "listed_misses": float(misses)}
     # the residual in operation (mean offset, gate residual and slip) and the cost of parking
     if chopped:
         figures["gate_worst_mv"] = max(chopped)

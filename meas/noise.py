@@ -38,8 +38,9 @@ GROUPS = (
     ("OTA", r"^[nr]\.xcore\.xcore\.xota\."),
     ("packet sink", r"^n\.xcore\.xcore\.xsink\."),
     # R_B, the loop amplifier, the PMOS reference and the start-up: I_B itself
-    (BIAS_REFERENCE, r"^[nr]\.xbias\.xloop\.x(rb\d|m[0-4]|mt|mp0|mpc0|ms\d|cd)\."),
-    ("bias output to the sink", r"^n\.xbias\.xloop\.xmpsc?\."),
+    # (the bias wrapped with its drawn wiring, bias_wired, as the core is in core_wired)
+    (BIAS_REFERENCE, r"^[nr]\.xbias\.xbias\.xloop\.x(rb\d|m[0-4]|mt|mp0|mpc0|ms\d|cd)\."),
+    ("bias output to the sink", r"^n\.xbias\.xbias\.xloop\.xmpsc?\."),
     ("bias levels and other outputs", r"^[nr]\.xbias\."),
     ("bench source impedances", r"^r(in|ref|vdd|cal|sel|selb|ch|chb|p|pb)$"),
 )

@@ -45,7 +45,8 @@ LOG_FAILURE = re.compile(r"error|timestep too small|no such vector|not available
 # one sample at tt and one at slow_cold failed the first start and converged from the second,
 # and one sample of an earlier draw at tt the other way round. A deck whose operating point
 # fails is run again from the next start. A start only begins Newton; the point solved is the
-# circuit's own, and the deck's checks (OTA bias on, INT in range) judge it.
+# circuit's own, and the deck's checks (OTA bias on, INT in range) judge it: a start whose point
+# fails them is also run again from the next (state_failure).
 NODESET = re.compile(r"^\.nodeset\b.*$", re.MULTILINE)
 OP_FAILURE = "operating point could not be simulated"
 STARTS = {"loop": ("the designed levels", "ngspice's own start")}
@@ -140,6 +141,9 @@ def run_deck(name, folder, header, netlist):
     for start in range(len(starts)):
         try:
             table, seconds = run_deck_once(name, folder, header, netlist, start)
+            problem = state_failure(name, table)
+            if problem:
+                raise OperatingPointError(f"{name}: {problem}", seconds)
             if start > 0:
                 print(f"meas.params: {name}: operating point from {starts[start]}, after "
                       f"{start} failed start(s)", file=sys.stderr)
@@ -154,6 +158,23 @@ def run_deck(name, folder, header, netlist):
             print(f"meas.params: {name}: no operating point from {starts[start]} (log kept in "
                   f"{kept}); trying {starts[start + 1]}", file=sys.stderr)
     raise ParamsError(f"{name}: no start")
+
+
+def state_failure(name, table):
+    """Why a deck's operating point is not the converter's working state, or None.
+
+    The loop deck's converter has a second DC solution, the integrator held at a rail with the
+    OTA's input far from balance, which Newton reached from the designed levels of the bias at
+    slow_cold on the drawn blocks; that start is then run again from the next."""
+    if name != "loop":
+        return None
+    for state, step in enumerate(STEP_OFFSET):
+        if not at_step(table, step, "otabias") > OTA_BIAS_MIN_V:
+            return f"OTA bias diode off in chopper state {state}"
+        low, high = INT_RANGE_V
+        if not low < at_step(table, step, "int") < high:
+            return f"integrator output out of its range in chopper state {state}"
+    return None
 
 
 class OperatingPointError(ParamsError):

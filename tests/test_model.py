@@ -423,3 +423,22 @@ def test_check_case_tracking_limits():
     short = {"name": "s", "track_log2": 13, "expect": {"cal_err": 0}}
     assert len(model.check_case(short, dict(GOOD, cycles=float(model.cycles_max(13) + 1)))) == 1
     assert model.check_case(short, dict(GOOD, cycles=float(model.cycles_max(13)))) == []
+
+
+def test_case_state_counts_a_listed_miss_apart():
+    plain = {"name": "a"}
+    listed = {"name": "b", "listed_miss": "one code below the nearest"}
+    assert model.case_state(plain, []) == ("pass", [])
+    assert model.case_state(plain, ["code 148.0, nearest 149.0"]) == ("FAIL", ["code 148.0, nearest 149.0"])
+    state, counted = model.case_state(listed, ["code 148.0, nearest 149.0"])
+    assert state.startswith("MISS") and counted == []
+    # a listed miss that passes is stale and counts as a failure
+    state, counted = model.case_state(listed, [])
+    assert state == "FAIL" and len(counted) == 1
+
+
+def test_a_listed_miss_needs_a_reason(tmp_path):
+    path = tmp_path / "cases.toml"
+    path.write_text('[[case]]\nname = "a"\nlisted_miss = " "\nexpect = { cal_err = 0 }\n')
+    with pytest.raises(model.BenchError):
+        model.load_cases(str(path))

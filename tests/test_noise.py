@@ -192,10 +192,10 @@ def test_comparator_stage_known_and_refused():
 def test_groups():
     assert noise.group_of("n.xcore.xcore.xrsel.xrin7.nr1") == noise.RESISTOR
     assert noise.group_of("n.xcore.xcore.xrsel.xrcal7.nr1") == "idle calibration path"
-    assert noise.group_of("n.xbias.xloop.xm3.nsg13_hv_nmos") == noise.BIAS_REFERENCE
-    assert noise.group_of("n.xbias.xloop.xmps.nsg13_hv_pmos") == "bias output to the sink"
-    assert noise.group_of("n.xbias.xloop.xmpsc.nsg13_hv_pmos") == "bias output to the sink"
-    assert noise.group_of("n.xbias.xloop.xmpn.nsg13_hv_pmos") == "bias levels and other outputs"
+    assert noise.group_of("n.xbias.xbias.xloop.xm3.nsg13_hv_nmos") == noise.BIAS_REFERENCE
+    assert noise.group_of("n.xbias.xbias.xloop.xmps.nsg13_hv_pmos") == "bias output to the sink"
+    assert noise.group_of("n.xbias.xbias.xloop.xmpsc.nsg13_hv_pmos") == "bias output to the sink"
+    assert noise.group_of("n.xbias.xbias.xloop.xmpn.nsg13_hv_pmos") == "bias levels and other outputs"
     assert noise.group_of("rin") == "bench source impedances"
     assert noise.group_of("n.xcmp.xma.nsg13_hv_pmos") == noise.OTHER
 

@@ -834,6 +834,7 @@ def test_deck_text_second_start_leaves_out_the_nodeset():
         params.deck_text("packet", "/run/header.spice", "/run/cells.spice", start=1)
 
 
+RAILED = "railed"
 OP_FAILED_LOG = ("Warning: source stepping failed\n"
                  "Error: The operating point could not be simulated successfully.\n")
 
@@ -847,9 +848,13 @@ def fake_ngspice(monkeypatch, outcomes, decks):
         with open(command[-1]) as handle:
             decks.append(handle.read())
         outcome = next(calls)
-        if outcome is None:
+        if outcome in (None, RAILED):
+            # steps 0 and 90 are the chopper states' offsets; a railed point holds INT at 7 mV
+            level = 0.007 if outcome == RAILED else 1.3
             stdout.write("Note: no trouble\n")
-            write_table(os.path.join(cwd, "loop.dat"), {"step": [0.0, 1.0], "offset": [1e-3, 2e-3]})
+            write_table(os.path.join(cwd, "loop.dat"),
+                        {"step": [0.0, 1.0, 90.0], "offset": [1e-3, 2e-3, 3e-3],
+                         "otabias": [0.98, 0.98, 0.98], "int": [level, level, level]})
             return subprocess.CompletedProcess(command, 0)
         stdout.write(outcome)
         return subprocess.CompletedProcess(command, 1)
@@ -974,3 +979,27 @@ def test_dac_deck_takes_the_trim_dac_as_a_schematic():
     assert os.path.join(params.ROOT, "spice", "trimdac.spice") in text
     assert os.path.join(params.ROOT, "spice", "oneshot_wires.spice") in text
     assert "trimdac_wired" in text
+
+
+def test_run_deck_tries_the_next_start_after_a_railed_integrator(tmp_path, monkeypatch):
+    # a point that converges with the integrator at a rail is not the working state
+    decks = []
+    fake_ngspice(monkeypatch, [RAILED, None], decks)
+    table, _ = params.run_deck("loop", str(tmp_path), "/run/header.spice", "/run/cells.spice")
+    assert len(decks) == 2 and "\n.nodeset" not in decks[1]
+    assert wave.column(table, "int")[0] == pytest.approx(1.3)
+    decks.clear()
+    fake_ngspice(monkeypatch, [RAILED, RAILED], decks)
+    with pytest.raises(params.ParamsError, match="no operating point"):
+        params.run_deck("loop", str(tmp_path), "/run/header.spice", "/run/cells.spice")
+
+
+def test_state_failure_judges_only_the_loop_deck():
+    good = {"step": np.array([0.0, 90.0]), "otabias": np.array([0.98, 0.98]),
+            "int": np.array([1.3, 1.2])}
+    assert params.state_failure("loop", good) is None
+    assert params.state_failure("packet", {}) is None
+    off = dict(good, otabias=np.array([0.98, 0.1]))
+    assert "OTA bias" in params.state_failure("loop", off)
+    high = dict(good, int=np.array([1.3, 2.9]))
+    assert "chopper state 1" in params.state_failure("loop", high)

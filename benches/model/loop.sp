@@ -76,7 +76,7 @@ CWTRIG ctrig 0 15f $ estimate, comparator to one-shot
 * transient fallback all fail), and others none from this guess. meas/params.py runs the deck
 * from this guess first and, where its operating point fails, again without this line (its
 * "Newton's starts"). A nodeset only starts Newton: the point solved is the circuit's own.
-.nodeset v(xbias.xloop.pgate)={vdd-0.96} v(xbias.xloop.ngate)=0.74
+.nodeset v(xbias.xloop_pgate)={vdd-0.96} v(xbias.xloop_ngate)=0.74
 VSEQ seq 0 0
 BVIN vis vrs V = pwl(v(seq), 0,1.0, 10,0, 20,0, 30,1.5, 40,0, 70,0, 80,1.0, 90,1.0, 100,0, 1000,0)
 BVCAL vcs vrs V = pwl(v(seq), 0,1.5, 10,1.5, 20,0, 50,0, 60,1.5, 100,1.5, 115,0, 1000,0)

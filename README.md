@@ -107,29 +107,60 @@ jitter estimate (`make noise`, from .noise runs without KLU) is printed by that 
   inside the block, and its measurement reads 13 currents (base, segments, bits) and builds
   every code through the decode.
 
-## The drawn core
+## The drawn blocks
 
-The core (the OTA with its chopper, C_int, R_in and R_cal with their switches, the packet sink
-and the input comparator) is drawn by `layout/core.tcl`, a Magic script on the kit's device
-generators; `make layout` writes build/layout/core.gds, which is never committed. The sink
-mirror, 3840 um2 a side for the tracking's sake (design review T13), is common-centroid in
-eighths on four rows (R O O R / O R R O / O R R O / R O O R) with a dummy at each row end, the
-OTA pair and the comparator pair are split A B B A, and the 42 resistor units stand in one row,
-R_in and R_cal interleaved, with a dummy unit at each end. Every transistor keeps the
-generator's own guard ring as its bulk tie. The cell is 267 x 365 um (97,470 um2).
+Three blocks are drawn, each by a short Magic script on the kit's device generators (device
+rows, Metal3 risers, Metal4 track bands, Metal5 spines); `make layout` writes their GDS and LEF
+to build/layout/, which are never committed.
 
-![core layout](doc/plots/core.png)
+- The core (the OTA with its chopper, C_int, R_in and R_cal with their switches, the packet
+  sink and the input comparator), `layout/core.tcl`, 267 x 365 um (97,470 um2). The sink
+  mirror, 3840 um2 a side for the tracking's sake (design review T13), is common-centroid in
+  eighths on four rows (R O O R / O R R O / O R R O / R O O R) with a dummy at each row end,
+  the OTA pair and the comparator pair are split A B B A, and the 42 resistor units stand in
+  one row, R_in and R_cal interleaved, with a dummy unit at each end.
+- The one-shot with its trim DAC and ramp comparator, `layout/oneshot.tcl`, 409 x 407 um
+  (166,610 um2). The DAC's unit sources stand in one common-centroid array with the seven
+  segments interleaved, the binary bits' units spread across it, the reference device in its
+  centre and a ring of dummy units; C_os (3.87 pF) sits beside the ramp comparator, whose pair
+  is split A B B A; the latch, the discharge switch and the steering gates share the delay
+  path's row.
+- The bias, `layout/bias.tcl`, 329 x 271 um: its reference diodes common-centroid with their
+  outputs, the loop amplifier's pair and load split A B B A, R_B's four units in a row with a
+  dummy at each end, the cascode and steering levels with their capacitors, and its start-up
+  devices.
 
-`signoff/core.toml` judges the drawn core alone: the kit's DRC decks, LVS against
-`spice/core.spice` and its children, capacitance extraction (3.5 pF of wiring in all), and the
-row core_loop_pm (the integrator loop of the worse chopper state, the core fed by the bias
-block). In `signoff/mocvf.toml` the core is a leaf with its layout, so every bench that
-contains it runs on its extracted netlist; the other blocks are schematics with junction areas
-and estimated wire loads. The estimates that the core's files carried before it was drawn
-stand in `spice/core_wires.spice`, which no sign-off bench of the core includes (LVS refuses
-any capacitor it can reach from the core's schematic); only the noise estimate
-(`benches/noise.sp`), a .noise run of the schematic that the model's block benches also make
-for the period jitter, wraps the core in it.
+Every transistor keeps the generator's own guard ring as its bulk tie.
+
+![core layout](doc/plots/core.png) ![one-shot layout](doc/plots/oneshot.png) ![bias layout](doc/plots/bias.png)
+
+Each block has a configuration of its own that judges it alone: the kit's DRC decks, LVS
+against its schematic and children, capacitance extraction, its LEF, one row on the block and a
+planted layout fault. `signoff/core.toml`: the row core_loop_pm (the integrator loop of the
+worse chopper state, fed by the bias schematic). `signoff/oneshot.toml`: the row oneshot_delay
+on the extracted one-shot fed by the bias schematic (bench oneshot_td). `signoff/bias.toml`:
+the row bias_startup, the start-up of the extracted bias with its loads as schematics.
+
+In `signoff/mocvf.toml` the core, the one-shot and the bias are leaves with their layouts, so
+every bench that contains one of them runs on its extracted netlist; the level shifters are
+schematics with junction areas and estimated wire loads. The netlist simulated is Magic's
+extraction with each block's parallel fingers merged into one device (`layout/merge.py`, run
+by `make layout` after `signoff extract`): Magic writes each finger as a device, 810 MOS in
+the three blocks, which the merge writes as 270, with all of Magic's wiring capacitance; the
+scale bench at tt read 0.498424 MHz/V merged against 0.498434 MHz/V unmerged, in 85 against
+208 CPU seconds (dev runs of 2026-12-25 on the same deck, before C_os was re-centred, the
+machine shared with a CI run). signoff checks that the merged netlist matches the
+schematic and holds Magic's capacitance.
+
+The estimates that the blocks' files carried before they were drawn were taken out of the
+schematics that LVS reads (LVS refuses any capacitor it can reach from them). The block
+benches that take part of a drawn block alone, as a schematic, load it instead with the drawn
+block's wiring, each net's extracted capacitance lumped to ground: `spice/oneshot_wires.spice`
+(the trim DAC alone, in the DAC bench and the model's DAC deck; C_os's node in the start-up
+and loop benches) and `spice/bias_wires.spice` (the bias with its loop opened, in the bias
+loop bench; the noise estimate). `spice/core_wires.spice` keeps the core's old estimates for
+the noise estimate (`benches/noise.sp`), a .noise run of the schematic that the model's block
+benches also make for the period jitter.
 
 ## Results
 
@@ -253,15 +284,15 @@ stopped the scale bench with a timestep too small.
 ## Running it
 
 The main job runs the whole converter at tt with five inputs (10 to 100% of full scale through
-1 kOhm, mid code) on the extracted core and prints f against vin. It first draws the core
-from its script (`make layout`, a few seconds), since every converter bench reads the core's
-layout:
+1 kOhm, mid code) on the extracted core, one-shot and bias and prints f against vin. It first
+draws the three blocks from their scripts and extracts them (`make layout`, under a minute),
+since every converter bench reads their layouts:
 
     make main
 
-The tests (the measurement code's unit tests, and beside them the drawn core's GDS from its
-script, then the sign-off of the core and of the whole converter; each part's output is
-printed whole when it ends) are run by:
+The tests (the measurement code's unit tests, and beside them the drawn blocks' GDS from their
+scripts, then the sign-offs of the core, the one-shot, the bias and the whole converter side by
+side; each part's output is printed whole when it ends) are run by:
 
     make test
 
@@ -289,7 +320,7 @@ Python packages of `requirements.txt`, checks for the tools of the machine image
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file: ota, rsel, sink, incomp, trimdac, rampcomp, bias, lsu, lsd, and the levels above them, core, oneshot and mocvf; `core_wires.spice` holds the core's former wire estimates |
-| `layout/` | the core's Magic script, the EXTBlock step for its rppd units, and the script that draws its picture |
+| `layout/` | the Magic scripts of the core, the one-shot and the bias, the EXTBlock step for their rppd units, the merge of parallel fingers in the extracted netlists, and the script that draws their pictures |
 | `benches/` | ngspice decks, one transient, DC or AC run each; `converter.inc` holds the common bench around the whole converter; `crossings.toml` the configuration of the crossings |
 | `meas/` | measurements of the decks' data (frequency over whole periods, nonlinearity, power, settling, phase margin, the chopper toggle's slip, the DAC's 13 currents through its decode, one-shot figures), the model's block benches and benches, the noise estimate, the flow's report, the CPU-time report and the datasheet's table |
 | `model/` | the real-number model of the converter |
