@@ -8,16 +8,16 @@ VVDDD vddds 0 pwl(0 0 2u {vddd})
 RVDDD vddds vddd 1
 
 * INPUT: 1.5 V through the three codes, then 2.0, 1.0, 0.5 and 0.2 V, 20 ns edges
-VINS vis vrs pwl(0 0 2u 1.5 19.85u 1.5 19.87u 2.0 23.55u 2.0 23.57u 1.0 29.45u 1.0 29.47u 0.5
-+ 40.65u 0.5 40.67u 0.2 67.8u 0.2)
+VINS vis vrs pwl(0 0 2u 1.5 33.85u 1.5 33.87u 2.0 37.55u 2.0 37.57u 1.0 43.45u 1.0 43.47u 0.5
++ 54.65u 0.5 54.67u 0.2 81.8u 0.2)
 RIN vis vin 1k
 
 * CHOPPER STATE LOW
 RCHOP 0 chop 1k
 
-* CODES 128, 0 FROM 9.65 US, 255 FROM 16.05 US, 128 FROM 19.85 US: 2 ns edges at VDDD through 1 kOhm
-VTM trims_msb 0 pwl(0 0 2u {vddd} 9.65u {vddd} 9.652u 0 16.05u 0 16.052u {vddd})
-VTL trims_lsb 0 pwl(0 0 16.05u 0 16.052u {vddd} 19.85u {vddd} 19.852u 0)
+* CODES 128, 0 FROM 23.65 US, 255 FROM 30.05 US, 128 FROM 33.85 US: 2 ns edges at VDDD through 1 kOhm
+VTM trims_msb 0 pwl(0 0 2u {vddd} 23.65u {vddd} 23.652u 0 30.05u 0 30.052u {vddd})
+VTL trims_lsb 0 pwl(0 0 30.05u 0 30.052u {vddd} 33.85u {vddd} 33.852u 0)
 RT7 trims_msb trim7 1k
 RT6 trims_lsb trim6 1k
 RT5 trims_lsb trim5 1k
@@ -33,16 +33,20 @@ RT0 trims_lsb trim0 1k
 * the DAC to settle, and 0.5 us after an input step: the first packet after a step already
 * starts a whole period at the new rate. Each window holds 2.2 periods at slow_cold, so at
 * least one whole period is counted; at tt the periods of one window agree within 4e-5 of
-* each other, the first after a step included, so one period is enough.
-VWIN win 0 pwl(0 0 6u 0 6.01u 1 9.6u 1 9.61u 0 10.65u 0 10.66u 2 16u 2 16.01u 0
-+ 17.05u 0 17.06u 3 19.8u 3 19.81u 0 20.85u 0 20.86u 4 23.5u 4 23.51u 0
-+ 24.05u 0 24.06u 5 29.4u 5 29.41u 0 29.95u 0 29.96u 6 40.6u 6 40.61u 0
-+ 41.15u 0 41.16u 7 67.8u 7)
+* each other, the first after a step included, so one period is enough. The first window opens
+* at 20 us: on the drawn one-shot the trim DAC's sub-unit stacks, whose units are spread across
+* the array, settle after the supply ramp with a time constant of about 5 us, and their
+* displacement current into the unit gate line moved the DAC's current by up to 0.17% in the
+* first 12 us (Design failures, "The DAC's stacks settle slowly after power-up").
+VWIN win 0 pwl(0 0 20u 0 20.01u 1 23.6u 1 23.61u 0 24.65u 0 24.66u 2 30u 2 30.01u 0
++ 31.05u 0 31.06u 3 33.8u 3 33.81u 0 34.85u 0 34.86u 4 37.5u 4 37.51u 0
++ 38.05u 0 38.06u 5 43.4u 5 43.41u 0 43.95u 0 43.96u 6 54.6u 6 54.61u 0
++ 55.15u 0 55.16u 7 81.8u 7)
 RWIN win 0 1meg
 
 * Step limit 20 ns, as in the other converter benches
 .save v(fout) v(win) v(vis) v(vrs) v(trims_msb) v(trims_lsb)
-.tran 20n 67.8u
+.tran 20n 81.8u
 .control
 run
 set wr_singlescale

@@ -481,3 +481,37 @@ its drain on DB (pair sigma about 1.4 mV, 0.18% of scale before trim). Schematic
 17 fF added at DA and DB, fast_hot: 12.55 ns as drawn first, 10.25 ns with the tail alone,
 9.01 ns with the shorter loads, 8.40 ns with the halved pair as well. Extracted, the one-shot
 then reads the figures of signoff/oneshot.toml's run in the datasheet.
+
+## The CI run of 069d528
+The first CI run after the packet sink's mirror was enlarged and the bias amplifier resized
+(commit 572615e, whose circuit had only been through dev runs of single benches) ended SIGNOFF
+FAIL for the converter, in 2352 s:
+- the scale, trim and agreement benches stopped at slow_cold, the nominal circuit, at 0.56 us in
+  the supply ramp ("timestep too small", trouble at node vref), as mismatch samples of the
+  product bench had at -40 C before its step guide. Every converter bench now takes the step
+  guide from benches/converter.inc.
+- the model's loop deck found no operating point at fast_hot and in two mismatch samples at tt
+  (cal, linmodel); on the drawn blocks it then converged at slow_cold from the designed levels
+  to a second DC solution, the integrator at 7 mV with the OTA's input 0.95 V from balance, which
+  the deck's own checks refused. A start whose point fails those checks is now run again from
+  the next start, and ngspice's own start finds the working point (INT 1.30 V, offset 12 uV).
+- two cases of the logic bench (late_analog_start, reset_mid_search) ended at code 136 against
+  the nearest 137, at a tie of counts (1534 against 1538 for a target of 1536).
+- the flow stopped at the floorplan ("No rule to make target ... 2_1_floorplan.sdc"): since
+  `make test` runs the unit tests and the sign-off side by side with -k and -j 2, the flow's
+  own make inherited those flags through MAKEFLAGS. flow/run.sh now starts it without them.
+The run was not repeated on that commit; the fixes came with the drawn one-shot and bias.
+
+## The DAC's stacks settle slowly after power-up
+On the drawn one-shot the converter's periods wandered by about 0.2% for 15 us after the supply
+ramp (tt: 1335.5, 1337.7, 1338.5, 1337.8 ns ... settling at 1336.25 ns by 17 us), where the
+schematic one-shot's settled within three periods; the agreement bench, whose first windows
+opened at 6 us, read the transistors 0.13% below the model at slow_cold. A run that saved every
+node (dev run of 2026-12-25, tt) found the cause in the trim DAC: the inner nodes of its
+sub-unit series stacks (bit 0 is nine units in series, about 15 nA) carry 100 to 145 fF of
+wiring each, because the stacks' units are spread across the unit array for matching, and they
+charge to their levels over microseconds; their displacement current into the unit gate line
+(IREF) moved it by about 0.2 mV, which moves every unit's current by about 0.2%. The agreement
+bench now opens its first window at 20 us. The cure in the circuit, drawing each stack's units
+side by side (a bit below one unit needs no spread), is not done yet and stands in
+signoff/pending (dac_stack_settling).
