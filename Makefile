@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit drawn-signoff signoff signoff-core signoff-bias signoff-oneshot signoff-converter pending crossings product-mismatch layout layout-bias layout-oneshot layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
+.PHONY: all main bench test unit drawn-signoff signoff signoff-core signoff-bias signoff-oneshot signoff-converter pending crossings product-mismatch layout layout-core layout-bias layout-oneshot layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
 
 all: test
 
@@ -59,6 +59,8 @@ ONESHOT_GDS := build/layout/oneshot.gds
 MERGED := build/extracted/core.merged.spice build/extracted/bias.merged.spice build/extracted/oneshot.merged.spice
 
 layout: $(LAYOUT_GDS) $(BIAS_GDS) $(ONESHOT_GDS) $(MERGED)
+
+layout-core: $(LAYOUT_GDS)
 
 layout-bias: $(BIAS_GDS)
 
