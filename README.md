@@ -202,27 +202,30 @@ prints. The crossings of the operating range, run once outside CI, are in
 
 ## Planted faults
 
-Five planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a copy:
+Seven planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a
+copy; @FAULT_RUN@.
 
-- `startup_open` (circuit, `signoff/mocvf.toml`): the bias start-up injector's drain is left
-  unconnected. The startup row catches it: in the CI run of 6c39b6a the bias never started at
-  tt and slow_cold (settle_us 40, the whole run), and at fast_hot it came up by itself, through
-  leakage and the start-up capacitor, after 27.6 us.
-- `rcal_unit_shorted` (circuit through the layout, `signoff/mocvf.toml`): a Metal3 strap left
-  over the first R_cal unit joins its pads, so R_cal has 19 units; rebuilt with `make layout`,
-  it moves the model's R_cal and must fail the row cal_error (in the CI run of 6c39b6a: 4.88 to
-  5.09% at the three corners, against 0.5%).
+- `startup_open` (circuit, `signoff/mocvf.toml`): the bias start-up injector's drain is on a
+  net of its own, in the bias's schematic and its drawing alike, so LVS still matches; rebuilt
+  with `make layout`, the startup row must catch it.
+- `rcal_unit_shorted` (circuit, `signoff/mocvf.toml`): a Metal3 strap over the first R_cal unit
+  joins its pads, in the drawn core and its schematic alike, so R_cal has 19 active units;
+  rebuilt with `make layout`, it moves the model's R_cal and must fail the row cal_error.
 - `dac_unit_open` (circuit, `signoff/mocvf.toml`): the fourth unit source of trim DAC segment
-  4 has its drain on a net of its own, so the segment carries 3 units instead of 4 and the
-  current falls by about 7 LSB from code 127 to 128; it moves the DAC currents that the model
-  reads, and must fail the row dac_step (in the CI run of 6c39b6a: 8.20 to 8.24 LSB at the
-  three corners, against 0.5).
+  4 has its drain on a net of its own in the DAC's schematic, so the segment carries 3 units
+  instead of 4 and the current falls by about 7 LSB from code 127 to 128; the DAC bench, which
+  takes the DAC's schematic, must fail the row dac_step.
 - `cal_decision_inverted` (logic, `signoff/mocvf.toml`): the search clears a bit when its count
-  is at or below 1536; the logic bench must fail (in the CI run of 6c39b6a: 47 failed checks in
-  22 of 26 cases).
+  is at or below 1536; the logic bench must fail.
 - `core_dummy_gate` (layout, `signoff/core.toml`): the left dummy of the sink mirror has its gate
-  on the mirror gate line instead of VSS, rebuilt with `make layout`. LVS catches it: an extra
-  NMOS on IRSNK.
+  on the mirror gate line instead of VSS, rebuilt with `make layout-core`. LVS catches it: an
+  extra NMOS on IRSNK.
+- `oneshot_unit_gate` (layout, `signoff/oneshot.toml`): the fourth unit source of trim DAC
+  segment 4 has its gate on the cascode level VCP instead of IREF in the drawn one-shot,
+  rebuilt with `make layout-oneshot`; LVS catches it (a PMOS with its gate on VCP).
+- `bias_rb_unit_shorted` (layout, `signoff/bias.toml`): a Metal3 strap over R_B's second unit,
+  so R_B has three units (I_B 13 uA), rebuilt with `make layout-bias`; LVS catches it (R_B
+  231 um long against the schematic's 308 um).
 
 The reset test has a planted case of its own in `tests/cases/`, applied by
 `tests/test_reset.py` to a copy of the logic: the search register probe left out of the reset,
