@@ -58,7 +58,18 @@ ONESHOT_GDS := build/layout/oneshot.gds
 # fingers merged into one device each (layout/merge.py), as the schematic draws them
 MERGED := build/extracted/core.merged.spice build/extracted/bias.merged.spice build/extracted/oneshot.merged.spice
 
-layout: $(LAYOUT_GDS) $(BIAS_GDS) $(ONESHOT_GDS) $(MERGED)
+# The one-shot is drawn and signed off on its own (signoff/oneshot.toml), but the converter
+# simulates its schematic with the drawn block's extracted per-net wiring until the drawn
+# one-shot holds every row (signoff/pending, oneshot_extracted): layout/wired_view.py writes that
+# view under the name oneshot
+ONESHOT_VIEW := build/views/oneshot.wired.spice
+ONESHOT_SCHEMATIC := spice/oneshot.spice spice/trimdac.spice spice/rampcomp.spice
+
+layout: $(LAYOUT_GDS) $(BIAS_GDS) $(ONESHOT_GDS) $(MERGED) $(ONESHOT_VIEW)
+
+$(ONESHOT_VIEW): layout/wired_view.py spice/oneshot_wires.spice $(ONESHOT_SCHEMATIC)
+	mkdir -p build/views
+	$(PYTHON) layout/wired_view.py oneshot oneshot_wired spice/oneshot_wires.spice $@ $(ONESHOT_SCHEMATIC)
 
 layout-core: $(LAYOUT_GDS)
 

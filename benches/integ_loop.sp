@@ -49,11 +49,17 @@ CTRIG trig 0 15f
 XMREFL irdac irdac vdd vdd sg13_hv_pmos w=152u l=10u ng=76 $ the DAC's reference device
 XMUNITG vdd irdac vdd vdd sg13_hv_pmos w=160u l=10u ng=80 $ gates of the 80 unit sources
 * The ramp comparator with C_os held discharged, as between packets.
-XCOS ramp 0 cap_cmim w=50.78u l=50.78u $ C_os, as in the one-shot
+XCOS ramp 0 cap_cmim w=50.54u l=50.54u $ C_os, as in the one-shot
 XMDIS ramp vph 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 $ discharge switch, its gate at VPH while Q is low
 CWRAMP ramp 0 74f $ estimate: RAMP's wiring in the extracted one-shot
 XRC ramp vref rcout ibrc vdd 0 rampcomp
 CWRCOUT rcout 0 5f $ estimate, the latch's reset input and wiring
+
+* Newton's first guess for the bias's two mirror gates at their designed levels (tt), as in the
+* model's loop deck: the bias is self-biased, and from ngspice's own start one mismatch sample
+* of the extracted bias ended at a point with the bias off and the integrator at its low rail.
+* A nodeset only starts Newton: the point solved is the circuit's own.
+.nodeset v(xbias.xloop_pgate)={vdd-0.96} v(xbias.xloop_ngate)=0.74
 
 * OPERATING POINT: 1e12 H across C_int holds INT 0.5 V above SUM at DC only
 LDC int dcmid 1e12

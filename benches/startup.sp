@@ -38,7 +38,7 @@ VAMMRC ibrcos ibrc 0
 XDAC t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 irdacos qos qbos ramp 0 vcp vph vdd 0 trimdac_wired
 RQOS 0 qos 1k $ Q low from the latch
 RQBOS vdd qbos 1k
-XCOS ramp 0 cap_cmim w=50.78u l=50.78u $ C_os, as in the one-shot
+XCOS ramp 0 cap_cmim w=50.54u l=50.54u $ C_os, as in the one-shot
 XMDIS ramp vph 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 $ discharge switch, its gate at VPH while Q is low
 CWRAMP ramp 0 74f $ estimate: RAMP's wiring in the extracted one-shot
 XRC ramp vref rcout ibrcos vdd 0 rampcomp

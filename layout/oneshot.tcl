@@ -343,9 +343,9 @@ set rows {
         {mos rc_m8 nmos 1 0.45 1 C_O2 C_O3 VSS}
         {mos rc_m9 pmos 2 0.4 1 C_O2 C_O3 VDD}
         {mos rc_m7 pmos 5 1 8 IB VDD C_O2}
-        {mos rc_m6 nmos 4 0.5 1 C_DB C_O2 VSS}
-        {mos rc_mdb nmos 4 0.5 1 C_DA C_DB VSS}
-        {mos rc_mda nmos 4 0.5 1 C_DA C_DA VSS}
+        {mos rc_m6 nmos 6 1 1 C_DB C_O2 VSS}
+        {mos rc_mdb nmos 6 1 1 C_DA C_DB VSS}
+        {mos rc_mda nmos 6 1 1 C_DA C_DA VSS}
         {mos rc_maa pmos 10 0.5 2 RAMP C_TAIL C_DA C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
         {mos rc_mba pmos 10 0.5 2 VTH C_TAIL C_DB C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
         {mos rc_mbb pmos 10 0.5 2 VTH C_TAIL C_DB C_TAIL {diffcov 30 viadrn 30 viasrc 30}}
@@ -645,7 +645,7 @@ foreach band [array names bandy] {
 }
 
 # CAPACITORS
-# C_os (3.87 pF, 50.78 um square) is drawn by the kit's cap_cmim routine directly: the cell
+# C_os (3.83 pF, 50.54 um square) is drawn by the kit's cap_cmim routine directly: the cell
 # generator clamps a side at 30 um. Its bottom plate (Metal5) is on VSS, its top plate
 # (TopMetal1) on RAMP, as in the schematic; the READY delay's 150 fF likewise on DL. Each top
 # plate comes down to Metal4 beside its capacitor and runs to its spine at the height of a
@@ -655,8 +655,8 @@ cellname create oneshot_cos
 edit oneshot_cos
 load oneshot_cos
 set p [sg13g2::cap_cmim_defaults]
-dict set p w 50.78
-dict set p l 50.78
+dict set p w 50.54
+dict set p l 50.54
 sg13g2::cap_cmim_draw $p
 load oneshot
 set xcap [expr {$xspine_end + 12.0}]

@@ -17,10 +17,11 @@ import tomllib
 BEGIN = "<!-- BEGIN ROWS"
 END = "<!-- END ROWS -->"
 
-# What each bench simulates. "extracted core, one-shot and bias" is the three drawn blocks'
-# extracted netlists (capacitance) with the level shifters as schematics with junction areas
-# and estimated wire loads; a block bench names what it holds extracted.
-EXTRACTED = "extracted core, one-shot and bias"
+# What each bench simulates. "extracted core and bias, one-shot with drawn wiring" is the core's
+# and the bias's extracted netlists (capacitance) with the one-shot's schematic carrying the
+# drawn one-shot's extracted per-net wiring, and the level shifters as schematics with junction
+# areas and estimated wire loads; a block bench names what it holds extracted.
+EXTRACTED = "extracted core and bias, one-shot with drawn wiring"
 SOURCE = {
     "half": EXTRACTED,
     "transfer": EXTRACTED,
@@ -37,7 +38,7 @@ SOURCE = {
     "bias_startup": "extracted bias; trim DAC and ramp comparator schematic",
     "dac": "schematic, with the drawn one-shot's extracted wiring as loads; extracted bias",
     "rratio": "schematic",
-    "oneshot": "extracted one-shot and bias",
+    "oneshot": "one-shot schematic with its drawn wiring; extracted bias",
     "oneshot_td": "extracted one-shot; bias schematic",
     "cal": "model (parameters: " + EXTRACTED + ")",
     "linmodel": "model (parameters: " + EXTRACTED + ")",

@@ -3,7 +3,7 @@
 XDAC T7 T6 T5 T4 T3 T2 T1 T0 TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 IREF Q QB RAMP VSS VCP VPH VDD VSS trimdac
 
 * RAMP CAPACITOR AND DISCHARGE
-XCOS RAMP VSS cap_cmim w=50.78u l=50.78u $ 3.87 pF: with the ramp comparator's input and the drawn wiring, centres the untrimmed scale near 0.491 MHz/V at tt, so that slow_cold and fast_hot keep equal room in 0.4 to 0.6 MHz/V
+XCOS RAMP VSS cap_cmim w=50.54u l=50.54u $ 3.83 pF: with the ramp comparator's input and the drawn wiring, centres the untrimmed scale near 0.489 MHz/V at tt, so that slow_cold and fast_hot keep equal room in 0.4 to 0.6 MHz/V (0.409 and 0.576 at 3.87 pF with the 6u/1u comparator loads, dev runs of 2026-12-25)
 XMDIS RAMP DIS VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 $ about 0.5 kOhm at VPH, 2 ns on C_os; no DC current, the DAC is steered away
 
 * THRESHOLD

@@ -287,7 +287,8 @@ stopped the scale bench with a timestep too small.
 ## Running it
 
 The main job runs the whole converter at tt with five inputs (10 to 100% of full scale through
-1 kOhm, mid code) on the extracted core, one-shot and bias and prints f against vin. It first
+1 kOhm, mid code) on the extracted core and bias, with the one-shot's schematic carrying the
+drawn one-shot's wiring, and prints f against vin. It first
 draws the three blocks from their scripts and extracts them (`make layout`, under a minute),
 since every converter bench reads their layouts:
 

@@ -10,7 +10,10 @@ Every figure in this datasheet names the run that made it and says whether it co
 real-number model, from schematics, or from a bench that holds extracted layouts. Three blocks
 are drawn: the core (integrator with its chopper, C_int, input and calibration resistors with
 their switches, packet sink, input comparator), the one-shot (with its trim DAC, C_os and ramp
-comparator) and the bias; every converter bench runs on the three extracted netlists. The
+comparator) and the bias. Every converter bench runs on the extracted core and bias; the
+one-shot is signed off drawn on its own, but on its extraction two of its rows are still missed
+(section Open items), so the converter simulates its schematic with the drawn one-shot's
+extracted per-net wiring. The
 level shifters and the output driver are schematics with junction areas and estimated wire
 loads, and a macro layout of the whole converter does not exist yet.
 

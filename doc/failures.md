@@ -515,3 +515,35 @@ charge to their levels over microseconds; their displacement current into the un
 bench now opens its first window at 20 us. The cure in the circuit, drawing each stack's units
 side by side (a bit below one unit needs no spread), is not done yet and stands in
 signoff/pending (dac_stack_settling).
+
+## The drawn one-shot on the converter: two one-shot rows lost, and the ramp comparator's loads
+The CI run of 8055a35 (8 cores, empty HOME, 2026-12-25) signed off the core, the bias and the
+one-shot alone and ended SIGNOFF FAIL for the converter, in 2356 s:
+- oneshot_ramp_start read 0.125 to 0.153 mV against 0.1, and oneshot_tos_per_volt 1.06 to
+  1.48 ns/V against 0.25, both on the extracted one-shot (the one-shot bench). Runs of that
+  bench at tt outside CI on the same extraction, merged and unmerged alike (so not the merge),
+  showed two causes. The DAC's stacks (above) still settle through the bench's 3.0 V window, so
+  the width wanders by 0.6 ns there; with the bench's windows 20 us later the extraction still
+  read 0.56 ns/V. And RAMP carries coupling capacitance that the schematic with the drawn
+  block's per-net wiring does not: 13.9 fF to VDD, 7.3 fF to TB7, 6.3 fF to the comparator's
+  bias line, 4.3 fF to its tail; with those, C_os starts each ramp 0.139 mV up (0.057 mV on the
+  schematic with the drawn wiring).
+- scale_sigma read 0.0086 against 0.008 (10 samples). A run on the schematic with the drawn
+  wiring read 0.0110, so the cause was not the drawing: the ramp comparator's mirror loads,
+  resized for speed to 4u/0.5u (2 um2, 4.9 mV threshold sigma each, at about 0.45 of the pair's
+  gm), added about 0.4% of scale before trim.
+- integrator_offset_mismatch gave no value: in sample 3 the integrator loop bench's operating
+  point came out with the extracted bias off and the integrator at its low rail.
+The ramp comparator's loads and second stage are now 6u/1u (6 um2, 2.9 mV each): on the
+schematic with the drawn wiring scale_sigma reads 0.0071 (10 samples at tt, outside CI), and
+O2's slew, which lengthens with VDD, now balances the inverters' delay, which shortens with it:
+0.11, 0.11 and 0.16 ns/V at tt, slow_cold and fast_hot (0.24 to 0.31 ns/V with the 4u/0.5u
+loads, 0.10 to 0.76 with three other sizings tried). t_d on the extracted one-shot is 13.5 ns
+at tt and 14.3 ns at slow_cold against 15 (signoff/oneshot.toml). The converter simulates the
+one-shot's schematic with the drawn block's per-net wiring (build/views/oneshot.wired.spice)
+until the drawn one-shot meets its two rows, which stand in signoff/pending
+(oneshot_extracted); the integrator loop bench starts Newton from the bias's designed levels,
+as the model's loop deck does.
+With the larger loads t_d rose by about 3 ns and the untrimmed scale fell to 0.409 MHz/V at
+slow_cold (0.576 at fast_hot), so C_os went from 3.87 to 3.83 pF (50.54 um square): 0.4889,
+0.4127 and 0.5807 MHz/V at tt, slow_cold and fast_hot (scale bench, dev run of 2026-12-25).
