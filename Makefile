@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= half
 
-.PHONY: all main bench test unit drawn-signoff signoff signoff-core signoff-bias signoff-oneshot signoff-converter pending crossings product-mismatch layout layout-core layout-bias layout-oneshot layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
+.PHONY: all main bench test unit drawn-signoff signoff signoff-core signoff-bias signoff-oneshot signoff-fvc signoff-converter pending crossings product-mismatch layout layout-core layout-bias layout-oneshot layout-plot cal-sweep lin-sweep noise plots datasheet flow reset clean
 
 all: test
 
@@ -29,11 +29,11 @@ drawn-signoff: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks' own sign-offs run beside the converter's, which takes the longest; each
-# one's output is printed whole when it ends.
-SIGNOFF_BLOCKS := core bias oneshot
+# The drawn blocks' own sign-offs and the fvc's run beside the converter's, which takes the
+# longest; each one's output is printed whole when it ends.
+SIGNOFF_BLOCKS := core bias oneshot fvc
 signoff:
-	$(MAKE) --no-print-directory --output-sync=target -j 4 $(SIGNOFF_BLOCKS:%=signoff-%) signoff-converter
+	$(MAKE) --no-print-directory --output-sync=target -j 5 $(SIGNOFF_BLOCKS:%=signoff-%) signoff-converter
 
 $(SIGNOFF_BLOCKS:%=signoff-%): signoff-%:
 	signoff run signoff/$*.toml

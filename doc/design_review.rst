@@ -355,3 +355,60 @@ against the chip clock in operation (T8), whose review found T9 to T14.
        (0.48 to 1.23 ns); the product bench runs VDDD at 1.08 and 1.32 V.
      - CI: bench ``product`` at 27 C against VDD and VDDD.
 
+
+Round 4: the frequency-to-voltage converter's plan
+--------------------------------------------------
+
+The matching frequency-to-voltage converter (fvc) for the receiving chip was planned from
+mocvf's own blocks and reviewed by one reader before any circuit (F1 to F5). Its rows are the
+project's own, in ``signoff/fvc.toml``; "CI" there means that configuration's sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 35 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1. VOUT from 0.8 to 2.8 V does not fit mocvf's OTA: at full scale and VDD 3.0 V the
+       integrator's output would peak at 2.85 V against a 0.6 to 2.4 V range, and as a
+       follower its NMOS chopper switches and PMOS pair stop near 2.0 V.
+     - serious
+     - The integrator works at half span (R_f = R_cal / 2, VINT - VREF = 0 to 1.0 V); a
+       gain-2 amplifier referred to VREF (``spice/vout.spice``: PMOS-input folded cascode,
+       common-source PMOS output of W/L 400) restores the span.
+     - CI: bench ``fvc_vout_swing`` (rows fvc_vout_reach, 2.998 V at slow_cold, and
+       fvc_vout_offset), every corner.
+   * - F2. mocvf's OTA (1.2 pF Miller) as a follower into 20 pF keeps 15 to 40 degrees.
+     - serious
+     - The output amplifier is compensated for the load (5 pF Miller with a 5 kOhm nulling
+       resistor, and 1.6 pF and 1 pF across its divider, without which the divider's own
+       capacitance left 5 to 9 degrees).
+     - CI: bench ``fvc_vout_loop`` (row fvc_vout_pm), the loop in place with the Sallen-Key
+       network and 20 pF || 100 kOhm, at three inputs and every corner.
+   * - F3. A comparator on VOUT cannot calibrate to 0.5%: its hysteresis alone is 0.6 to 0.8%
+       of the span, and at 2.3 uV of ripple every count is 0 or N.
+     - serious
+     - Calibration by charge balance: with SEL_CAL high R_f opens at the summing node, R_cal
+       takes VCAL and the input comparator fires the one-shot, so the fvc runs as a mocvf and
+       the unchanged mocvf logic trims i0 t_os R_cal.
+     - CI: bench ``fvc_model`` (rows fvc_gain_error and fvc_cal_flag at every corner: mocvf's
+       model with the fvc's R_cal and C_f calibrated by ``rtl/mocvf_cal.sv``, then the fvc's
+       model at the code found).
+   * - F4. With a short edge pulse, inputs from 1.82 to 2.2 MHz lose every second edge, and
+       2 MHz reads exactly full scale.
+     - serious
+     - The edge latch (``spice/edge.spice``) holds one pending edge and is cleared by a pulse
+       from Q's rising edge, so beyond the one-shot's limit it runs back to back; OVR flags an
+       edge that found the one-shot busy.
+     - CI: bench ``fvc_edge`` (rows fvc_back_to_back, fvc_rate_rises, fvc_ovr_flag,
+       fvc_ovr_quiet, and the widths of 20 ns); planted fault ``edge_clear_level`` (the clear
+       taken from Q's level), caught by fvc_rate_rises (0.90 at tt, dev run).
+   * - F5. A link bench at one corner passes whatever the codes (gain about R_f / R_in, 0.997),
+       so it cannot fail.
+     - serious
+     - The link runs crossed: the transmitter at slow_cold with wcs passives into the receiver
+       at fast_hot with bcs, and the reverse, each calibrated at its own corner, the untrimmed
+       gain printed beside the calibrated one; the row is 1 +- 1%.
+     - CI: bench ``fvc_link`` (row fvc_link_gain), model.

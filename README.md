@@ -284,6 +284,42 @@ the extracted core and the larger DAC, the SPARSE solver's LU factorisation took
 each run (*Design failures*, doc/failures.md). They also carry `trtol=1`, because the default
 stopped the scale bench with a timestep too small.
 
+## The matching frequency-to-voltage converter (fvc), first cut
+
+The receiving chip turns the pulse train back into a voltage with mocvf's own blocks, and
+calibrates itself against its own 4 MHz clock as mocvf does, because in calibration it is a
+mocvf (*mocvf architecture*, section 7; design review F1 to F5). Its rows are the project's
+own, in `signoff/fvc.toml`; the specification locks none.
+
+    FIN --[edge]--TRIG--[one-shot]--P/PB--[sink]--+-- SUM --[OTA]-- INT --[sk]--FILT--[vout]-- VOUT
+          latch    |      t_os       Q->QOUT       |   R_f || C_f (rfb)        Sallen-Key  gain 2,
+          OVR      |                               |   R_cal <- VCAL in calib. ~3 kHz      ref. VREF
+                   +-- CMP [incomp on INT] (SEL_CAL high: fires the one-shot in place of FIN)
+
+- edge (`spice/edge.spice`): FIN, a 1.2 V pulse train, through mocvf's level shifter; a rising
+  edge sets a latch that holds one pending edge and is cleared by a pulse from Q's rising
+  edge, so beyond the one-shot's limit it runs back to back and the output only rises; OVR
+  tells whether the latest edge found the one-shot busy.
+- rfb (`spice/rfb.spice`): R_f = 200 kOhm (ten of R_cal's 20 kOhm units) in parallel with
+  C_f = 50 pF from the summing node to the integrator's output, and R_cal = 400 kOhm from VCAL,
+  each switched at the summing-node end, interleaved in one row. In operation
+  VINT - VREF = f i0 t_os R_f, 0 to 1.0 V.
+- sk and vout (`spice/sk.spice`, `spice/vout.spice`): a gain-2 Sallen-Key low-pass near 3 kHz
+  (Q 0.69) whose amplifier is the output amplifier, a PMOS-input folded cascode with a
+  common-source PMOS output that reaches 3.0 V at VDD 3.0 V, compensated for 20 pF || 100 kOhm,
+  its gain set by a divider of interleaved rppd units to VREF:
+  VOUT = VREF + f / (0.5 MHz/V).
+- fvc (`spice/fvc.spice`): mocvf's OTA, sink, input comparator, one-shot, bias and level
+  shifters unchanged, with the blocks above.
+- Calibration: with SEL_CAL high R_f opens, R_cal takes VCAL and the input comparator fires the
+  one-shot, so the unchanged `rtl/mocvf_cal.sv` trims i0 t_os R_cal to 2 us V against the
+  receiving chip's clock; in operation the gain is then 2 R_f / R_cal times f / (0.5 MHz/V).
+- Model: `model/fvc_model.sv` runs the packets (mocvf's one-shot and DAC equations, from
+  mocvf's block benches at the corner) into R_f || C_f, the filter and the amplifier, with
+  `benches/model/fvc_blocks.sp` giving R_f, R_cal, C_f, the integrator's offset, the filter's
+  f0 and Q and the amplifier's gain and offset at the same corner; `meas/fvc_model.py`
+  calibrates it on mocvf's model with the fvc's R_cal and C_f and runs the crossed link.
+
 ## Running it
 
 The main job runs the whole converter at tt with five inputs (10 to 100% of full scale through

@@ -547,3 +547,26 @@ as the model's loop deck does.
 With the larger loads t_d rose by about 3 ns and the untrimmed scale fell to 0.409 MHz/V at
 slow_cold (0.576 at fast_hot), so C_os went from 3.87 to 3.83 pF (50.54 um square): 0.4889,
 0.4127 and 0.5807 MHz/V at tt, slow_cold and fast_hot (scale bench, dev run of 2026-12-25).
+
+## fvc: the output amplifier's first sizings (schematic, dev runs of 2026-12-25)
+- The input pair's well at its tail stalled the operating point; the pair's well is at VDD.
+- Without capacitors across its divider, the divider's own capacitance to substrate left the
+  amplifier 5 to 15 degrees of phase margin; 1.6 pF across the upper half and 1 pF from the tap
+  to VSS give 69 to 76 degrees (worst of three inputs, every corner).
+- Fold sinks of 4u x 4u gave 3.2 mV of offset sigma at VOUT; they are 16u x 16u.
+- A divider of 10 + 10 units moved VREF by 0.11 mV with bcs resistors at full scale; it is
+  12 + 12 units (0.09 mV).
+- A mirror of 8u/2u left 0.57 mV of systematic offset at fast_hot; at 80u/4u its gate voltage
+  sits within 0.1 V of the output stage's.
+- With KLU's default pivot tolerance, about one operating point in fifteen of the bias, OTA and
+  amplifier fixture landed on a transient fallback that is no DC solution (2 of 30 mismatch
+  samples of the bias and OTA alone); the amplifier's benches set pivrel=0.1, with which none
+  of 120 runs failed and a converged point is unchanged.
+
+## fvc: the edge latch's first over-range flag (schematic, dev runs of 2026-12-25)
+The first OVR sampled Q itself (its rise masked by 4 ns); beyond the one-shot's limit it
+toggled low whenever an edge landed in the one-shot's recovery. OVR now samples BUSY, a replica
+of the one-shot's READY delay with 1.3 times its capacitor. The one-shot's recovery (READY after
+Q falls) is 87 to 92 ns, not the 50 ns of its first design note, so the back-to-back rate at
+mid code is 1.68 MHz at tt and 1.44 MHz at slow_cold, below the plan's 1.82 MHz. A step limit of
+20 ns stopped the edge bench at a FIN edge ("timestep too small"); it runs at 10 ns.
