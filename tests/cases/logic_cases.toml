@@ -65,7 +65,6 @@ expect = { cal_err = 0, code = "nearest", sf_err_max_pct = 0.5 }
 name = "untrimmed_minus_5"
 untrimmed_pct = -5
 expect = { cal_err = 0, code = "nearest", sf_err_max_pct = 0.5 }
-listed_miss = "with the parameters of the drawn one-shot and bias the search ends at code 148, one below the nearest by the equation (149): code 149's window read over 1536 and the earlier window at 148 read within a count of the target, where the final recount at 148 reads 1533; scale error -0.136%, within the row's 0.5% (signoff/pending, logic_case_untrimmed_minus_5)"
 
 [[case]]
 name = "untrimmed_plus_5"

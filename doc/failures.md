@@ -547,3 +547,6 @@ as the model's loop deck does.
 With the larger loads t_d rose by about 3 ns and the untrimmed scale fell to 0.409 MHz/V at
 slow_cold (0.576 at fast_hot), so C_os went from 3.87 to 3.83 pF (50.54 um square): 0.4889,
 0.4127 and 0.5807 MHz/V at tt, slow_cold and fast_hot (scale bench, dev run of 2026-12-25).
+With these parameters the logic bench's case untrimmed_minus_5, listed as a miss since the
+drawn one-shot and bias (code 148 against the nearest 149), ends at the nearest code, 149
+(logic bench at tt, dev run of 2026-12-25, 40 cases), and is no longer listed.
