@@ -55,11 +55,11 @@ CWRAMP ramp 0 74f $ estimate: RAMP's wiring in the extracted one-shot
 XRC ramp vref rcout ibrc vdd 0 rampcomp
 CWRCOUT rcout 0 5f $ estimate, the latch's reset input and wiring
 
-* Newton's first guess for the bias's two mirror gates at their designed levels (tt), as in the
-* model's loop deck: the bias is self-biased, and from ngspice's own start one mismatch sample
-* of the extracted bias ended at a point with the bias off and the integrator at its low rail.
-* A nodeset only starts Newton: the point solved is the circuit's own.
-.nodeset v(xbias.xloop_pgate)={vdd-0.96} v(xbias.xloop_ngate)=0.74
+* KLU's default pivot tolerance (1e-3) left gmin and source stepping at a singular matrix, and
+* the transient fallback then settled in one mismatch sample of the extracted bias at a second DC
+* solution, the integrator at its low rail; with 0.1 the operating point is found directly (as
+* in the fvc amplifier's benches). A converged point is the same.
+.option pivrel=0.1
 
 * OPERATING POINT: 1e12 H across C_int holds INT 0.5 V above SUM at DC only
 LDC int dcmid 1e12

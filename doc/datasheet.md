@@ -358,7 +358,8 @@ row on the block alone there: core_loop_pm, oneshot_delay and bias_startup.
 |---|---|---|
 | transistor netlists, one block a file | `spice/` | hand-written |
 | layouts (GDS) and abstracts (LEF) of the core, one-shot and bias | build/layout/{core,oneshot,bias}.gds and .lef | `make layout` (not committed) |
-| extracted blocks, as simulated in the converter | build/extracted/{core,oneshot,bias}.merged.spice | `make layout`: `signoff extract` on each block's configuration, then `layout/merge.py` (not committed) |
+| extracted blocks, as simulated in the converter | build/extracted/{core,bias}.merged.spice | `make layout`: `signoff extract` on each block's configuration, then `layout/merge.py` (not committed) |
+| the one-shot as simulated in the converter: its schematic with the drawn block's per-net wiring | build/views/oneshot.wired.spice | `make layout`: `layout/wired_view.py` from `spice/oneshot.spice`, its children and `spice/oneshot_wires.spice` (not committed) |
 | real-number model | `model/mocvf_model.sv` | hand-written; parameters from `meas/params.py` at each corner |
 | calibration logic | `rtl/mocvf_cal.sv`, flow in `flow/` | hand-written; routed by `make flow` |
 | benches | `benches/`, `tb/` | hand-written |
@@ -381,3 +382,13 @@ These stand in `signoff/pending`, which CI prints:
   benches bring VCAL up with the reference, and the circuit is not mended.
 - kit_rule_scripts: the project writes no script of its own for the kit's LU.b and wide-metal
   spacing rules; the kit's decks that signoff runs hold them.
+- oneshot_extracted: on the drawn one-shot's extraction the one-shot bench misses
+  oneshot_ramp_start and oneshot_tos_per_volt (0.135 mV and 1.01 ns/V at tt in a dev run,
+  against 0.057 mV and 0.11 ns/V on the schematic with the drawn per-net wiring); the converter
+  simulates that schematic with the drawn wiring until the cause is found and mended.
+- dac_stack_settling: the drawn trim DAC's sub-unit stacks settle over about 15 us after
+  power-up, moving the DAC's current by up to 0.2%; drawing each stack's units side by side is
+  not done.
+- layout_level_shifters, layout_macro_top: the level shifters, the output driver and the macro
+  top (placement, straps, pins, the macro's LEF) are not drawn.
+- The fvc's open items (section The matching frequency-to-voltage converter).

@@ -542,8 +542,12 @@ loads, 0.10 to 0.76 with three other sizings tried). t_d on the extracted one-sh
 at tt and 14.3 ns at slow_cold against 15 (signoff/oneshot.toml). The converter simulates the
 one-shot's schematic with the drawn block's per-net wiring (build/views/oneshot.wired.spice)
 until the drawn one-shot meets its two rows, which stand in signoff/pending
-(oneshot_extracted); the integrator loop bench starts Newton from the bias's designed levels,
-as the model's loop deck does.
+(oneshot_extracted). The integrator loop bench's operating points take KLU's pivot tolerance
+at 0.1: with the default, gmin and source stepping met a singular matrix and the transient
+fallback settled at a second DC solution with the integrator at its low rail, in one or two of
+the ten samples (a first guess at the bias's levels did not cure it, and one at the summing
+node and INT made six of ten fail); with 0.1 all ten converge, and the nominal corners read
+the same phase margins as before (dev runs of 2026-12-25).
 With the larger loads t_d rose by about 3 ns and the untrimmed scale fell to 0.409 MHz/V at
 slow_cold (0.576 at fast_hot), so C_os went from 3.87 to 3.83 pF (50.54 um square): 0.4889,
 0.4127 and 0.5807 MHz/V at tt, slow_cold and fast_hot (scale bench, dev run of 2026-12-25).
