@@ -577,3 +577,11 @@ of the one-shot's READY delay with 1.3 times its capacitor. The one-shot's recov
 Q falls) is 87 to 92 ns, not the 50 ns of its first design note, so the back-to-back rate at
 mid code is 1.68 MHz at tt and 1.44 MHz at slow_cold, below the plan's 1.82 MHz. A step limit of
 20 ns stopped the edge bench at a FIN edge ("timestep too small"); it runs at 10 ns.
+
+## fvc: a row that asked for exactly its own value
+The row fvc_rate_rises first asked the ratio of the packet rates at 3 and 2.5 MHz to be at least
+1. Beyond the one-shot's limit both are the same back-to-back rate, and the two windows agree to
+a few ppm either way (1.000001 to 1.000003 in the edge bench's dev runs), so in the CI run of
+d39ffc2 numerical scatter put one corner just under 1 and failed the row. It now asks at least
+0.99: a latch that drops the edges arriving during a packet reads about 0.90 (the planted fault
+edge_clear_level, dev run at tt).
