@@ -229,5 +229,6 @@ print missed_20ns_high missed_20ns_low extra_wide missed_1p1mhz ovr_1p1mhz ovr_2
 print rate_ratio_3m_2p5m qrate_2p5mhz_mhz qrate_3mhz_mhz
 print sel_fin_packets sel_fin_trig_max_v sel_cmp_pulses sel_cmp_packets
 rusage time
+shell ps -C ngspice -o times -o args
 .endc
 .end

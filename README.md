@@ -13,8 +13,8 @@ same logic keeps the integrator's chopper (pin CHOP) running every 128 clock cyc
 calibration and in conversion, so that the OTA's offset cancels in every count and in any
 receiver gate of 1 ms or more.
 In operation it also holds FOUT's high time against the chip clock, which holds the scale
-factor over temperature (16.7 ppm/C at worst from -40 to 125 C on the model, against -257 and
--302 ppm/C with the code held; section Calibration logic and model below).
+factor over temperature (3.6 ppm/C at worst from -40 to 125 C on the model, against -210 and
+-281 ppm/C with the code held, CI run of a0f7df7; section Calibration logic and model below).
 The datasheet (*mocvf datasheet*, doc/datasheet.md) gives its pins, operating conditions, the
 figures of every row at every corner, its curves and the noise estimate.
 
@@ -141,9 +141,15 @@ worse chopper state, fed by the bias schematic). `signoff/oneshot.toml`: the row
 on the extracted one-shot fed by the bias schematic (bench oneshot_td). `signoff/bias.toml`:
 the row bias_startup, the start-up of the extracted bias with its loads as schematics.
 
-In `signoff/mocvf.toml` the core, the one-shot and the bias are leaves with their layouts, so
-every bench that contains one of them runs on its extracted netlist; the level shifters are
-schematics with junction areas and estimated wire loads. The netlist simulated is Magic's
+In `signoff/mocvf.toml` the core and the bias are leaves with their layouts, so every bench
+that contains one of them runs on its extracted netlist. The one-shot is not, yet: on its
+extraction the one-shot bench missed oneshot_ramp_start and oneshot_tos_per_volt in the CI run
+of 8055a35 (0.125 to 0.153 mV against 0.1, 1.06 to 1.48 ns/V against 0.25), so the converter
+simulates the one-shot's schematic with the drawn block's per-net wiring
+(`build/views/oneshot.wired.spice`, written by `layout/wired_view.py`), under which both are met,
+and the drawn one-shot is signed off alone; the item stands in `signoff/pending`
+(oneshot_extracted). The level shifters are schematics with junction areas and estimated wire
+loads. The netlist simulated is Magic's
 extraction with each block's parallel fingers merged into one device (`layout/merge.py`, run
 by `make layout` after `signoff extract`): Magic writes each finger as a device, 810 MOS in
 the three blocks, which the merge writes as 270, with all of Magic's wiring capacitance; the
@@ -168,33 +174,37 @@ Every row of the specification and of the project, with its figure at each corne
 and its margin, stands in the datasheet's table (*mocvf datasheet*, doc/datasheet.md, section
 Electrical characteristics), which `make datasheet` writes from the figures of one sign-off run
 of both configurations, `signoff run signoff/mocvf.toml` and `signoff run signoff/core.toml`.
-The table names its run: the CI run of 62d5000 (`.ci/run` on a clean clone, 8 cores, empty
-HOME, 2026-12-25), which ended with SIGNOFF PASS for both configurations. "Extracted core" there means a bench on the whole
-converter or the core with the core's extracted netlist (capacitance only) and every other
-block as a schematic with junction areas and estimated wire loads; "schematic" a block bench
-that holds no part of the core; "model" the real-number model in Icarus with parameters from
-block benches run at the same corner (the core extracted). Corners: tt (3.3 V, 27 C),
-slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 125 C).
+The table names its run: the CI run of a0f7df7 (`.ci/run` on a clean clone, 8 cores, empty
+HOME, 2026-12-25), which ended with SIGNOFF PASS for the converter, the core, the bias, the
+one-shot and the fvc. "Extracted core and bias, one-shot with drawn wiring" there means a bench
+on the whole converter with the core's and the bias's extracted netlists (capacitance, parallel
+fingers merged), the one-shot's schematic carrying the drawn one-shot's extracted per-net
+wiring (its extraction still misses two one-shot rows: `signoff/pending`, oneshot_extracted),
+and the level shifters as schematics with junction areas and estimated wire loads; "schematic"
+a block bench that holds no drawn block; "model" the real-number model in Icarus with
+parameters from block benches run at the same corner on those netlists. Corners: tt (3.3 V,
+27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 125 C).
 
-In that run every row was met but the stretch row drift_held (302 ppm/C against 100, model,
-the code held after calibration); the stretch row drift, with tracking on, read 16.7 ppm/C, and
-the project's row product_drift 4.5 ppm/C against 10 (extracted core, tt). The rows with the
-least room in the CI run of 6c39b6a before it, each at its worst corner or sample:
+In that run every row was met but the stretch row drift_held (-210 and -281 ppm/C against 100,
+model, the code held after calibration); the stretch row drift, with tracking on, read
+3.6 ppm/C, and the project's row product_drift 2.4 ppm/C against 10 (tt). The rows with the
+least room, each at its worst corner or sample:
 
 | row | limit | worst | netlist |
 |---|---|---|---|
-| dac_step_mismatch | at most 0.5 LSB | 0.449 LSB (tt sample 5) | schematic |
+| dac_step_mismatch | at most 0.5 LSB | 0.435 LSB (tt sample 1) | trim DAC schematic with the drawn wiring, bias extracted |
+| scale_sigma | at most 0.008 | 0.00707 | extracted core and bias, one-shot with drawn wiring |
 | resistor_match_mismatch | at most 0.09% | 0.0708% (tt sample 8) | schematic |
-| convert, scale_untrimmed | 400 to 600 kHz; 0.4 to 0.6 MHz/V | 579.4 kHz, 0.5794 MHz/V (fast_hot); 414.6 kHz, 0.4146 MHz/V (slow_cold) | extracted core |
-| oneshot_delay | at most 15 ns | 13.28 ns (slow_cold) | schematic |
-| scale_sigma | at most 0.008 | 0.00520 | extracted core |
-| trim_span_up | at least 30% | 32.09% (fast_hot) | extracted core |
-| integrator_pm | at least 55 deg | 61.6 deg (fast_hot) | extracted core |
-| agree_codes | +-0.1% | 0.0296% (slow_cold) | model against extracted core |
-| cal_error | +-0.5% | 0.087% (tt) | model |
+| convert, scale_untrimmed | 400 to 600 kHz; 0.4 to 0.6 MHz/V | 412.7 kHz, 0.4127 MHz/V (slow_cold); 580.7 kHz, 0.5807 MHz/V (fast_hot) | extracted core and bias, one-shot with drawn wiring |
+| oneshot_ramp_start | at most 0.1 mV | 0.0636 mV (fast_hot) | one-shot schematic with its drawn wiring, bias extracted |
+| oneshot_tos_per_volt | at most 0.25 ns/V | 0.172 ns/V (fast_hot) | one-shot schematic with its drawn wiring, bias extracted |
+| oneshot_delay | at most 15 ns | 12.57 ns (slow_cold); 14.3 ns drawn and extracted (signoff/oneshot.toml) | as above |
+| trim_span_up | at least 30% | 32.21% (fast_hot) | extracted core and bias, one-shot with drawn wiring |
+| integrator_pm | at least 55 deg | 61.8 deg (fast_hot) | extracted core and bias |
+| cal_error | +-0.5% | 0.166% (fast_hot) | model |
 
-The transfer at tt (extracted core) reads 97.86, 244.65, 489.29, 733.93 and 978.54 kHz at 0.2,
-0.5, 1.0, 1.5 and 2.0 V.
+The transfer at tt reads 97.79, 244.47, 488.92, 733.38 and 977.81 kHz at 0.2, 0.5, 1.0, 1.5 and
+2.0 V (endpoint nonlinearity 0.0019% FS).
 
 Rows that are missed or not built yet stand in `signoff/pending` with their reason, which CI
 prints. The crossings of the operating range, run once outside CI, are in
@@ -202,8 +212,8 @@ prints. The crossings of the operating range, run once outside CI, are in
 
 ## Planted faults
 
-Seven planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a
-copy; @FAULT_RUN@.
+Eight planted faults are kept in `tests/faults/`, each a patch that `signoff run` applies to a
+copy; each was caught in the CI run of a0f7df7.
 
 - `startup_open` (circuit, `signoff/mocvf.toml`): the bias start-up injector's drain is on a
   net of its own, in the bias's schematic and its drawing alike, so LVS still matches; rebuilt
@@ -223,6 +233,9 @@ copy; @FAULT_RUN@.
 - `oneshot_unit_gate` (layout, `signoff/oneshot.toml`): the fourth unit source of trim DAC
   segment 4 has its gate on the cascode level VCP instead of IREF in the drawn one-shot,
   rebuilt with `make layout-oneshot`; LVS catches it (a PMOS with its gate on VCP).
+- `edge_clear_level` (circuit, `signoff/fvc.toml`): the fvc's edge latch is cleared by Q's
+  level instead of its rising edge, so an edge that arrives during a packet is lost; the row
+  fvc_rate_rises must fail (0.90 at tt in a dev run, against 0.99).
 - `bias_rb_unit_shorted` (layout, `signoff/bias.toml`): a Metal3 strap over R_B's second unit,
   so R_B has three units (I_B 13 uA), rebuilt with `make layout-bias`; LVS catches it (R_B
   231 um long against the schematic's 308 um).
@@ -233,47 +246,51 @@ which the test must report as a failure.
 
 ## CI time
 
-The CI run of 62d5000 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-25) ended with
-SIGNOFF PASS for both configurations in 2668 s of wall time, and its bench runs took
-11246 CPU seconds (3.12 CPU-hours) of ngspice, Icarus and the flow, as
-`.ci/run` prints them from each run's log; one single-threaded ngspice run outside CI shared
-the machine through most of it. The wall time is over the 30-minute aim, and the CPU time just
-over 3 CPU-hours: the tracking added the product bench, the logic bench's tracking cases and
-reference windows, the reference window in every cal run, the drift bench's temperature ramps,
-the jitter's .noise decks in every parameter set and a larger logic through the flow.
+The CI run of a0f7df7 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-25) ended with
+SIGNOFF PASS for the converter, the core, the bias, the one-shot and the fvc, in 3559 s of wall
+time, but `.ci/run` itself exited with a failure: its CPU-time report found no ngspice time
+line in the fvc's edge bench, which printed its time with `rusage` only. The deck now ends
+with the same `ps` line as every other deck; that fix came after the run and has not been
+through CI (a run of that bench alone at tt, outside CI, is the check that stands in). One
+helper's whole-fvc simulations shared the machine through the run. The wall time is twice the
+30-minute aim and the CPU time over 3 CPU-hours: mocvf's benches took 13,279 CPU seconds
+(3.69 CPU-hours) as `.ci/run` prints them, and the fvc's about 3,040 more (its ngspice decks and
+command benches, the edge bench's three runs from their own `rusage` lines, 1,937 s of it),
+4.5 CPU-hours in all.
 
 | bench | runs | CPU s |
 |---|---|---|
-| cal | 13 | 1710 |
-| scale | 13 | 1297 |
-| transfer | 3 | 1282 |
-| agree | 3 | 1009 |
-| chop | 3 | 967 |
-| logic | 1 | 943 |
-| product | 1 | 722 |
-| trim | 3 | 708 |
-| oneshot | 3 | 648 |
-| drift | 1 | 573 |
-| flow | 1 | 352 |
-| half | 3 | 335 |
-| dac | 13 | 193 |
-| psens | 1 | 154 |
-| startup | 3 | 149 |
-| power | 1 | 111 |
-| integ_loop | 13 | 49 |
-| reset | 1 | 23 |
+| cal | 13 | 1852 |
+| scale | 13 | 1493 |
+| product | 1 | 1407 |
+| agree | 3 | 1248 |
+| transfer | 3 | 1163 |
+| drift | 1 | 939 |
+| logic | 1 | 912 |
+| chop | 3 | 902 |
+| oneshot | 3 | 674 |
+| trim | 3 | 669 |
+| half | 3 | 360 |
+| flow | 1 | 332 |
+| bias_startup (bias.toml) | 3 | 308 |
+| oneshot_td (oneshot.toml) | 3 | 300 |
+| dac | 13 | 219 |
+| startup | 3 | 156 |
+| psens | 1 | 153 |
+| power | 1 | 120 |
+| integ_loop | 13 | 26 |
+| reset | 1 | 24 |
+| core_loop (core.toml) | 3 | 13 |
 | bias_loop | 3 | 6 |
 | linmodel | 3 | 3 |
 | rratio | 10 | 0 |
-| core_loop (core.toml) | 3 | 12 |
+| fvc_edge (fvc.toml) | 3 | 1937 |
+| fvc_model (fvc.toml) | 3 | 881 |
+| fvc_link (fvc.toml) | 1 | 128 |
+| fvc_filter, fvc_vout_loop, fvc_vout_swing (fvc.toml) | 9 | 93 |
 
-The CI run of 6c39b6a before it took 1709 s and 2.79 CPU-hours.
-The run of dc20bf9 before it took 1639 s and 2.82 CPU-hours. Between the two, the agreement
-bench gained the trim bench's codes and the transfer's inputs, the chopper bench's seven
-toggles at spread phases, and the one-shot bench its real bias; the model benches now share
-their block benches' parameter sets through a cache (build/params_cache) keyed by the corner's
-header, the netlist and the measurement code, so that linmodel and logic read the sets that cal
-and drift made at the same corner.
+The CI run of 62d5000 before the drawn one-shot and bias took 2668 s and 3.12 CPU-hours, and
+the CI runs of 069d528 and 8055a35 on the way here failed (*Design failures*, doc/failures.md).
 
 The model benches (cal, agree, linmodel, drift, logic) each need the block benches' parameters
 at their corner and sample, about 110 CPU seconds a set; the packet-path deck takes most of it,
@@ -292,7 +309,7 @@ mocvf (*mocvf architecture*, section 7; design review F1 to F5). Its rows are th
 own, in `signoff/fvc.toml`; the specification locks none.
 
     FIN --[edge]--TRIG--[one-shot]--P/PB--[sink]--+-- SUM --[OTA]-- INT --[sk]--FILT--[vout]-- VOUT
-          latch    |      t_os       Q->QOUT       |   R_f || C_f (rfb)        Sallen-Key  gain 2,
+          latch    |      t_os       Q->QOUT       |   R_f, C_f (rfb)          Sallen-Key  gain 2,
           OVR      |                               |   R_cal <- VCAL in calib. ~3 kHz      ref. VREF
                    +-- CMP [incomp on INT] (SEL_CAL high: fires the one-shot in place of FIN)
 
@@ -319,6 +336,26 @@ own, in `signoff/fvc.toml`; the specification locks none.
   `benches/model/fvc_blocks.sp` giving R_f, R_cal, C_f, the integrator's offset, the filter's
   f0 and Q and the amplifier's gain and offset at the same corner; `meas/fvc_model.py`
   calibrates it on mocvf's model with the fvc's R_cal and C_f and runs the crossed link.
+
+In the CI run of a0f7df7 `signoff run signoff/fvc.toml` ended with SIGNOFF PASS on its first-cut
+rows (*mocvf datasheet*, section The matching frequency-to-voltage converter, gives each at
+every corner):
+
+| row | limit | worst | netlist |
+|---|---|---|---|
+| fvc_gain_error, after calibration by the mocvf logic | +-0.5% | 0.267% (tt; code 137) | model |
+| fvc_link_gain, crossed corners, calibrated | +-1% | 0.359% (fast_hot into slow_cold; 1.404 untrimmed) | model |
+| fvc_settling, 10 to 90% FS to 0.1% | 2000 us | 629 us (slow_cold) | model |
+| fvc_filter_settle, filter and amplifier alone | 2000 us | 623 us (slow_cold) | schematic |
+| fvc_vout_pm, in place with 20 pF and 100 kOhm | 55 deg | 69.5 deg (fast_hot) | schematic |
+| fvc_vout_reach at VDD 3.0 V | 2.9 V | 2.998 V (slow_cold) | schematic |
+| fvc_back_to_back, FIN at 2.5 MHz | 1.3 MHz | 1.45 MHz (slow_cold) | schematic |
+| fvc_width_20ns_high / _low, edges lost | 0 | 0 (every corner) | schematic |
+
+The whole fvc's transistor benches (half scale, nonlinearity, ripple, trim span, the loops of
+the integrator, supply sensitivity, power, calibration mode, start-up) are not built yet, and
+the fvc's gain before trim at slow_cold, +20.8% on the model, is outside the plan's +-20%; both
+stand in `signoff/pending` with the fvc's mismatch and layout.
 
 ## Running it
 
@@ -359,14 +396,14 @@ Python packages of `requirements.txt`, checks for the tools of the machine image
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a file: ota, rsel, sink, incomp, trimdac, rampcomp, bias, lsu, lsd, and the levels above them, core, oneshot and mocvf; `core_wires.spice` holds the core's former wire estimates |
-| `layout/` | the Magic scripts of the core, the one-shot and the bias, the EXTBlock step for their rppd units, the merge of parallel fingers in the extracted netlists, and the script that draws their pictures |
+| `spice/` | one subcircuit a file: ota, rsel, sink, incomp, trimdac, rampcomp, bias, lsu, lsd, and the levels above them, core, oneshot and mocvf; the fvc's edge, rfb, sk, vout and its top, fvc; `core_wires.spice` holds the core's former wire estimates, `oneshot_wires.spice` and `bias_wires.spice` the drawn blocks' per-net wiring |
+| `layout/` | the Magic scripts of the core, the one-shot and the bias, the EXTBlock step for their rppd units, the merge of parallel fingers in the extracted netlists, the one-shot's schematic view with its drawn wiring, and the script that draws their pictures |
 | `benches/` | ngspice decks, one transient, DC or AC run each; `converter.inc` holds the common bench around the whole converter; `crossings.toml` the configuration of the crossings |
 | `meas/` | measurements of the decks' data (frequency over whole periods, nonlinearity, power, settling, phase margin, the chopper toggle's slip, the DAC's 13 currents through its decode, one-shot figures), the model's block benches and benches, the noise estimate, the flow's report, the CPU-time report and the datasheet's table |
-| `model/` | the real-number model of the converter |
+| `model/` | the real-number models of the converter and of the fvc in operation |
 | `rtl/` | the calibration logic |
 | `tb/` | the Icarus benches of the logic on the model, and the reset test |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and the script that runs it |
 | `tests/` | unit tests of `meas/`, `cases/` with the logic and reset tests' cases, and `faults/` with the planted faults |
-| `signoff/` | the sign-off configurations (`mocvf.toml`, `core.toml`), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`mocvf.toml`, `core.toml`, `oneshot.toml`, `bias.toml`, `fvc.toml`), the locked limits and the pending list |
 | `doc/` | the datasheet, design review table, design failures, the crossings, the model's long records, plots and their script |

@@ -545,8 +545,10 @@ until the drawn one-shot meets its two rows, which stand in signoff/pending
 (oneshot_extracted). The integrator loop bench's operating points take KLU's pivot tolerance
 at 0.1: with the default, gmin and source stepping met a singular matrix and the transient
 fallback settled at a second DC solution with the integrator at its low rail, in one or two of
-the ten samples (a first guess at the bias's levels did not cure it, and one at the summing
-node and INT made six of ten fail); with 0.1 all ten converge, and the nominal corners read
+the ten samples (a first guess at the drawn bias's inner mirror gates broke the core's own
+configuration, which simulates the bias's schematic with other inner names: the CI run of
+d39ffc2 stopped there; a guess at the bias's ports did not cure it, and one at the summing node
+and INT made six of ten fail); with 0.1 all ten converge, and the nominal corners read
 the same phase margins as before (dev runs of 2026-12-25).
 With the larger loads t_d rose by about 3 ns and the untrimmed scale fell to 0.409 MHz/V at
 slow_cold (0.576 at fast_hot), so C_os went from 3.87 to 3.83 pF (50.54 um square): 0.4889,
@@ -582,6 +584,14 @@ mid code is 1.68 MHz at tt and 1.44 MHz at slow_cold, below the plan's 1.82 MHz.
 The row fvc_rate_rises first asked the ratio of the packet rates at 3 and 2.5 MHz to be at least
 1. Beyond the one-shot's limit both are the same back-to-back rate, and the two windows agree to
 a few ppm either way (1.000001 to 1.000003 in the edge bench's dev runs), so in the CI run of
-d39ffc2 numerical scatter put one corner just under 1 and failed the row. It now asks at least
+8e01bc6 (stopped once the fvc's sign-off had failed) the three corners read 0.999997 to
+0.999999 and failed the row. It now asks at least
 0.99: a latch that drops the edges arriving during a packet reads about 0.90 (the planted fault
 edge_clear_level, dev run at tt).
+
+## The CI run of a0f7df7: every sign-off passed, the CPU report failed
+The converter, the core, the bias, the one-shot and the fvc each ended SIGNOFF PASS (3559 s of
+wall time), but `.ci/run` exited with a failure: meas/cputime.py found no ngspice time line in
+the fvc's edge bench, which printed its CPU time only with `rusage`. The deck now ends with the
+`ps` line of every other deck; checked by running that bench alone at tt and reading it with
+meas/cputime.py, outside CI.
