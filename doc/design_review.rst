@@ -141,7 +141,7 @@ Round 4: the built design
 -------------------------
 
 The fourth round read the built circuits, benches, logic and model as they stood with every
-row of the specification met (P1 to P10), and the plan's changes for chopped conversion and
+row of the specification met (P1 to P11), and the plan's changes for chopped conversion and
 the final recount (T6, T7). Its findings on temperature tracking (T1 to T5, T8 to T14) stand in
 the table after this one; those on the frequency-to-voltage converter's plan (F1 to F5) enter
 this document with that work. No requirement was eased.
@@ -240,6 +240,11 @@ this document with that work. No requirement was eased.
      - ``make main`` and ``make bench`` build the layout first; the README says what CI
        prints.
      - A fresh clone's ``make main``.
+   * - P11. The README put cal_done at the search's end; ff with bcs passives at -40 C, which
+       ``make crossings`` does not run, misses the untrimmed scale.
+     - minor
+     - Documents corrected; the case listed as failing.
+     - ``signoff/pending``, crossings_scale.
    * - Lesser findings of round 4: the DAC's superposition check at 1.0 LSB; the packet deck's
        comparator delay taken at 0.2 V/us; summing-node leakage taken in one state only; the
        model going on with an unknown control input; the sweep's "without rounding" figure

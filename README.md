@@ -27,11 +27,11 @@ whatever the window's phase. For bits 7 to 0 the logic sets the bit, waits 64 cy
 FOUT's pulses (two-flop synchroniser, edge detector) over 8192 cycles and clears the bit if the
 count exceeds 1536. The rounding step compares the counts at c and c + 1 (reusing bit 0's window
 where bit 0 was cleared) and keeps the nearer. The final code is then counted once more in a
-fresh window, which catches a converter that ran for only part of an earlier window. Then the
-logic holds the trim, reselects VIN and raises cal_done, after 74,819 or 83,075 cycles. cal_err
-rises and stays on a result at code 0 or 255, on any window under 768 counts, or when the final
-code's own count misses 1536 by more than 8. The input chop_run (tied to 1 in normal use) parks
-CHOP low in operation when it is 0; calibration always chops.
+fresh window, which catches a converter that ran for only part of an earlier window. The search
+ends after 74,819 or 83,075 cycles, and the reference window below follows on VCAL before VIN
+is reselected. cal_err rises and stays on a result at code 0 or 255, on any window under 768
+counts, or when the final code's own count misses 1536 by more than 8. The input chop_run (tied
+to 1 in normal use) parks CHOP low in operation when it is 0; calibration always chops.
 
 Calibration ends with a reference window: on VCAL at the calibrated code the logic sums, over
 2^17 rising edges of FOUT, the half-cycles of the clock in which FOUT is high (FOUT sampled on

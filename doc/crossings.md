@@ -65,6 +65,9 @@ every crossing:
 
 The codes are interpolated linearly between the two measured codes on either side of 750 kHz.
 
+It also fails at ff with bcs passives, -40 C (above 0.6 MHz/V at 3.0 and 3.6 V), which
+`make crossings` does not run; the trim reaches 0.5 MHz/V there.
+
 ## Untrimmed scale under mismatch at the extreme corners
 
 The same run took the scale bench's ten fixed-seed samples at slow_cold and at fast_hot. Every
