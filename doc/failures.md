@@ -595,3 +595,24 @@ wall time), but `.ci/run` exited with a failure: meas/cputime.py found no ngspic
 the fvc's edge bench, which printed its CPU time only with `rusage`. The deck now ends with the
 `ps` line of every other deck; checked by running that bench alone at tt and reading it with
 meas/cputime.py, outside CI.
+
+## The CI run of b6c43f4: benches stopped after 30 minutes
+The CI run of b6c43f4 (8 cores, empty HOME, 2026-12-26), whose circuits, benches and CI are
+those of e210f34, signed off the core, the bias and the one-shot, and ended SIGNOFF FAIL for the
+fvc and the converter in 6191 s. No figure missed a limit; signoff stopped four commands after
+30 minutes of wall time:
+- fvc: fvc_model at fast_hot (rows fvc_gain_error, fvc_cal_flag, fvc_settling) and fvc_link at
+  tt (fvc_link_gain);
+- mocvf: logic (logic_bench) and drift (stretch row drift) at tt; with logic_bench unmeasured,
+  the planted fault cal_decision_inverted could not be judged (3 of 4 faults);
+- meas/cputime.py then found no cpu_s line in fvc_link's log, so the CPU time of the fvc and the
+  converter was not printed.
+Cause, as read from the run's logs: the model's packet deck at 125 C took 1178 CPU s (fast_hot)
+and 1108 CPU s (tt, the drift bench's hot set), against 95 to 166 CPU s for the run's fifteen
+other parameter sets, and the benches that need or wait for such a set ran out of time. Under
+the full load the block sign-offs' benches also took about twice their CPU time of the run of
+a0f7df7 (bias_startup 661 against 308 s, oneshot_td 622 against 300 s, three corners each), and
+bias_startup at tt took 219 CPU s in the run against 105 s alone on the idle machine after it.
+Whether the 125 C packet deck was as slow in the run of a0f7df7 is not known; its sets were not
+kept. Not mended yet: no bench, solver option or CI setting has changed, and it
+stands in `signoff/pending` as ci_wall_time.
