@@ -251,14 +251,17 @@ SIGNOFF PASS for the converter, the core, the bias, the one-shot and the fvc, in
 time, but `.ci/run` itself exited with a failure: its CPU-time report found no ngspice time
 line in the fvc's edge bench, which printed its time with `rusage` only. The deck now ends
 with the same `ps` line as every other deck. One helper's whole-fvc simulations shared the
-machine through the run. The CI run of b6c43f4 (2026-12-26, the same circuits, benches and CI)
-read that line (605, 605 and 564 CPU s) but ended SIGNOFF FAIL for the fvc and the converter in
-6191 s, four benches stopped by signoff after 30 minutes (*Design failures*, "The CI run of
-b6c43f4"; `signoff/pending`, ci_wall_time); the table below is of a0f7df7. The wall time is twice the
-30-minute aim and the CPU time over 3 CPU-hours: mocvf's benches took 13,279 CPU seconds
-(3.69 CPU-hours) as `.ci/run` prints them, and the fvc's about 3,040 more (its ngspice decks and
+machine through the run. The wall time is twice the 30-minute aim and the CPU time over 3
+CPU-hours: mocvf's benches took 13,279 CPU seconds (3.69 CPU-hours) as `.ci/run` prints them,
+and the fvc's about 3,040 more (its ngspice decks and
 command benches, the edge bench's three runs from their own `rusage` lines, 1,937 s of it),
 4.5 CPU-hours in all.
+
+The CI run of b6c43f4 (2026-12-26; the circuits, benches and CI of e210f34) read the edge
+bench's `ps` line, but signoff stopped four benches after 30 minutes and the fvc and the
+converter ended SIGNOFF FAIL in 6191 s with no figure over a limit; its CPU time was not printed
+(*Design failures*, "The CI run of b6c43f4"; `signoff/pending`, ci_wall_time). The table is of
+the run of a0f7df7.
 
 | bench | runs | CPU s |
 |---|---|---|

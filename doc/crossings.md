@@ -65,8 +65,8 @@ every crossing:
 
 The codes are interpolated linearly between the two measured codes on either side of 750 kHz.
 
-It also fails at ff with bcs passives, -40 C (above 0.6 MHz/V at 3.0 and 3.6 V), which
-`make crossings` does not run; the trim reaches 0.5 MHz/V there. That case comes from one run of
+The untrimmed scale also fails at ff with bcs passives, -40 C (above 0.6 MHz/V at 3.0 and
+3.6 V), which `make crossings` does not run; the trim reaches 0.5 MHz/V there. That case comes from one run of
 the whole converter outside `make crossings` (extracted core, one-shot and bias, the level
 shifters as schematics), whose record is not kept here.
 

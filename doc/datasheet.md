@@ -50,9 +50,9 @@ The sign-off corners are tt (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss with wcs pas
 1.08 V, -40 C) and fast_hot (ff with bcs passives, 3.6 V, 1.32 V, 125 C). Four crossings of
 the passives against the transistors were run once outside CI (*Crossings of the operating
 range*, doc/crossings.md); the untrimmed scale leaves the +-20% window at three of them, and
-the trim reaches 0.5 MHz/V at all four. It also fails at ff with bcs passives, -40 C (above
-0.6 MHz/V at 3.0 and 3.6 V), which `make crossings` does not run; the trim reaches 0.5 MHz/V
-there.
+the trim reaches 0.5 MHz/V at all four. The untrimmed scale also fails at ff with bcs passives,
+-40 C (above 0.6 MHz/V at 3.0 and 3.6 V), which `make crossings` does not run; the trim reaches
+0.5 MHz/V there.
 
 ## Function
 
@@ -436,9 +436,9 @@ These stand in `signoff/pending`, which CI prints:
   against transistors (0.395 to 0.610 MHz/V, extracted core, `make crossings` run once outside
   CI on the tree of 6c39b6a, *Crossings of the operating range*); the trim reaches 0.5 MHz/V at
   each. That run came before the packet sink's mirror was enlarged and the bias amplifier
-  resized, and has not been rerun since. It also fails at ff with bcs passives, -40 C (above
-  0.6 MHz/V at 3.0 and 3.6 V), which `make crossings` does not run; the trim reaches 0.5 MHz/V
-  there.
+  resized, and has not been rerun since. The untrimmed scale also fails at ff with bcs passives,
+  -40 C (above 0.6 MHz/V at 3.0 and 3.6 V), which `make crossings` does not run; the trim
+  reaches 0.5 MHz/V there.
 - unpowered_op: with VCAL live while VDD and VREF are 0 V, some inner nodes are held only by
   leakage, and a transient's operating point there is numerically undefined at -40 C; the
   benches bring VCAL up with the reference, and the circuit is not mended.
