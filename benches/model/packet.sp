@@ -115,6 +115,16 @@ VWIN win 0 pwl(0 0 3.6u 0 3.601u 3 18.4u 3 18.401u 0 18.6u 0 18.601u 4 33.4u 4 3
 + 39.5u 0 39.501u 1 43.5u 1 43.501u 0 60.9u 0 60.901u 6 62.3u 6)
 RWIN win 0 1meg
 
+* SOLVER
+* With KLU's default pivot tolerance (pivrel 1e-3) this deck took 280,131 Newton iterations and
+* 776 CPU s at tt and 125 C, against 35,635 and 103 s at 27 C: in the first packet, an accepted
+* step took 20 to 54 iterations on average. With 0.1, as in the integrator's and the fvc
+* amplifier's benches, 125 C takes 31,765 iterations and 119 CPU s, as many as the Sparse solver
+* takes (31,847), and q_ref agrees with Sparse's to 0.2 ppm, where the default read 7 ppm off;
+* -40 C, 27 C, slow_cold and fast_hot take 134 to 148 CPU s (dev runs of 2026-12-26 on the drift
+* bench's cells, five side by side). The circuit solved is the same.
+.option pivrel=0.1
+
 * FOUT and VDDD: the output shifter's edges against Q's, for FOUT's high time
 .save v(q) i(vsum) v(int) v(vref) v(ctrig) v(vdd) v(win) v(fout) v(vddd)
 + v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)

@@ -614,5 +614,16 @@ the full load the block sign-offs' benches also took about twice their CPU time 
 a0f7df7 (bias_startup 661 against 308 s, oneshot_td 622 against 300 s, three corners each), and
 bias_startup at tt took 219 CPU s in the run against 105 s alone on the idle machine after it.
 Whether the 125 C packet deck was as slow in the run of a0f7df7 is not known; its sets were not
-kept. Not mended yet: no bench, solver option or CI setting has changed, and it
-stands in `signoff/pending` as ci_wall_time.
+kept. The project's CI run of 46e2be3 (documents only since b6c43f4) stopped the same four
+commands and failed in 5919 s.
+
+Cause of the slow deck, found by running the drift bench's hot deck of that run alone (dev runs
+of 2026-12-26, the run's own deck and cells): with KLU's default pivot tolerance (pivrel 1e-3)
+it took 280,131 Newton iterations and 776 CPU s at tt and 125 C, against 35,635 and 103 s at
+27 C; in the first packet an accepted step took 20 to 54 iterations on average, though no step
+failed to converge (raising itl4 changed nothing). The Sparse solver took 31,847 iterations at
+125 C, but was stopped after 16 minutes at -40 C; KLU with pivrel 0.1 took 31,765 iterations
+(119 CPU s) at 125 C and 134 to 148 CPU s at -40 C, 27 C, slow_cold and fast_hot, and its q_ref
+agrees with Sparse's to 0.2 ppm, where the default's read 7 ppm off. The packet deck now sets
+pivrel=0.1, as the integrator's and the fvc amplifier's benches do. No bench of `make
+crossings` reads this deck, so the crossings were not run again for it.
