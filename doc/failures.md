@@ -614,8 +614,8 @@ the full load the block sign-offs' benches also took about twice their CPU time 
 a0f7df7 (bias_startup 661 against 308 s, oneshot_td 622 against 300 s, three corners each), and
 bias_startup at tt took 219 CPU s in the run against 105 s alone on the idle machine after it.
 Whether the 125 C packet deck was as slow in the run of a0f7df7 is not known; its sets were not
-kept. The project's CI run of 46e2be3 (documents only since b6c43f4) stopped the same four
-commands and failed in 5919 s.
+kept. The project's CI run of 46e2be3 (documents only since b6c43f4) failed in 5919 s with three of
+them stopped the same way: fvc_link, logic and drift at tt (fvc_model at fast_hot finished).
 
 Cause of the slow deck, found by running the drift bench's hot deck of that run alone (dev runs
 of 2026-12-26, the run's own deck and cells): with KLU's default pivot tolerance (pivrel 1e-3)
