@@ -27,7 +27,6 @@ ROOT = model.ROOT
 SOURCES = ["model/mocvf_model.sv", "model/fvc_model.sv", "tb/fvc_tb.sv"]
 BLOCK_DECK = "benches/model/fvc_blocks.sp"
 LEVELS = ["spice/fvc.spice"]
-VVP_TIMEOUT_S = 900
 NGSPICE_TIMEOUT_S = 900
 
 # the figures that benches/model/fvc_blocks.sp prints, with the range a sane circuit gives;
@@ -76,8 +75,10 @@ def compile_bench(folder):
 
 
 def run_fvc(vvp, plusargs, log):
+    """One run of tb/fvc_tb.sv, which waits on no signal; as meas.model's runs, with no
+    wall-clock limit of its own (signoff's time-out of the bench stops a run that hangs)."""
     result = subprocess.run(["vvp", "-n", vvp] + [f"+{arg}" for arg in plusargs],
-                            capture_output=True, text=True, timeout=VVP_TIMEOUT_S)
+                            capture_output=True, text=True)
     with open(log, "w") as handle:
         handle.write(" ".join(["vvp", "-n", vvp] + plusargs) + "\n" + result.stdout
                      + result.stderr)

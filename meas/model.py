@@ -45,7 +45,6 @@ def cycles_max(track_log2=TRACK_LOG2):
 
 
 SEARCH_CYCLES_MAX = cycles_max()
-VVP_TIMEOUT_S = 900
 
 
 class BenchError(Exception):
@@ -73,9 +72,14 @@ def compile_bench(folder, track_log2=TRACK_LOG2):
 
 
 def run_bench(vvp, plusargs, log=None):
-    """One run of the bench; its 'name = value' lines and 'point' lines."""
+    """One run of the bench; its 'name = value' lines and 'point' lines.
+
+    No wall-clock limit of its own: the bench bounds each wait in simulated time or clock cycles
+    and ends with $finish, and signoff's time-out of the bench stops a run that hangs. A limit of
+    900 s here stopped the drift bench's run to 125 C under CI's full load (Design failures,
+    "The CI run of d206fd5")."""
     result = subprocess.run(["vvp", "-n", vvp] + [f"+{arg}" for arg in plusargs],
-                            capture_output=True, text=True, timeout=VVP_TIMEOUT_S)
+                            capture_output=True, text=True)
     if log:
         with open(log, "w") as handle:
             handle.write(" ".join(["vvp", "-n", vvp] + plusargs) + "\n" + result.stdout

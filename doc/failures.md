@@ -627,3 +627,16 @@ failed to converge (raising itl4 changed nothing). The Sparse solver took 31,847
 agrees with Sparse's to 0.2 ppm, where the default's read 7 ppm off. The packet deck now sets
 pivrel=0.1, as the integrator's and the fvc amplifier's benches do. No bench of `make
 crossings` reads this deck, so the crossings were not run again for it.
+
+## The CI run of d206fd5: the drift bench stopped by its own 900 s limit
+The CI run of d206fd5 (8 cores, empty HOME, 2026-12-26), the first with the packet deck's pivot
+tolerance at 0.1, ended SIGNOFF PASS for the converter, the core, the bias, the one-shot and the
+fvc in 5010 s: logic, fvc_model and fvc_link finished (logic in about 22 minutes), and every
+binding row and fault passed. The stretch row drift was not measured: meas/model.py stopped each
+Icarus run after 900 s of wall time, and the drift bench's run to 125 C, about 7 minutes alone,
+had not ended after 900 s under the full load; meas/cputime.py then found no cpu_s line in its
+log, and `.ci/run` exited with a failure. The Icarus runs of meas/model.py and meas/fvc_model.py
+now have no wall-clock limit of their own: the benches bound each wait in simulated time or
+clock cycles and end with $finish, and signoff's time-out of the bench stops a run that hangs.
+The drift and logic benches take `minutes = 60`, as the product, transfer and agreement benches
+do: the drift bench had run 19 minutes when it was stopped, and logic took about 22 of its 30.
