@@ -260,50 +260,69 @@ command benches, the edge bench's three runs from their own `rusage` lines, 1,93
 The CI run of b6c43f4 (2026-12-26; the circuits, benches and CI of e210f34) read the edge
 bench's `ps` line, but signoff stopped four benches after 30 minutes and the fvc and the
 converter ended SIGNOFF FAIL in 6191 s with no figure over a limit; its CPU time was not printed
-(*Design failures*, "The CI run of b6c43f4"; `signoff/pending`, ci_wall_time). The table is of
-the run of a0f7df7.
+(*Design failures*, "The CI run of b6c43f4"). The model's packet deck at 125 C was the cause,
+and now sets KLU's pivot tolerance to 0.1. The CI run of d206fd5 then signed off all five
+configurations in 5010 s, but meas/model.py's own 900 s limit on an Icarus run stopped the
+drift bench, and `.ci/run` failed on its missing CPU line (*Design failures*, "The CI run of
+d206fd5").
+
+The CI run of dd7b6ec (`.ci/run` on a clean clone, 8 cores, empty HOME, nothing else running,
+2026-12-26), without that limit, ended SIGNOFF PASS for the converter, the core, the bias, the
+one-shot and the fvc, and `.ci/run` exited 0 after 5279 s of wall time: nearly three times the
+30-minute aim (`signoff/pending`, ci_wall_time). Its benches took 30,126 CPU seconds (8.37
+CPU-hours) as `.ci/run` prints them, about twice the CPU time of the same benches in the run of
+a0f7df7 (bias_startup 528 against 308 s, cal 3664 against 1852 s), though the circuits are the
+same and the benches differ only in the packet deck's solver option, the edge bench's `ps`
+line and the model's time-outs; the cause of that difference is not known. The table is of the
+run of dd7b6ec.
 
 | bench | runs | CPU s |
 |---|---|---|
-| cal | 13 | 1852 |
-| scale | 13 | 1493 |
-| product | 1 | 1407 |
-| agree | 3 | 1248 |
-| transfer | 3 | 1163 |
-| drift | 1 | 939 |
-| logic | 1 | 912 |
-| chop | 3 | 902 |
-| oneshot | 3 | 674 |
-| trim | 3 | 669 |
-| half | 3 | 360 |
-| flow | 1 | 332 |
-| bias_startup (bias.toml) | 3 | 308 |
-| oneshot_td (oneshot.toml) | 3 | 300 |
-| dac | 13 | 219 |
-| startup | 3 | 156 |
-| psens | 1 | 153 |
-| power | 1 | 120 |
-| integ_loop | 13 | 26 |
-| reset | 1 | 24 |
-| core_loop (core.toml) | 3 | 13 |
-| bias_loop | 3 | 6 |
-| linmodel | 3 | 3 |
+| cal | 13 | 3664 |
+| scale | 13 | 2902 |
+| agree | 3 | 2762 |
+| product | 1 | 2714 |
+| logic | 1 | 2390 |
+| transfer | 3 | 2211 |
+| chop | 3 | 1955 |
+| oneshot | 3 | 1638 |
+| trim | 3 | 1555 |
+| drift | 1 | 1276 |
+| flow | 1 | 816 |
+| half | 3 | 625 |
+| dac | 13 | 555 |
+| bias_startup (bias.toml) | 3 | 528 |
+| oneshot_td (oneshot.toml) | 3 | 530 |
+| startup | 3 | 379 |
+| psens | 1 | 361 |
+| power | 1 | 257 |
+| integ_loop | 13 | 75 |
+| reset | 1 | 45 |
+| core_loop (core.toml) | 3 | 25 |
+| bias_loop | 3 | 14 |
+| linmodel | 3 | 4 |
 | rratio | 10 | 0 |
-| fvc_edge (fvc.toml) | 3 | 1937 |
-| fvc_model (fvc.toml) | 3 | 881 |
-| fvc_link (fvc.toml) | 1 | 128 |
-| fvc_filter, fvc_vout_loop, fvc_vout_swing (fvc.toml) | 9 | 93 |
+| fvc_edge (fvc.toml) | 3 | 1497 |
+| fvc_model (fvc.toml) | 3 | 886 |
+| fvc_link (fvc.toml) | 1 | 294 |
+| fvc_filter (fvc.toml) | 3 | 142 |
+| fvc_vout_loop (fvc.toml) | 3 | 21 |
+| fvc_vout_swing (fvc.toml) | 3 | 5 |
 
 The CI run of 62d5000 before the drawn one-shot and bias took 2668 s and 3.12 CPU-hours, and
-the CI runs of 069d528 and 8055a35 on the way here failed (*Design failures*, doc/failures.md).
+the CI runs of 069d528 and 8055a35 on the way here failed (*Design failures*).
 
 The model benches (cal, agree, linmodel, drift, logic) each need the block benches' parameters
 at their corner and sample, about 110 CPU seconds a set; the packet-path deck takes most of it,
-in the time steps around its six packets. The first bench to need a set runs it and the others
+in the time steps around its six packets. At 125 C that deck took 776 CPU s alone with KLU's
+default pivot tolerance, an accepted step of its first packet taking 20 to 54 Newton
+iterations on average; it sets pivrel=0.1, with which it takes 119 to 148 CPU s at each
+sign-off corner and at -40, 27 and 125 C (*Design failures*, "The CI run of b6c43f4"). The
+first bench to need a set runs it and the others
 with the same header, netlist and measurement code read it from the cache and wait on its lock
 while it runs. The sign-off options select the KLU solver: with
 the extracted core and the larger DAC, the SPARSE solver's LU factorisation took about 80% of
-each run (*Design failures*, doc/failures.md). They also carry `trtol=1`, because the default
+each run (*Design failures*). They also carry `trtol=1`, because the default
 stopped the scale bench with a timestep too small.
 
 ## The matching frequency-to-voltage converter (fvc), first cut
