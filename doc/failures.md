@@ -640,5 +640,5 @@ now have no wall-clock limit of their own: the benches bound each wait in simula
 clock cycles and end with $finish, and signoff's time-out of the bench stops a run that hangs.
 The drift and logic benches take `minutes = 60`, as the product, transfer and agreement benches
 do: the drift bench had run 19 minutes when it was stopped, and logic took about 22 of its 30.
-In the CI run of dd7b6ec that followed, drift took about 21 minutes and logic about 24, every
+In the CI run of dd7b6ec that followed, drift took about 21 minutes and logic about 23, every
 configuration signed off, and `.ci/run` exited 0 after 5279 s.
