@@ -60,7 +60,8 @@ README's results table says the core is extracted. Parts not built yet stand in
      - serious for the work
      - One transient a bench, inputs and codes stepped by PWL; 2 us supply ramps; frequency
        from interpolated crossings over whole periods.
-     - ``.ci/run`` prints each bench's CPU time and its own wall time.
+     - ``.ci/run`` prints each bench's CPU time and its own wall time: 5279 s and 8.37
+       CPU-hours in the CI run of dd7b6ec, over the aim (``signoff/pending``, ci_wall_time).
    * - R8. Port and level slips: VCP and the steering level missing at the one-shot; TRIM and
        SEL_CAL driven at a fixed 1.2 V.
      - low

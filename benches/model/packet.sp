@@ -122,7 +122,8 @@ RWIN win 0 1meg
 * amplifier's benches, 125 C takes 31,765 iterations and 119 CPU s, as many as the Sparse solver
 * takes (31,847), and q_ref agrees with Sparse's to 0.2 ppm, where the default read 7 ppm off;
 * -40 C, 27 C, slow_cold and fast_hot take 134 to 148 CPU s (dev runs of 2026-12-26 on the drift
-* bench's cells, five side by side). The circuit solved is the same.
+* bench's cells: core and bias extracted, one-shot schematic with its drawn wiring; five side by
+* side). The circuit solved is the same.
 .option pivrel=0.1
 
 * FOUT and VDDD: the output shifter's edges against Q's, for FOUT's high time
