@@ -207,8 +207,8 @@ The transfer at tt reads 97.79, 244.47, 488.92, 733.38 and 977.81 kHz at 0.2, 0.
 2.0 V (endpoint nonlinearity 0.0019% FS).
 
 Rows that are missed or not built yet stand in `signoff/pending` with their reason, which CI
-prints. The crossings of the operating range, run once outside CI, are in
-*Crossings of the operating range* (doc/crossings.md).
+prints. The crossings of the operating range, run outside CI (last on e45b0b8), are in
+*Crossings of the operating range*.
 
 ## Planted faults
 
@@ -398,7 +398,7 @@ side; each part's output is printed whole when it ends) are run by:
     make test
 
 Other corners and single benches: `make main CORNER=fast_hot`, `make bench BENCH=oneshot`.
-The crossings, once outside CI: `make crossings`; f times FOUT's high time in the ten mismatch
+The crossings, outside CI: `make crossings`; f times FOUT's high time in the ten mismatch
 samples, once outside CI: `make product-mismatch` (its record: doc/product_mismatch.md, of
 commit a6105b8, every sample within 10 ppm/C). The layout's picture: `make layout-plot`.
 The model's long records: `make cal-sweep`, `make lin-sweep`; the noise estimate: `make noise`;

@@ -48,8 +48,8 @@ a VDD-to-VDDD buffer.
 
 The sign-off corners are tt (tt, 3.3 V, 1.2 V, 27 C), slow_cold (ss with wcs passives, 3.0 V,
 1.08 V, -40 C) and fast_hot (ff with bcs passives, 3.6 V, 1.32 V, 125 C). Four crossings of
-the passives against the transistors were run once outside CI (*Crossings of the operating
-range*, doc/crossings.md); the untrimmed scale leaves the +-20% window at three of them, and
+the passives against the transistors were run outside CI (`make crossings` of 2026-12-26,
+*Crossings of the operating range*); the untrimmed scale leaves the +-20% window at three of them, and
 the trim reaches 0.5 MHz/V at all four. The untrimmed scale also fails at ff with bcs passives,
 -40 C (above 0.6 MHz/V at 3.0 and 3.6 V), which `make crossings` does not run; the trim reaches
 0.5 MHz/V there.
@@ -433,10 +433,9 @@ These stand in `signoff/pending`, which CI prints:
   coefficient, the mirrors and the one-shot (design review R6); the macro runs with tracking on,
   under which the row drift is met (3.6 ppm/C).
 - crossings_scale: the untrimmed scale leaves the +-20% window at three crossings of passives
-  against transistors (0.395 to 0.610 MHz/V, extracted core, `make crossings` run once outside
-  CI on the tree of 6c39b6a, *Crossings of the operating range*); the trim reaches 0.5 MHz/V at
-  each. That run came before the packet sink's mirror was enlarged and the bias amplifier
-  resized, and has not been rerun since. The untrimmed scale also fails at ff with bcs passives,
+  against transistors (0.395 to 0.608 MHz/V, core and bias extracted, one-shot schematic with
+  its drawn wiring, `make crossings` outside CI on e45b0b8, 2026-12-26, *Crossings of the
+  operating range*); the trim reaches 0.5 MHz/V at each. The untrimmed scale also fails at ff with bcs passives,
   -40 C (above 0.6 MHz/V at 3.0 and 3.6 V), which `make crossings` does not run; the trim
   reaches 0.5 MHz/V there.
 - unpowered_op: with VCAL live while VDD and VREF are 0 V, some inner nodes are held only by

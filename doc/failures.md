@@ -626,7 +626,8 @@ failed to converge (raising itl4 changed nothing). The Sparse solver took 31,847
 (119 CPU s) at 125 C and 134 to 148 CPU s at -40 C, 27 C, slow_cold and fast_hot, and its q_ref
 agrees with Sparse's to 0.2 ppm, where the default's read 7 ppm off. The packet deck now sets
 pivrel=0.1, as the integrator's and the fvc amplifier's benches do. No bench of `make
-crossings` reads this deck, so the crossings were not run again for it.
+crossings` reads this deck; the crossings were run again on e45b0b8 all the same (*Crossings of
+the operating range*).
 
 ## The CI run of d206fd5: the drift bench stopped by its own 900 s limit
 The CI run of d206fd5 (8 cores, empty HOME, 2026-12-26), the first with the packet deck's pivot
